@@ -1,0 +1,43 @@
+# Fusra build and test
+
+CONFIG := signoff/fusra.toml
+CASES := build/cases/main_train.spice build/cases/inl_train.spice
+
+.PHONY: all main cases logic cosim netlist check-measure check-logic test clean
+
+# Run the main bench at tt
+all: main
+
+main: cases cosim
+	signoff sim $(CONFIG) main --corner tt
+
+# Write the pulse trains
+cases: $(CASES)
+
+build/cases/%_train.spice: tests/cases/%_pulses.txt scripts/train.tcl scripts/pulse.tcl
+	tclsh scripts/train.tcl $< $@
+
+# Build the logic for ngspice and for the supply bench
+logic: cosim netlist
+
+cosim:
+	tclsh scripts/build_cosim.tcl
+
+netlist:
+	yosys -q -c scripts/synth.tcl
+
+# Run the project's own tests
+check-measure:
+	tclsh tests/pulse_test.tcl
+
+check-logic: netlist
+	tclsh tests/ctrl_reset.tcl
+	tclsh tests/ctrl_reset.tcl gates
+
+# Build everything, sign off and print the open items
+test: cases logic check-measure check-logic
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

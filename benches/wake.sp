@@ -1,0 +1,35 @@
+* Fusra wake-up bench
+.include $ROOT/cells/fusra_ref.spice
+.include $ROOT/cells/fusra_allpass.spice
+.include $ROOT/cells/fusra_gain.spice
+.include $ROOT/cells/fusra_ctrl.spice
+.include $ROOT/cells/fusra_channel.spice
+.include $ROOT/benches/sipm.spice
+
+* Supply and SiPM at rest
+Vdd vdd 0 {vdd}
+Isignal det 0 0
+xsipm in det 0 sipm
+
+* Release power-down at 100 ns
+Vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+Rpd pd_source pd 50
+Vclk clk_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
+Rclk clk_source clk 50
+Rforce0 force0 0 50
+Rforce1 force1 0 50
+
+* Channel into the ADC's sampling load
+xchannel in out range pd clk force0 force1 vdd 0 fusra_channel
+Cadc out 0 2p
+
+.control
+set num_threads=1
+save v(out) v(range) v(xchannel.xanalog.vbl)
+tran 0.2n 3.6u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wake.txt v(out) v(range) v(xchannel.xanalog.vbl)
+.endc
+.end

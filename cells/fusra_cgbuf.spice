@@ -1,0 +1,72 @@
+* Fusra input current buffer
+
+.subckt fusra_cgbuf in in_sense pre sense sense_busy vbl rest vbp sleep awake vdd vss
+
+* Common-gate input
+XMC mirror gate in vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ saturated at 10 mA
+
+* Regulation amplifier
+* in_sense is a Kelvin wire from the pad, apart from the 10 mA path, and the loop can be broken there.
+XMA gate in_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds in near 0.6 V
+XMB gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 units, 160 uA
+XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=62.6 $ 30 kohm, sets the loop gain and so Zin
+XMS1 load_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Quiescent sink and its bias leg
+* The sinks run at low overdrive, so the one at pre stays saturated at 0.2 V. The pre sink is
+* one twentieth of the in and level-shift sinks together, as the mirror ratio is.
+XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
+XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
+XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1 nf=42 ad=60.9 as=60.9 pd=420.58 ps=420.58 $ 420 uA
+XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 uA for the level shift
+XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1/20 of the other two, less its lower drain voltage
+XMQ6 busy_load sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33 l=1 nf=3 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ 66 uA of the 96 uA busy quiescent
+
+* Cascoded current mirror, 10 um fingers: 80 diode, 4 delay, 16 sense, 16 busy
+* Every cascode gate sits one source-gate drop below the mirror gate, so each mirror device
+* sees the same drain voltage from 0.4 mA to 10 mA. Cascode wells are tied to their sources.
+XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1600.58 ps=1600.58
+XMK1 mirror cascode top_diode top_diode sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1600.58 ps=1600.58
+XMP2 top_delay mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1:20
+XMK2 pre cascode top_delay top_delay sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP3 top_sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:5, wide for matching
+XMK3 sense_load cascode top_sense top_sense sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XMP4 top_busy mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:5
+XMK4 busy_load cascode top_busy top_busy sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
+
+* Cascode gate level shift
+XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.4 V below mirror
+
+* Delay output load
+XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=8.13 $ 1.07 kohm, 0.53 V at 10 mA
+XCP pre vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ 2.8 pF, 3 ns pole
+
+* Sense load and coupling
+XRS sense_load vss vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ 1 kohm, pole under 0.5 ns
+XCS sense_load sense sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ 0.8 pF, five times the comparator input
+XRC sense rest vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 5 kohm, 4 ns coupling
+
+* Busy load and coupling
+XRB busy_load vss vss sky130_fd_pr__res_high_po w=0.69 l=31 $ 15 kohm, fifteen times the sense gain
+XCB busy_load sense_busy sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+XRD sense_busy rest vss sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kohm, 20 ns coupling
+
+* Power-down clamps
+XMD1 in sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 gate sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 mirror awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 cascode awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5 sink_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Wire loads
+Cw1 in vss 20f
+Cw2 in_sense vss 5f
+Cw3 gate vss 10f
+Cw4 mirror vss 20f
+Cw5 cascode vss 20f
+Cw6 top_diode vss 20f
+Cw7 pre vss 10f
+Cw8 sense_load vss 10f
+Cw9 busy_load vss 10f
+Cw10 sink_bias vss 5f
+.ends fusra_cgbuf

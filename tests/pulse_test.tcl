@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# Pulse measurement tests
+
+source [file join [file dirname [info script]] .. scripts pulse.tcl]
+
+set passed 0
+set failed 0
+
+# Compare with a tolerance
+proc expect_near {label got want tolerance} {
+    global passed failed
+    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
+        incr passed
+        puts "pass  $label ($got)"
+    } else {
+        incr failed
+        puts "FAIL  $label: got '$got', want $want +/- $tolerance"
+    }
+}
+
+# Expect an empty answer
+proc expect_empty {label got} {
+    global passed failed
+    if {$got eq ""} {
+        incr passed
+        puts "pass  $label"
+    } else {
+        incr failed
+        puts "FAIL  $label: got '$got', want nothing"
+    }
+}
+
+# Expect an error whose text matches a pattern
+proc expect_error {label pattern script} {
+    global passed failed
+    if {[catch {uplevel 1 $script} message]} {
+        if {[string match $pattern $message]} {
+            incr passed
+            puts "pass  $label ($message)"
+            return
+        }
+        incr failed
+        puts "FAIL  $label: wrong error '$message'"
+        return
+    }
+    incr failed
+    puts "FAIL  $label: no error"
+}
+
+# Write a waveform file in the layout of wrdata
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+set folder [file join [pwd] build tests pulse]
+file mkdir $folder
+
+# Build a known trapezoid: 0 until 10 ns, 2 V at 12 ns, flat to 20 ns, 0 at 30 ns
+set text " time v(a) v(b)\n"
+for {set i 0} {$i <= 400} {incr i} {
+    set t [expr {$i * 0.1e-9}]
+    if {$t < 10e-9} {
+        set a 0.0
+    } elseif {$t < 12e-9} {
+        set a [expr {($t - 10e-9) / 2e-9 * 2.0}]
+    } elseif {$t < 20e-9} {
+        set a 2.0
+    } elseif {$t < 30e-9} {
+        set a [expr {2.0 - ($t - 20e-9) / 10e-9 * 2.0}]
+    } else {
+        set a 0.0
+    }
+    set b [expr {-0.5 * $a}]
+    append text [format " %.7e %.7e %.7e\n" $t $a $b]
+}
+write_file $folder/trapezoid.txt $text
+puts "reading the trapezoid"
+set waves [pulse::read_waveforms $folder/trapezoid.txt]
+set times [pulse::column $waves time]
+set a [pulse::column $waves v(a)]
+set b [pulse::column $waves v(b)]
+
+# Check values, extremes and both edges
+expect_near "value on the rising edge" [pulse::value_at $times $a 11e-9] 1.0 1e-9
+expect_near "peak value" [lindex [pulse::extreme max $times $a 0 40e-9] 1] 2.0 1e-9
+expect_near "negative peak" [lindex [pulse::extreme min $times $b 0 40e-9] 1] -1.0 1e-9
+expect_near "rising half-height time" [pulse::crossing $times $a 1.0 rise 0 40e-9] 11e-9 1e-12
+expect_near "falling half-height time" [pulse::crossing $times $a 1.0 fall 0 40e-9] 25e-9 1e-12
+expect_near "falling edge of the inverted copy" [pulse::crossing $times $b -0.5 fall 0 40e-9] 11e-9 1e-12
+expect_empty "no crossing after the rise" [pulse::crossing $times $a 1.0 rise 12e-9 40e-9]
+
+# Find the end of the trapezoid from either side of its band
+expect_near "last time above a band" [pulse::last_outside $times $a 0.0 0.5 0 40e-9] 27.4e-9 1e-12
+expect_near "last time below a band" [pulse::last_outside $times $b 0.0 0.5 0 40e-9] 24.9e-9 1e-12
+expect_empty "never outside a wide band" [pulse::last_outside $times $a 1.0 1.5 0 40e-9]
+
+# Pass over a short kick and find the sustained rise
+set kick {}
+foreach t $times v $a {
+    lappend kick [expr {($t > 3e-9 && $t < 3.5e-9) ? 0.3 : $v}]
+}
+expect_near "departure after a kick" [pulse::sustained_departure $times $kick 0.0 0.1 1e-9 0 40e-9] 10.2e-9 1e-12
+expect_near "kick alone when the hold is short" [pulse::sustained_departure $times $kick 0.0 0.1 0.2e-9 0 40e-9] 3.1e-9 1e-12
+expect_near "departure of a falling copy" [pulse::sustained_departure $times $b 0.0 0.05 1e-9 0 40e-9] 10.2e-9 1e-12
+expect_empty "no departure inside a wide band" [pulse::sustained_departure $times $a 1.0 1.5 1e-9 0 40e-9]
+
+# Pick the worst of unequal values in both orders
+expect_near "largest in a window, peak late" [lindex [pulse::extreme max $times $a 15e-9 28e-9] 1] 2.0 1e-9
+expect_near "smallest in a window, falling part" [lindex [pulse::extreme min $times $a 15e-9 28e-9] 1] 0.4 1e-9
+expect_near "peak time" [lindex [pulse::extreme max $times $a 13e-9 40e-9] 0] 13e-9 1e-12
+
+# Fit a line and a known bow: the least-squares line through y = x + 0.04 x^2 on 0..1 misses its ends by 0.04/6
+set xs {}
+set ys {}
+for {set i 0} {$i <= 100} {incr i} {
+    set x [expr {$i / 100.0}]
+    lappend xs $x
+    lappend ys [expr {$x + 0.04 * $x * $x}]
+}
+lassign [pulse::line_fit {1 2 3} {5 7 9}] slope intercept
+expect_near "slope of an exact line" $slope 2.0 1e-12
+expect_near "intercept of an exact line" $intercept 3.0 1e-12
+expect_near "nonlinearity of a bow" [pulse::nonlinearity_pct $xs $ys 1.0] 0.6667 0.01
+expect_near "nonlinearity in reverse order" [pulse::nonlinearity_pct [lreverse $xs] [lreverse $ys] 1.0] 0.6667 0.01
+expect_near "nonlinearity against half the scale" [pulse::nonlinearity_pct $xs $ys 0.5] 1.3333 0.02
+
+# Refuse missing and garbled input
+expect_error "missing file" "*missing*" {pulse::read_waveforms $folder/absent.txt}
+write_file $folder/garbled.txt " time v(a)\n 0 0\n 1e-9 abc\n"
+expect_error "garbled value" "*no number*" {pulse::read_waveforms $folder/garbled.txt}
+write_file $folder/short.txt " time v(a)\n 0 0\n 1e-9\n"
+expect_error "short row" "*expected 2*" {pulse::read_waveforms $folder/short.txt}
+write_file $folder/headless.txt " 0 0\n 1e-9 1\n"
+expect_error "missing header" "*no header*" {pulse::read_waveforms $folder/headless.txt}
+expect_error "unknown column" "*no column*" {pulse::column $waves v(c)}
+expect_error "time outside" "*outside*" {pulse::value_at $times $a 1e-6}
+expect_error "line through one point" "*two or more*" {pulse::line_fit {1} {1}}
+expect_error "figure without a value" "*no numeric*" {pulse::report gain ""}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
