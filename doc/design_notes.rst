@@ -20,3 +20,16 @@ Kick of the gain switch at ``dly``
    takes the pulse as arrived once ``dly`` stays more than 1% of its peak away from its
    baseline for 1 ns, and the margin at tt reads about 5 ns.
 
+Late decision window
+   The window cell first raised ``late`` 1.9 ns after ``busy``, sized for the plan's delayed
+   pulse at 4.8 ns. In the channel the delayed pulse moves from about 9 ns at tt, and the short
+   window refused pulses up to 12 pC, so the effective switch point moved above 12 pC. The
+   window is now about 4.2 ns (kit RC, so it tracks the all-pass delay), the switch bench
+   counts a pulse only if ``hit`` rises before ``late``, and the switch point reads 9.44 pC
+   with the settling margin at 3.5 ns or more over the corners.
+
+Bus of a second d_cosim instance
+   Two channels with d_cosim in one deck crashed ngspice, because the Verilator library holds
+   one model per process. The AC and noise benches drive the analog path's range pin directly,
+   and the supply bench runs the synthesised logic on the kit's standard cells.
+

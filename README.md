@@ -26,7 +26,36 @@ powered down between spills.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/fusra.toml` of `make test` on a clean clone, on the schematic (no layout is extracted yet), at tt, ss_cold and ff_hot. Worst is the worst corner or sample, and rows marked missed stand in `signoff/pending`. The stretch ENC figure integrates the output noise from 1 kHz to 1 GHz with no baseline subtraction, so it includes the low-frequency noise of the delay line.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 19.701 | dB | ff_hot | 19.701 | 19.959 | met on the schematic |
+| Integral nonlinearity, high range, of full scale | at most 2 | 0.76899 | % | tt | 0.40233 | 0.76899 | met on the schematic |
+| Integral nonlinearity, low range, of full scale | at most 2 | 2.5469 | % | tt | 1.8284 | 2.5469 | missed on the schematic |
+| -3 dB bandwidth, high range | at least 15 | 13.624 | MHz | ss_cold | 13.624 | 20.651 | missed on the schematic |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.0413 | pC | tt, 3sigma of 20 samples | 8.0413 | 10.834 | met on the schematic |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 12.062 | pC | ff_hot | 8.5625 | 12.062 | met on the schematic |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.43025 | us | ss_cold | 0.17874 | 0.43025 | met on the schematic |
+| Quiescent supply current | at most 18 | 11.439 | mA | tt | 11.439 | 11.439 | met on the schematic |
+| Power-down supply current | at most 10 | 10.943 | uA | ff_hot | 10.943 | 10.943 | missed on the schematic |
+| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 106.07 | fC | ff_hot | 94.882 | 106.07 | missed on the schematic (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.76899 | % | tt | 0.40233 | 0.76899 | met on the schematic (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 2.5469 | % | tt | 1.8284 | 2.5469 | missed on the schematic (stretch) |
+| Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 4 |  | tt | 4 | 4 | missed on the schematic |
+| Whole channel, auto-ranging pulse train, every corner | at most 0 | 7 |  | ff_hot | 4 | 7 | missed on the schematic |
+| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.5138 | ns | ss_cold | 3.5138 | 4.9985 | met on the schematic |
+| Phase margin, gain stage at ratio 10 | at least 45 | 88.16 | deg | tt | 88.16 | 88.797 | met on the schematic |
+| Phase margin, gain stage at ratio 1 | at least 45 | 69.892 | deg | tt | 69.892 | 73.264 | met on the schematic |
+| Phase margin, worst all-pass section | at least 45 | 91.949 | deg | ff_hot | 91.949 | 100.73 | met on the schematic |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 55.299 | deg | tt | 55.299 | 62.258 | met on the schematic |
+| Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Behavioural model against transistors, output peak over 20 charges | at most 3 |  | % |  |  |  | not measured |
+| Self-checking bench around the behavioural model | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 
 ## Ports
 
