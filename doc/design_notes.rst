@@ -28,7 +28,7 @@ Late decision window
    counts a pulse only if ``hit`` rises before ``late``, and the switch point reads 9.44 pC
    with the settling margin at 3.5 ns or more over the corners.
 
-Bus of a second d_cosim instance
+A second d_cosim instance
    Two channels with d_cosim in one deck crashed ngspice, because the Verilator library holds
    one model per process. The AC and noise benches drive the analog path's range pin directly,
    and the supply bench runs the synthesised logic on the kit's standard cells.
