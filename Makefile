@@ -3,7 +3,7 @@
 CONFIG := signoff/fusra.toml
 CASES := build/cases/main_train.spice build/cases/inl_train.spice
 
-.PHONY: all main cases logic cosim netlist check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist layout check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -25,6 +25,16 @@ cosim:
 
 netlist:
 	yosys -q -c scripts/synth.tcl
+
+# Draw the core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/fusra_cgbuf.gds build/gds/fusra_disc.gds
+
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
 # Run the project's own tests
 check-measure:
