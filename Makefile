@@ -1,9 +1,9 @@
 # Fusra build and test
 
 CONFIG := signoff/fusra.toml
-CASES := build/cases/main_train.spice build/cases/inl_train.spice
+CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/rearm_train.spice
 
-.PHONY: all main cases logic cosim netlist layout check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist layout crossings check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -35,6 +35,10 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+
+# Run the block benches at the crossing corners, outside CI
+crossings: cases logic
+	tclsh scripts/crossings.tcl
 
 # Run the project's own tests
 check-measure:

@@ -2,11 +2,11 @@
 #
 # Reads the waveforms of benches/inl.sp and the pulse list that made them. Each peak is taken
 # from the baseline just ahead of its pulse, and the nonlinearity is the largest deviation from
-# the least-squares line through peak against charge, over the full scale of 0.4 V.
+# the least-squares line through peak against charge, over the range's real full scale: the
+# fitted output at 10 pC in the high range and at 100 pC in the low range.
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
 
-set full_scale 0.4
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 puts "inl: reading pulses and waveforms"
@@ -48,10 +48,16 @@ foreach {side charge} {high 5.0 low 50.0} {
     set per_charge($side) [expr {[lindex $peaks($side) $i] / $charge}]
 }
 
+# Take each range's full scale from its fitted line
+foreach {side top} {high 10.0 low 100.0} {
+    lassign [pulse::line_fit $charges($side) $peaks($side)] slope intercept
+    set full_scale($side) [expr {$slope * $top + $intercept}]
+}
+
 # Report the figures
-pulse::report inl_high_pct [pulse::nonlinearity_pct $charges(high) $peaks(high) $full_scale]
-pulse::report inl_low_pct [pulse::nonlinearity_pct $charges(low) $peaks(low) $full_scale]
+pulse::report inl_high_pct [pulse::nonlinearity_pct $charges(high) $peaks(high) $full_scale(high)]
+pulse::report inl_low_pct [pulse::nonlinearity_pct $charges(low) $peaks(low) $full_scale(low)]
 pulse::report peak_ratio [expr {$per_charge(high) / $per_charge(low)}]
-pulse::report full_scale_high_v [expr {10.0 * $per_charge(high)}]
-pulse::report full_scale_low_v [expr {100.0 * $per_charge(low)}]
+pulse::report full_scale_high_v $full_scale(high)
+pulse::report full_scale_low_v $full_scale(low)
 pulse::report pre_max_v $pre_top

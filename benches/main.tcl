@@ -1,7 +1,9 @@
-# Main bench measurement
+# Automatic-range bench measurement
 #
-# Reads the waveforms of benches/main.sp and the pulse list that made them, and prints the
-# errors figure, the least range-settling margin and both baselines.
+# Reads the waveforms of an automatic-range bench and the pulse list that made them, and prints
+# the errors figure, the least range-settling margin and both baselines. The argument names the
+# bench, main (the default) or rearm, whose waveforms are NAME.txt and whose pulses are
+# tests/cases/NAME_pulses.txt.
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
 
@@ -86,11 +88,12 @@ proc judge_pulse {waves pulse next_start vdd} {
         peak $peak gain [expr {$peak / $charge}] base $base margin $margin faults $faults]
 }
 
+set bench [expr {$argc ? [lindex $argv 0] : "main"}]
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
-puts "main: reading pulses and waveforms"
-set pulses [pulse::read_cases tests/cases/main_pulses.txt]
-set waves [pulse::read_waveforms [file join $folder main.txt]]
+puts "$bench: reading pulses and waveforms"
+set pulses [pulse::read_cases tests/cases/${bench}_pulses.txt]
+set waves [pulse::read_waveforms [file join $folder $bench.txt]]
 set end [lindex [pulse::column $waves time] end]
 
 # Judge each pulse

@@ -40,44 +40,95 @@ let gain_delay2 = (top_delay2 - base_delay2) / 1000
 let gain_dly = (top_dly - base_dly) / 1000
 let gain_out = (top_out - base_out) / 1000
 
-* Integrate the output noise at each node from 1 kHz to 1 GHz
+* Time the pulse-height reading
+* A reading of peak minus pre-pulse baseline subtracts a sample taken 2 ns before the pulse
+* from one at the peak, which weights the noise power by 4 sin^2(pi f T) for their spacing T.
+let near_top = base_out + 0.999 * (top_out - base_out)
+meas tran peak_at when v(out)=near_top rise=1 from=100n
+let spacing = peak_at - 98n
+set spacing = "$&spacing"
+let spacing_ns = spacing * 1e9
+echo "reading_spacing_ns = $&spacing_ns"
+
+* Integrate the noise at each node from 1 kHz to 1 GHz
 * Drop the transient's save list first, which would otherwise hold back the noise vectors.
+* Each noise run makes a spectrum plot and a total plot of its own, so each figure is kept in
+* a list variable. The band edge is the first point at or above 1 MHz.
 delete all
-* Each noise run makes plots of its own, so its total is kept in a variable.
-noise v(xchannel.pre) Isignal dec 20 1k 1g
-set noise_pre = "$&onoise_total"
-noise v(xchannel.delay1) Isignal dec 20 1k 1g
-set noise_delay1 = "$&onoise_total"
-noise v(xchannel.delay2) Isignal dec 20 1k 1g
-set noise_delay2 = "$&onoise_total"
-noise v(xchannel.dly) Isignal dec 20 1k 1g
-set noise_dly = "$&onoise_total"
-noise v(out) Isignal dec 20 1k 1g
-set noise_out = "$&onoise_total"
+set totals = ( )
+set belows = ( )
+set aboves = ( )
+set readings = ( )
+foreach node xchannel.pre xchannel.delay1 xchannel.delay2 xchannel.dly out
+  echo "noise: integrating at $node"
+  noise v($node) Isignal dec 20 1k 1g
+  setplot previous
+  let power = onoise_spectrum^2
+  let whole = integ(power)
+  let reading = integ(power * 4 * sin(pi * frequency * $spacing)^2)
+  let last = length(whole) - 1
+  let edge = 0
+  while frequency[edge] < 1e6
+    let edge = edge + 1
+  end
+  let total = sqrt(whole[last])
+  let below = sqrt(whole[edge])
+  let above = sqrt(whole[last] - whole[edge])
+  let read = sqrt(reading[last])
+  set totals = ( $totals $&total )
+  set belows = ( $belows $&below )
+  set aboves = ( $aboves $&above )
+  set readings = ( $readings $&read )
+end
 
-* Refer each total to the input
+* Refer each figure to the input
 setplot tran1
-let enc_pre = $noise_pre / gain_pre
-let enc_delay1 = $noise_delay1 / gain_delay1
-let enc_delay2 = $noise_delay2 / gain_delay2
-let enc_dly = $noise_dly / gain_dly
-let enc_out = $noise_out / gain_out
+compose gain values gain_pre gain_delay1 gain_delay2 gain_dly gain_out
+compose total values $totals
+compose below values $belows
+compose above values $aboves
+compose read values $readings
+let enc_total = total / gain
+let enc_below = below / gain
+let enc_above = above / gain
+let enc_read = read / gain
+let total = enc_total[4]
+let read = enc_read[4]
+let below = enc_below[4]
+let above = enc_above[4]
+echo "enc_fc = $&total"
+echo "enc_reading_fc = $&read"
+echo "enc_below_1mhz_fc = $&below"
+echo "enc_above_1mhz_fc = $&above"
 
-* Split the total into each section's share
-let share_buffer = enc_pre
-let added = enc_delay1^2 - enc_pre^2
-let share_allpass1 = sqrt(added * (added gt 0))
-let added = enc_delay2^2 - enc_delay1^2
-let share_allpass2 = sqrt(added * (added gt 0))
-let added = enc_dly^2 - enc_delay2^2
-let share_allpass3 = sqrt(added * (added gt 0))
-let added = enc_out^2 - enc_dly^2
-let share_gain = sqrt(added * (added gt 0))
-echo "enc_fc = $&enc_out"
-echo "enc_buffer_fc = $&share_buffer"
-echo "enc_allpass1_fc = $&share_allpass1"
-echo "enc_allpass2_fc = $&share_allpass2"
-echo "enc_allpass3_fc = $&share_allpass3"
-echo "enc_gain_stage_fc = $&share_gain"
+* Split each figure into the sections' shares
+* A section's share is the quadrature growth of the input-referred noise across it.
+foreach kind total below above read
+  let enc = enc_$kind
+  let previous = 0 * enc
+  let k = 1
+  while k < length(enc)
+    let previous[k] = enc[k - 1]
+    let k = k + 1
+  end
+  let added = enc^2 - previous^2
+  let share_$kind = sqrt(added * (added gt 0)) + 0
+end
+let k = 0
+foreach stage buffer allpass1 allpass2 allpass3 gain_stage
+  let total = share_total[k]
+  let below = share_below[k]
+  let above = share_above[k]
+  let read = share_read[k]
+  set name_total = enc_{$stage}_fc
+  set name_below = enc_{$stage}_below_1mhz_fc
+  set name_above = enc_{$stage}_above_1mhz_fc
+  set name_read = enc_{$stage}_reading_fc
+  echo "$name_total = $&total"
+  echo "$name_below = $&below"
+  echo "$name_above = $&above"
+  echo "$name_read = $&read"
+  let k = k + 1
+end
 .endc
 .end

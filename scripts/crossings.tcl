@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# Crossing-corner runs
+#
+# Runs each block's shortest bench once at every crossing corner of scripts/crossings.toml
+# with `signoff sim`, and writes doc/crossings.rst from what the runs printed. A run that
+# ends in an error is recorded as such, and so is every row that signoff reports as missed.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set config scripts/crossings.toml
+set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
+set benches {bias startup cgbuf disc switch opamp allpass gain stab ac}
+set parallel 5
+
+# Name the figures each bench shows in the report
+set shown {
+    bias {unit_n_ua idd_ua ipd_ua}
+    startup {bias_ratio}
+    cgbuf {zin_ohm pm_buffer_deg charge_gain_spread_pct in_100pc_v idd_ma}
+    disc {offset_mv hysteresis_mv delay_ns area_mvns}
+    switch {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
+    opamp {dc_gain_db gbw_mhz pm_deg offset_mv}
+    allpass {dc_error_mv delay_ns preshoot_pct peak_linearity_pct}
+    gain {gain_step_db bw_high_mhz peak_ratio baseline_high_v}
+    stab {pm_high_deg pm_low_deg pm_allpass_deg pm_buffer_deg dc_gain_db gbw_mhz}
+    ac {gain_step_db bw_high_mhz}
+}
+
+# Start one bench at every corner in turn
+proc start {bench} {
+    global config corners jobs
+    set command [list sh -c "for corner in $corners; do \
+        signoff sim $config $bench --corner \$corner 2>&1; echo \"== \$corner \$?\"; done"]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list collect $bench $channel]
+    set jobs($bench) ""
+    puts "crossings: $bench started"
+}
+
+# Collect a bench's output until it ends
+proc collect {bench channel} {
+    global jobs running
+    append jobs($bench) [read $channel]
+    if {[eof $channel]} {
+        catch {close $channel}
+        incr running -1
+        puts "crossings: $bench finished"
+    }
+}
+
+# Run the benches, a few at a time
+set queue $benches
+set running 0
+while {[llength $queue] > 0 || $running > 0} {
+    while {$running < $parallel && [llength $queue] > 0} {
+        start [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        incr running
+    }
+    vwait running
+}
+
+# Read one figure of a run from its log
+proc figure {bench corner name} {
+    set log [file join build signoff crossings.sim.$bench spec $bench $corner run.log]
+    if {![file readable $log]} {
+        return "no log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set value "not printed"
+    foreach {- found} [regexp -all -line -inline "^$name = (\\S+)\$" $text] {
+        set value $found
+    }
+    return $value
+}
+
+# Write the report
+set out [open doc/crossings.rst w]
+puts $out "Crossing corners"
+puts $out "================"
+puts $out ""
+puts $out "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from one run of each"
+puts $out "block bench at the crossing corners of scripts/crossings.toml, on the schematic. Each"
+puts $out "section lists the figures that the bench printed and every row that signoff reported as"
+puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+set misses 0
+foreach bench $benches {
+    puts $out ""
+    puts $out "$bench"
+    puts $out [string repeat "-" [string length $bench]]
+    puts $out ""
+    puts $out ".. list-table::"
+    puts $out "   :header-rows: 1"
+    puts $out ""
+    puts $out "   * - Corner"
+    foreach name [dict get $shown $bench] {
+        puts $out "     - $name"
+    }
+    puts $out "     - Status"
+    set text $jobs($bench)
+    foreach corner $corners {
+        puts $out "   * - $corner"
+        foreach name [dict get $shown $bench] {
+            puts $out "     - [figure $bench $corner $name]"
+        }
+
+        # Take signoff's own words on this run
+        set start [string first "$bench $corner" $text]
+        set stop [string first "== $corner " $text]
+        set part [expr {$start >= 0 && $stop > $start ? [string range $text $start $stop] : ""}]
+        set status "ran"
+        if {$part eq ""} {
+            set status "no output"
+            incr misses
+        } elseif {[regexp {ngspice: [^\n]*} $part message]} {
+            set status "error: $message"
+            incr misses
+        }
+        foreach {line} [regexp -all -line -inline {^row \S+, (?:missed|not measured)[^\n]*} $part] {
+            append status "; $line"
+            incr misses
+        }
+        puts $out "     - $status"
+    }
+}
+close $out
+puts "crossings: wrote doc/crossings.rst with $misses misses or errors"
