@@ -13,7 +13,8 @@ Rth thsource inn 50
 Vin insource 0 {vthreshold}
 Rin insource inp 50
 
-Xdisc inp inn out vbn sleep awake vdddisc 0 fusra_disc
+* Tie hold low, so the cell is a plain hysteretic comparator
+Xdisc inp inn out 0 vbn sleep awake vdddisc 0 fusra_disc
 Cload out 0 20f
 
 .control

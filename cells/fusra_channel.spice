@@ -27,8 +27,10 @@ xref vbl vth vbusy rest vbn vbp sleep awake vdd vss fusra_ref
 xbuffer in in pre sense sense_busy vbl rest vbp sleep awake vdd vss fusra_cgbuf
 
 * Discriminators
-xrange sense vth hit vbn sleep awake vdd vss fusra_disc
-xbusy sense_busy vbusy busy vbn sleep awake vdd vss fusra_disc
+* busy holds the range decision until the pulse has passed. The busy comparator's own hold is
+* tied low, so it stays a plain hysteretic comparator.
+xrange sense vth hit busy vbn sleep awake vdd vss fusra_disc
+xbusy sense_busy vbusy busy vss vbn sleep awake vdd vss fusra_disc
 xwindow busy late vdd vss fusra_window
 
 * Delay line

@@ -1,6 +1,6 @@
 * Fusra hysteretic comparator
 
-.subckt fusra_disc inp inn out vbn sleep awake vdd vss
+.subckt fusra_disc inp inn out hold vbn sleep awake vdd vss
 
 * First stage
 XM1 first_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ standard threshold matches better than lvt
@@ -10,11 +10,11 @@ XR2 vdd first_p vss sky130_fd_pr__res_high_po w=2.85 l=29.5
 XMT1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 units, 200 uA
 
 * Hysteresis
-* The steered current pulls first_n down while the output is high, so the comparator releases
+* The steered current pulls first_n down while the decision is high, so the comparator releases
 * below the threshold and trips rising at it.
-XMH1 first_n out steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2 vdd outbar steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH3 steer vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 20 uA
+XMH1 first_n decision steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2 vdd decision_bar steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH3 steer vbn vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=1 ad=0.48 as=0.48 pd=3.9 ps=3.9 $ 0.83 unit, centres 10 to 20 mV over the corners
 
 * Second stage
 XM3 second_n first_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -24,25 +24,64 @@ XR4 vdd second_p vss sky130_fd_pr__res_high_po w=1.41 l=34
 XMT2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 units, 100 uA
 
 * Third stage, symmetric load for a full output swing
+* The header cuts the lvt loads in power-down. Each one off with its drain clamped to vss
+* leaks about 1.2 uA at ff and 85 C.
 XM5 mirror_p second_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM6 mirror_n second_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT3 tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, 80 uA
-XMP1 mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP2 mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP3 return mirror_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMP4 decide mirror_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMS1 third_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ header, about 30 mV at 160 uA
+XMP1 mirror_p mirror_p third_supply vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP2 mirror_n mirror_n third_supply vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP3 return mirror_p third_supply vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP4 decide mirror_n third_supply vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN1 return return vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2 decide return vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Output inverters
-XMI1 outbar decide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 outbar decide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI3 out outbar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI4 out outbar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Decision inverters
+* Gate PMOS are 0.18 um long, because at 0.15 um they leak about 50 nA/um at ff and 85 C
+* and at 0.18 um about 1.3 nA/um.
+XMI1 decision_bar decide vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 decision_bar decide vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI3 decision decision_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI4 decision decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Acceptance window on hold
+* It closes about 1 ns before the window cell's late, from the same edge and the same kit RC,
+* so a decision that is accepted here leaves the range flop a set pulse of at least that
+* length. A decision after it closes gives no output at all. With hold tied low it stays open.
+XMW1 hold_bar hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gates as the window cell
+XMW2 hold_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW7 ramp_drive hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the resistor off hold
+XMW8 ramp_drive hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRW ramp_drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=37 $ 0.71 of the window cell's resistor
+XCW ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same capacitor as the window cell
+XMW4 ramp hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW5 open ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW6 open ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Latch, latch = (decision and open) or (latch and hold)
+* The loop regenerates a marginal decision to full swing and holds it until hold falls.
+XML1 latch_bar decision accept vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the loop loads only gates
+XML2 accept open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML3 latch_bar latch keep vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML4 keep hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML5 pull decision vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML6 pull open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML7 latch_bar latch pull vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML8 latch_bar hold pull vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML9 latch latch_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, fast regeneration
+XML10 latch latch_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Output buffer
+* Two more gates square a partial swing of the latch, so out shows no runt.
+XMI5 out_bar latch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6 out_bar latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI7 out out_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the wire to the logic
+XMI8 out out_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Power-down clamps
-XMD1 mirror_p awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2 mirror_n awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD1 mirror_p awake third_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 mirror_n awake third_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD3 return sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD4 decide sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -53,4 +92,5 @@ Cw3 second_n vss 5f
 Cw4 second_p vss 5f
 Cw5 decide vss 5f
 Cw6 out vss 10f
+Cw7 ramp vss 5f
 .ends fusra_disc
