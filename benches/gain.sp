@@ -1,21 +1,16 @@
 Fusra gain stage bench
 
-* Stand in for the bias
+* Bias from the channel's own generator
+* The matched RC in the low range follows the kit's res_high_po and cap_mim_m3_1, and the
+* high-range pole follows the op-amp's GBW, which this generator sets. The peak ratio holds only
+* with the two together, so no ideal current stands in here. The generator has its own supply,
+* so the supply figures are the gain stage's alone.
 Vdd vdd 0 {vdd}
-Vdda vdda 0 {vdd}
+Vddbias vddbias 0 {vdd}
 .param asleep=0
-Ibn vdda vbn {20u*(1-asleep)}
-XBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Ibp vbp 0 {20u*(1-asleep)}
-XBP vbp vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vsleep sleep 0 {vdd*asleep}
-Vawake awake 0 {vdd*(1-asleep)}
+Vpd pd 0 {vdd*asleep}
+xbias pd vbn vbp sleep awake vddbias 0 fusra_bias
 Vvbl vbl 0 {0.2*(1-asleep)}
-
-* Clamp the stand-ins in power-down
-Sbn vbn 0 sleep 0 clamp
-Sbp vdda vbp sleep 0 clamp
-.model clamp sw vt=0.9 vh=0.1 ron=10 roff=1g
 
 * Shape a pulse on a DC level
 .param level=0.2 amplitude=0 low_range=0
@@ -40,7 +35,7 @@ Cload out 0 2p
 
 .control
 set num_threads=1
-save v(out) v(dly) v(vdd) i(vdd) v(range) v(xdut.select)
+save v(out) v(dly) v(vdd) i(vdd) v(range) v(xdut.xnetwork.select)
 
 * Measure high range
 echo "gain: high range, AC"
@@ -158,7 +153,7 @@ set half_mark = "$&half_mark"
 set high_mark = "$&high_mark"
 set low_mark = "$&low_mark"
 meas tran range_up when v(range)=$half_mark rise=1
-meas tran select_up when v(xdut.select)=$high_mark rise=1
+meas tran select_up when v(xdut.xnetwork.select)=$high_mark rise=1
 let rise_delay = (select_up - range_up)*1e9
 set rise_delay = "$&rise_delay"
 
@@ -173,7 +168,7 @@ alterparam low_range=1
 reset
 tran 5p 40n
 meas tran range_down when v(range)=$half_mark fall=1
-meas tran select_down when v(xdut.select)=$low_mark fall=1
+meas tran select_down when v(xdut.xnetwork.select)=$low_mark fall=1
 let fall_delay = (select_down - range_down)*1e9
 let driver_delay = max(fall_delay, $rise_delay)
 echo "select_delay_ns = $&driver_delay"
