@@ -24,12 +24,12 @@ XCF minus out sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF
 
 * Filter the non-inverting path
 * The two-pole ladder is the all-pass lag (1.8 ns) times half the section's pole, which makes
-* the section an exact all-pass times one pole. The last capacitor includes about 0.1 pF of the
+* the section an exact all-pass times one pole. The last capacitor includes about 0.2 pF of the
 * input pair.
 XRA in ladder vss sky130_fd_pr__res_high_po w=1.41 l=1.83 $ 0.7 kohm
 XCA ladder vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6 $ 0.78 pF
 XRB ladder plus vss sky130_fd_pr__res_high_po w=1.41 l=10.95 $ 2.8 kohm, four times XRA to ease loading
-XCB plus vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.37 pF
+XCB plus vss sky130_fd_pr__cap_mim_m3_1 w=12.35 l=12.35 $ 0.3 pF
 
 * Wire loads
 Cw1 minus vss 10f

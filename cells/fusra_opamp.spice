@@ -12,39 +12,40 @@ XM1 fold_right inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=16 ad=41.76
 XM2 fold_left inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=16 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as XM1
 
 * Fold into a cascoded mirror
-* The pair works into low fold nodes (about 0.25 V), so it keeps its drain voltage at 0.15 V
-* input. The mirror is on the NMOS side, where both branches carry the same current at the same
-* drain voltages, so the stage has no systematic offset.
-XM3 fold_left mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 350 uA, short for a fast mirror pole
-XM4 fold_right mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ as XM3
+* The pair works into low fold nodes (about 0.3 V), so it keeps its drain voltage at 0.15 V
+* input. The mirror is on the NMOS side, where both branches carry the same current at nearly
+* the same drain voltages, so the stage has almost no systematic offset. The mirror and the
+* current sources above it set most of the random offset, so they are long.
+XM3 fold_left mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 350 uA, long for matching, narrow for a fast mirror pole
+XM4 fold_right mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XM3
 XMC3 mirror vcasn fold_left vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 100 uA, small fold capacitance
 XMC4 first vcasn fold_right vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMC3
 
 * Source the cascode branches
-XM8L top_left vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 units, 100 uA
-XM8R top_right vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as XM8L
+XM8L top_left vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 units, 100 uA, long for matching
+XM8R top_right vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XM8L
 XM9L mirror vcasp top_left vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2 uA/um, as XMB6
 XM9R first vcasp top_right vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as XM9L
 
 * Bias the NMOS cascodes
-* A diode at the cascodes' current density plus one unit through about 18 kohm leaves the
-* devices under them about 0.25 V of drain voltage.
+* A diode at the cascodes' current density plus one unit through about 23 kohm leaves the
+* mirror devices under them about 0.3 V of drain voltage.
 XMB3 vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
-XRB1 vcasn ncas_bottom vss sky130_fd_pr__res_high_po w=1.41 l=60 $ about 18 kohm
+XRB1 vcasn ncas_bottom vss sky130_fd_pr__res_high_po w=1.41 l=75 $ about 23 kohm
 XMB4 ncas_bottom ncas_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ density of XMC3
 
 * Bias the PMOS cascodes
 XMB5 vcasp ncas_bottom vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.25 ad=1.39 as=1.39 pd=10.18 ps=10.18 $ one unit, 20 uA
-XRB2 pcas_top vcasp vss sky130_fd_pr__res_high_po w=1.41 l=60 $ about 18 kohm
+XRB2 pcas_top vcasp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ about 24 kohm
 XMB6 pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of XM9L
 
 * Drive the output
-XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=56 ad=58 as=58 pd=400.58 ps=400.58 $ short for a small gate, the first stage has the gain
+XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.18 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ short for a small gate, the first stage has the gain
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
 
 * Compensate the loop
-XRZ first comp vss sky130_fd_pr__res_high_po w=5.73 l=6 $ about 0.37 kohm, zero near the output pole
-XCC comp out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, 340 MHz with the pair
+XRZ first comp vss sky130_fd_pr__res_high_po w=5.73 l=6.5 $ about 0.4 kohm, zero near the output pole
+XCC comp out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1.05 pF, 340 MHz with the pair
 
 * Clamp in power-down
 XMS1 first sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
