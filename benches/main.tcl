@@ -3,12 +3,13 @@
 # Reads the waveforms of an automatic-range bench and the pulse list that made them, and prints
 # the errors figure, the least range-settling margin and both baselines. The argument names the
 # bench, main (the default) or rearm, whose waveforms are NAME.txt and whose pulses are
-# tests/cases/NAME_pulses.txt.
+# tests/cases/NAME_pulses.txt. An entry of 0 pC there is no pulse but a range-change probe: its
+# forced low range records the kick that the gain switch gives dly.
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
 
 # Judge one pulse; returns a dict of its figures and its list of faults
-proc judge_pulse {waves pulse next_start vdd} {
+proc judge_pulse {waves pulse next_start vdd kick} {
     set times [pulse::column $waves time]
     set out [pulse::column $waves v(out)]
     set range [pulse::column $waves v(range)]
@@ -19,11 +20,17 @@ proc judge_pulse {waves pulse next_start vdd} {
     set stop [expr {min($start + 150e-9, $next_start - 5e-9)}]
     set faults {}
 
+    # Remove the gain switch's own kick from dly
+    # The kick is no part of the pulse. It lasts about 2 ns and sits near 1% of a pulse just
+    # above the switch point, so it is subtracted, aligned at the range's first set edge.
+    set dly_base [pulse::value_at $times $dly [expr {$start - 2e-9}]]
+    set first_set [pulse::crossing $times $select [expr {0.9 * $vdd}] rise [expr {$start - 2e-9}] $stop]
+    if {$first_set ne "" && [dict size $kick] > 0} {
+        set dly [pulse::subtract_template $times $dly [dict get $kick times] [dict get $kick values] $first_set]
+    }
+
     # Find the delayed pulse and its quiet edges
     # The pulse has arrived once dly stays more than 1% of its peak off its baseline for 1 ns.
-    # The gain switch kicks dly for about half a nanosecond as the range changes, and that kick
-    # is no part of the pulse.
-    set dly_base [pulse::value_at $times $dly [expr {$start - 2e-9}]]
     lassign [pulse::extreme max $times $dly $start [expr {$start + 80e-9}]] dly_peak_time dly_top
     set dly_peak [expr {$dly_top - $dly_base}]
     set band [expr {0.01 * $dly_peak}]
@@ -92,11 +99,46 @@ set bench [expr {$argc ? [lindex $argv 0] : "main"}]
 set folder $::env(SIGNOFF_DIR)
 set vdd $::env(SIGNOFF_VDD)
 puts "$bench: reading pulses and waveforms"
-set pulses [pulse::read_cases tests/cases/${bench}_pulses.txt]
+set entries [pulse::read_cases tests/cases/${bench}_pulses.txt]
 set waves [pulse::read_waveforms [file join $folder $bench.txt]]
-set end [lindex [pulse::column $waves time] end]
+set times [pulse::column $waves time]
+set end [lindex $times end]
+
+# Record the gain switch's kick at the first forced range change
+# The force pins change 50 ns ahead of the probe's start, and the kick is taken from 0.5 ns
+# before the select edge to 6 ns after it.
+set kick {}
+set kick_mv 0.0
+foreach entry $entries {
+    if {[dict get $entry charge_pc] != 0 || [dict get $entry force] ne "low"} {
+        continue
+    }
+    set probe [expr {[dict get $entry start_ns] * 1e-9}]
+    set select [pulse::column $waves v(xchannel.xanalog.xgain.xnetwork.select)]
+    set edge [pulse::crossing $times $select [expr {0.9 * $vdd}] rise [expr {$probe - 60e-9}] $probe]
+    if {$edge eq ""} {
+        error "the range-change probe at [dict get $entry start_ns] ns did not switch the range"
+    }
+    set dly [pulse::column $waves v(xchannel.xanalog.dly)]
+    set before [pulse::value_at $times $dly [expr {$edge - 1e-9}]]
+    set kick_times {}
+    set kick_values {}
+    for {set t -0.5e-9} {$t <= 6e-9} {set t [expr {$t + 0.05e-9}]} {
+        lappend kick_times $t
+        lappend kick_values [expr {[pulse::value_at $times $dly [expr {$edge + $t}]] - $before}]
+    }
+    set kick [dict create times $kick_times values $kick_values]
+    set kick_mv [expr {1000 * max(abs([tcl::mathfunc::max {*}$kick_values]), abs([tcl::mathfunc::min {*}$kick_values]))}]
+    break
+}
 
 # Judge each pulse
+set pulses {}
+foreach entry $entries {
+    if {[dict get $entry charge_pc] > 0} {
+        lappend pulses $entry
+    }
+}
 set results {}
 set count [llength $pulses]
 for {set i 0} {$i < $count} {incr i} {
@@ -105,7 +147,7 @@ for {set i 0} {$i < $count} {incr i} {
     } else {
         set next_start $end
     }
-    lappend results [judge_pulse $waves [lindex $pulses $i] $next_start $vdd]
+    lappend results [judge_pulse $waves [lindex $pulses $i] $next_start $vdd $kick]
 }
 
 # Compare each gain with the mean of its range
@@ -158,3 +200,4 @@ pulse::report baseline_low_v $low_base
 pulse::report baseline_step_mv [expr {1000 * ($low_base - $high_base)}]
 pulse::report gain_high_v_per_pc $mean_gain(0)
 pulse::report gain_low_v_per_pc $mean_gain(1)
+pulse::report switch_kick_mv $kick_mv

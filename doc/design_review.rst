@@ -5,11 +5,14 @@ The channel's plan was reviewed before design started, against the specification
 locked limits only. Each finding below was shown on a concrete case by hand calculation with
 ideal poles and the kit's model files, with no circuit simulation. The plan was then changed
 as the fix column says, and no limit was eased. A second review of the plan added the cases
-R2-1 to R2-4, which were taken along with the first transistor-level build.
+R2-1 to R2-4, which were taken along with the first transistor-level build. A review of that
+build, from one whole sign-off run and short diagnostic runs on the schematic, added B-1 to
+B-7.
 
 The bench or run column names what covers the finding. A bench that exists prints the figure
-named there at every corner of the sign-off run. Where the column says "later", the part is not
-built yet and stands in ``signoff/pending``.
+named there at every corner of the sign-off run, and a row named there is one of the project's
+own rows in ``signoff/fusra.toml``, beside the locked rows. Where the column says "later", the
+part is not built yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +118,17 @@ built yet and stands in ``signoff/pending``.
      - blocking
      - ``hit`` and ``busy`` reset the hold asynchronously, with no synchroniser in front, so
        the clear comes at least seven clock cycles after the last activity.
-     - The Icarus test of the logic, and the re-arm pair of ``main``.
+     - The Icarus test of the logic, the re-arm pairs of ``main``, and the ``rearm`` bench,
+       which sends the second pulse at ten phases of one clock period before the planned
+       clear (row ``rearm_pairs`` at every corner).
    * - R2-2
      - 0.3 pC gives about 6 mV above rest at the busy comparator, less than its 10 mV to
        20 mV hysteresis, so ``busy`` can stay high after a small pulse and block re-arm.
      - blocking
      - The busy comparator gets its own sense signal with enough gain that its threshold
        exceeds hysteresis plus three sigma of offset.
-     - ``switch`` prints whether ``busy`` has fallen 30 ns after a pulse. ``main`` sends a
-       0.4 pC pulse during a hold.
+     - ``switch`` prints whether ``busy`` has fallen 30 ns after a pulse (row
+       ``busy_release``). ``main`` sends a 0.4 pC pulse during a hold.
    * - R2-3
      - A pulse just above the switch point trips the range comparator at about 4 ns or later
        at ss_cold, and the set and driver add 1.2 ns, while ``dly`` may move from 4.8 ns, so
@@ -131,11 +136,72 @@ built yet and stands in ``signoff/pending``.
      - major
      - A ``hit`` that comes later than a fixed time after ``busy`` rises is refused, and that
        pulse stays in the high range, which is linear to 1.4 FS.
-     - ``main`` places pulses just above the switch point and prints ``settle_margin_ns``.
+     - ``main`` places pulses at 8.7 pC, 9.6 pC and 12.3 pC, just above the switch point of
+       each corner, and prints ``settle_margin_ns`` (row ``range_first``).
    * - R2-4
      - A -15 mV error at ``dly`` puts the high-range baseline at 0.05 V, where the op-amp's
        NMOS output device is in triode and small pulses get much less than 20 dB.
      - major
      - A small DC current drawn from the divider tap lifts the high-range baseline by about
        0.15 V.
-     - ``gain`` prints the high-range gain with +15 mV and -15 mV added at ``dly``.
+     - ``gain`` prints the high-range gain with +15 mV and -15 mV added at ``dly`` (row
+       ``gain_with_dc_error``). ``baseline`` prints the high-range baseline at every corner
+       and under mismatch (rows ``baseline_high`` and ``baseline_high_mismatch``).
+   * - B-1
+     - In the forced low range the mirror gate falls onto ``in`` at 50 pC, the common-gate
+       device enters triode and ``in`` collapses at 100 pC. The cascode gates follow the mirror
+       gate only through a 60 uA level shift, about 12 mV/ns. The charge gain at ``pre`` reads
+       4.17 mV/pC at 5 pC, 4.81 at 50 pC and 3.82 at 100 pC.
+     - blocking
+     - FIX_B1
+     - ``cgbuf`` prints ``in``, the mirror gate and the regulation output at 100 pC, and the
+       charge gain at ``pre`` from 0.3 pC to 100 pC (row ``buffer_linearity``, at most 1%).
+   * - B-2
+     - The linearity figures divided by 0.4 V, while the output reaches 0.26 V to 0.35 V at
+       the top of each range, so every printed figure was 1.2 to 1.6 times too small.
+     - blocking
+     - Each figure divides by the range's real full scale, the fitted output at 10 pC in the
+       high range and at 100 pC in the low range.
+     - ``inl`` prints ``full_scale_high_v`` and ``full_scale_low_v`` beside the rows
+       ``inl_high`` and ``inl_low``.
+   * - B-3
+     - The op-amp's DC gain is 51 dB at tt, 56 dB at ss_cold and 38 dB at ff_hot, under the
+       60 dB of DR-1. At ff_hot the pulse-peak ratio between ranges is 9.31.
+     - major
+     - FIX_B3
+     - ``stab`` prints ``dc_gain_db`` and ``gbw_mhz`` (rows ``opamp_dc_gain``, ``opamp_gbw``
+       and ``opamp_gbw_typical``). ``inl`` prints the pulse-peak ratio (row ``peak_ratio``).
+   * - B-4
+     - Each all-pass section shifts the DC level by -5.9 mV at ff_hot, the op-amp's systematic
+       offset, so ``dly`` sits 17.5 mV under ``vbl`` and the high-range baseline falls to
+       0.263 V, where small pulses lose about 4% of their gain.
+     - major
+     - FIX_B4
+     - ``baseline`` prints the DC error at ``dly`` under mismatch (row ``delay_dc_error``,
+       within 15 mV at 3 sigma, 20 samples at tt) and both baselines at every corner.
+   * - B-5
+     - The bias unit is 20.1 uA at tt, 13.7 uA at ss_cold and 31.4 uA at ff_hot, so everything
+       that a unit sets moves by -32% to +56%.
+     - minor
+     - The constant-gm bias stays, since the op-amps' bandwidth tracks it. Every current that
+       cancels another is a copy of the same unit, ratioed to what it cancels, and the README
+       states the bias and supply currents at each corner.
+     - ``bias`` prints the unit current, and ``supply`` the supply currents.
+   * - B-6
+     - The equivalent noise charge is about 100 fC, as large as the smallest input, and the
+       estimate integrated from 1 kHz without the baseline subtraction of a pulse-height
+       reading.
+     - major (stretch)
+     - None yet. The estimate is printed both ways, with each section's share below and above
+       1 MHz, and the delay line's noise is to be lowered after the core is drawn.
+     - ``noise`` prints ``enc_fc``, ``enc_reading_fc`` and each section's shares (row ``enc``,
+       stretch).
+   * - B-7
+     - Near the switch point ``hit`` is a runt (0.64 V peak at tt) or narrower (0.09 ns at
+       ff_hot) than the range flop's asynchronous set accepts (0.62 ns at the slow corner), so
+       the flop could go metastable.
+     - major
+     - FIX_B7
+     - ``switch`` sweeps charges within 0.05 pC of the switch point and prints the lowest
+       peak and narrowest width of ``hit``, with and without ``late`` (row ``hit_width``).
+       ``disc`` runs at every corner.

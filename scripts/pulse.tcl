@@ -269,3 +269,27 @@ proc pulse::sustained_departure {times values center band hold t_start t_stop} {
     }
     return ""
 }
+
+# Subtract a template, shifted by a time, from a waveform and return the new values. The
+# template's times count from its own origin; outside its span the waveform is unchanged.
+proc pulse::subtract_template {times values template_times template_values shift} {
+    if {[llength $template_times] < 2 || [llength $template_times] != [llength $template_values]} {
+        error "a template needs two or more times with a value each"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "a waveform needs a value for each time"
+    }
+    set first [expr {$shift + [lindex $template_times 0]}]
+    set last [expr {$shift + [lindex $template_times end]}]
+    set result $values
+    set count [llength $times]
+    set i [expr {$first <= [lindex $times 0] ? 0 : [pulse::index_before $times $first]}]
+    for {} {$i < $count && [lindex $times $i] <= $last} {incr i} {
+        set t [lindex $times $i]
+        if {$t >= $first} {
+            set offset [pulse::value_at $template_times $template_values [expr {$t - $shift}]]
+            lset result $i [expr {[lindex $values $i] - $offset}]
+        }
+    }
+    return $result
+}

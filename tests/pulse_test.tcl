@@ -106,6 +106,25 @@ expect_near "kick alone when the hold is short" [pulse::sustained_departure $tim
 expect_near "departure of a falling copy" [pulse::sustained_departure $times $b 0.0 0.05 1e-9 0 40e-9] 10.2e-9 1e-12
 expect_empty "no departure inside a wide band" [pulse::sustained_departure $times $a 1.0 1.5 1e-9 0 40e-9]
 
+# Remove a known kick with its template, shifted to where it happened
+set template_times {0 0.2e-9 0.4e-9 1.4e-9 2e-9}
+set template_values {0 0.3 0.25 0.25 0}
+set kicked {}
+foreach t $times v $a {
+    set extra 0.0
+    if {$t >= 5e-9 && $t <= 7e-9} {
+        set extra [pulse::value_at $template_times $template_values [expr {$t - 5e-9}]]
+    }
+    lappend kicked [expr {$v + $extra}]
+}
+expect_near "long kick taken for a departure" [pulse::sustained_departure $times $kicked 0.0 0.1 1e-9 0 40e-9] 5.1e-9 1e-12
+set cleaned [pulse::subtract_template $times $kicked $template_times $template_values 5e-9]
+expect_near "departure once the kick is removed" [pulse::sustained_departure $times $cleaned 0.0 0.1 1e-9 0 40e-9] 10.2e-9 1e-12
+expect_near "value inside the removed kick" [pulse::value_at $times $cleaned 6e-9] 0.0 1e-9
+expect_near "pulse untouched after the template" [pulse::value_at $times $cleaned 11e-9] 1.0 1e-9
+set misplaced [pulse::subtract_template $times $kicked $template_times $template_values 8e-9]
+expect_near "template in the wrong place leaves the kick" [pulse::sustained_departure $times $misplaced 0.0 0.1 1e-9 0 40e-9] 5.1e-9 1e-12
+
 # Pick the worst of unequal values in both orders
 expect_near "largest in a window, peak late" [lindex [pulse::extreme max $times $a 15e-9 28e-9] 1] 2.0 1e-9
 expect_near "smallest in a window, falling part" [lindex [pulse::extreme min $times $a 15e-9 28e-9] 1] 0.4 1e-9
@@ -138,6 +157,8 @@ expect_error "unknown column" "*no column*" {pulse::column $waves v(c)}
 expect_error "time outside" "*outside*" {pulse::value_at $times $a 1e-6}
 expect_error "line through one point" "*two or more*" {pulse::line_fit {1} {1}}
 expect_error "figure without a value" "*no numeric*" {pulse::report gain ""}
+expect_error "template of one point" "*two or more*" {pulse::subtract_template $times $a {0} {1} 0}
+expect_error "template without values" "*two or more*" {pulse::subtract_template $times $a {0 1e-9} {1} 0}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
