@@ -67,6 +67,28 @@ echo "gbw_baseline_mhz = $&gbw_baseline_mhz"
 echo "dc_gain_baseline_db = $&dc_gain_baseline"
 echo "pm_baseline_deg = $&pm_baseline"
 
+* Measure the gain where the op-amp works
+* The points are the delay line's range (0.15 V to 0.8 V at both pins), the high-range
+* baseline and peak of the gain stage, and the vbl buffer at 0.2 V.
+echo "opamp: DC gain at the working levels"
+set work_in = ( 0.15 0.2 0.4 0.6 0.8 0.2 0.26 )
+set work_out = ( 0.15 0.2 0.4 0.6 0.8 0.4 0.95 )
+set gain_min = 999
+foreach k 1 2 3 4 5 6 7
+  set level_in = $work_in[$k]
+  set level_out = $work_out[$k]
+  alter vcm dc = $level_in
+  let shift = $level_out - $level_in
+  alter vshift dc = $&shift
+  ac lin 1 1 1
+  let gv = db(v(out))
+  echo "  input $level_in V output $level_out V gain $&gv dB"
+  if gv < $gain_min
+    set gain_min = "$&gv"
+  end
+end
+echo "dc_gain_min_db = $gain_min"
+
 * Sweep input level
 echo "opamp: input range sweep, output held at 0.6 V, limits where the gain falls 6 dB"
 set input_low = 99

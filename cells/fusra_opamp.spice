@@ -40,7 +40,7 @@ XRB2 pcas_top vcasp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ about 24 kohm
 XMB6 pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of XM9L
 
 * Drive the output
-XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.18 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ short for a small gate, the first stage has the gain
+XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.18 nf=50 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ short for a small gate, wide for 0.15 V at the output
 XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
 
 * Compensate the loop
