@@ -3,7 +3,8 @@
 .subckt fusra_opamp inp inn out vbn vbp sleep awake vdd vss
 
 * Bias the tail
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
+XMT tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
+XST tail_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=600.58 ps=600.58 $ opens in power-down, about 5 mV drop
 
 * Compare the inputs
 * The wells go to vdd, not to the tail. The back bias raises the threshold, so the tail stays
@@ -41,7 +42,8 @@ XMB6 pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=
 
 * Drive the output
 XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.18 nf=50 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ short for a small gate, wide for 0.15 V at the output
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
+XM7 out vbp out_supply vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
+XSO out_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58 $ opens in power-down, about 5 mV drop
 
 * Compensate the loop
 XRZ first comp vss sky130_fd_pr__res_high_po w=5.73 l=6.5 $ about 0.4 kohm, zero near the output pole
