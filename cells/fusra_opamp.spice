@@ -3,6 +3,8 @@
 .subckt fusra_opamp inp inn out vbn vbp sleep awake vdd vss
 
 * Bias the tail
+* The lvt sources leak about 1.6 nA per unit at 85 C with their gates at vdd, so the two large
+* ones take their supply through standard-threshold headers that open in power-down.
 XMT tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
 XST tail_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=600.58 ps=600.58 $ opens in power-down, about 5 mV drop
 
