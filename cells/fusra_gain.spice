@@ -46,7 +46,7 @@ XMLO tap lift vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd
 XMLP lift sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Match the high-range pole
-XRM dly matched vss sky130_fd_pr__res_high_po w=1.41 l=17.1 $ about 4.3 kohm, peak ratio centred over the corners
+XRM dly matched vss sky130_fd_pr__res_high_po w=1.41 l=17.4 $ about 4.4 kohm, peak ratio centred over the corners
 XCM matched vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * Select the input
