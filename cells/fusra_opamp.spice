@@ -3,7 +3,10 @@
 .subckt fusra_opamp inp inn out vbn vbp sleep awake vdd vss
 
 * Bias the tail
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
+* The lvt sources leak about 1.6 nA per unit at 85 C with their gates at vdd, so the two large
+* ones take their supply through standard-threshold headers that open in power-down.
+XMT tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
+XST tail_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=600.58 ps=600.58 $ opens in power-down, about 5 mV drop
 
 * Compare the inputs
 * The wells go to vdd, not to the tail. The back bias raises the threshold, so the tail stays
@@ -40,8 +43,9 @@ XRB2 pcas_top vcasp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ about 24 kohm
 XMB6 pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of XM9L
 
 * Drive the output
-XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.18 nf=50 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ short for a small gate, the first stage has the gain
-XM7 out vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
+XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.18 nf=50 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ short for a small gate, wide for 0.15 V at the output
+XM7 out vbp out_supply vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
+XSO out_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58 $ opens in power-down, about 5 mV drop
 
 * Compensate the loop
 XRZ first comp vss sky130_fd_pr__res_high_po w=5.73 l=6.5 $ about 0.4 kohm, zero near the output pole
