@@ -12,9 +12,11 @@ Xbias pd vbn vbp sleep awake vdd 0 fusra_bias
 Vvbl vbl 0 0.2
 Vrest rest 0 1.1
 
-* Detector with pulses of 0.3 pC, 10 pC and 100 pC
+* Detector with pulses of 0.3, 1, 3, 10, 30 and 100 pC, 200 ns apart from 50 ns
 Xsipm pad det 0 sipm
-Isig det 0 dc 0 pwl(0 0 50n 0 51n 30u 60n 30u 61n 0 250n 0 251n 1m 260n 1m 261n 0 450n 0 451n 10m 460n 10m 461n 0)
+Isig det 0 dc 0 pwl(0 0 50n 0 51n 30u 60n 30u 61n 0 250n 0 251n 100u 260n 100u 261n 0
++ 450n 0 451n 300u 460n 300u 461n 0 650n 0 651n 1m 660n 1m 661n 0
++ 850n 0 851n 3m 860n 3m 861n 0 1050n 0 1051n 10m 1060n 10m 1061n 0)
 Iz 0 pad dc 0 ac 1
 Vprobe pad in 0
 Xdut in in pre sense sense_busy vbl rest vbp sleep awake vddbuf 0 fusra_cgbuf
@@ -95,27 +97,67 @@ echo "mirror_spread_pct = $&mirror_spread_pct"
 echo "in_drop_mv = $&in_drop_mv"
 
 * Pulses
-echo "cgbuf: pulses of 0.3 pC, 10 pC and 100 pC"
-save v(pre) v(sense) v(sense_busy) v(in) v(vbl) v(rest) v(vdd)
-tran 50p 700n
-meas tran pre_base avg v(pre) from=20n to=45n
-meas tran pre_top max v(pre) from=450n to=520n
-meas tran pre_low min v(pre) from=450n to=700n
-meas tran sense_10 max v(sense) from=250n to=270n
+echo "cgbuf: pulses of 0.3 pC to 100 pC"
+save v(pre) v(sense) v(sense_busy) v(in) v(vbl) v(rest) v(vdd) v(xdut.mirror) v(xdut.gate)
+tran 50p 1250n
+let gain_low = 1e9
+let gain_high = 0
+let index = 0
+foreach charge 0.3 1 3 10 30 100
+  let start = 50n+200n*index
+  let base_from = start-25n
+  let base_to = start-5n
+  let peak_to = start+60n
+  meas tran base avg v(pre) from=$&base_from to=$&base_to
+  meas tran top max v(pre) from=$&start to=$&peak_to
+  let gain = (top-base)*1e3/$charge
+  echo "cgbuf: $charge pC, pre baseline $&base V, charge gain $&gain mV/pC"
+  if gain < gain_low
+    let gain_low = gain
+  end
+  if gain > gain_high
+    let gain_high = gain
+  end
+  let index = index+1
+end
+meas tran gain_03pc_base avg v(pre) from=25n to=45n
+meas tran gain_03pc_top max v(pre) from=50n to=110n
+meas tran gain_100pc_base avg v(pre) from=1025n to=1045n
+meas tran gain_100pc_top max v(pre) from=1050n to=1110n
+let gain_03pc = (gain_03pc_top-gain_03pc_base)*1e3/0.3
+let gain_100pc = (gain_100pc_top-gain_100pc_base)*1e3/100
+let charge_gain_spread_pct = (gain_high/gain_low-1)*100
+echo "gain_03pc = $&gain_03pc"
+echo "gain_100pc = $&gain_100pc"
+echo "charge_gain_spread_pct = $&charge_gain_spread_pct"
+
+* Buffer nodes at 100 pC
+meas tran in_100pc min v(in) from=1050n to=1070n
+meas tran mirror_100pc min v(xdut.mirror) from=1050n to=1070n
+meas tran gate_100pc max v(xdut.gate) from=1050n to=1070n
+echo "in_100pc_v = $&in_100pc"
+echo "mirror_100pc_v = $&mirror_100pc"
+echo "gate_100pc_v = $&gate_100pc"
+
+* Sense and busy outputs
+meas tran pre_low min v(pre) from=50n to=1250n
+meas tran pre_top max v(pre) from=1050n to=1110n
+meas tran sense_10 max v(sense) from=650n to=670n
 meas tran busy_03 max v(sense_busy) from=50n to=80n
 meas tran busy_low min v(sense_busy) from=60n to=120n
-let pre_peak_mv = (pre_top-pre_base)*1e3
+meas tran busy_end avg v(sense_busy) from=1230n to=1250n
 let pre_max_v = pre_top
 let pre_min_v = pre_low
 let sense_10pc_mv = (sense_10-1.1)*1e3
 let busy_03pc_mv = (busy_03-1.1)*1e3
 let busy_under_mv = (busy_low-1.1)*1e3
-echo "pre_peak_mv = $&pre_peak_mv"
+let busy_end_mv = (busy_end-1.1)*1e3
 echo "pre_max_v = $&pre_max_v"
 echo "pre_min_v = $&pre_min_v"
 echo "sense_10pc_mv = $&sense_10pc_mv"
 echo "busy_03pc_mv = $&busy_03pc_mv"
 echo "busy_under_mv = $&busy_under_mv"
+echo "busy_end_mv = $&busy_end_mv"
 
 * Power-down current of the buffer alone
 echo "cgbuf: power-down"

@@ -3,39 +3,43 @@
 .subckt fusra_cgbuf in in_sense pre sense sense_busy vbl rest vbp sleep awake vdd vss
 
 * Common-gate input
-XMC mirror gate in vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ saturated at 10 mA
+XMC mirror gate in vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ saturated at 10 mA
 
 * Regulation amplifier
 * in_sense is a Kelvin wire from the pad, apart from the 10 mA path, and the loop can be broken there.
 XMA gate in_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds in near 0.6 V
 XMB gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 units, 160 uA
-XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=62.6 $ 30 kohm, sets the loop gain and so Zin
+XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=35.5 $ 17 kohm, sets the loop gain and so Zin
 XMS1 load_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Quiescent sink and its bias leg
 * The sinks run at low overdrive, so the one at pre stays saturated at 0.2 V. The pre sink is
-* one twentieth of the in and level-shift sinks together, as the mirror ratio is.
+* one twentieth of the in and level-shift sinks together, as the mirror ratio is, and a little
+* wider for its lower drain voltage.
 XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
 XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
-XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=210 l=1 nf=42 ad=60.9 as=60.9 pd=420.58 ps=420.58 $ 420 uA
-XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 60 uA for the level shift
-XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=13 l=1 nf=2 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ 1/20 of the other two, less its lower drain voltage
-XMQ6 busy_load sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33 l=1 nf=3 ad=9.57 as=9.57 pd=66.58 ps=66.58 $ 66 uA of the 96 uA busy quiescent
+XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 840 uA, most of the mirror quiescent current
+XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ 400 uA, lets the level shift slew the cascode gates
+XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.58 l=1 nf=7 ad=9.74 as=9.74 pd=67.74 ps=67.74 $ 62 uA, 1/20 of 1.24 mA
+XMQ6 busy_load sink_bias vss vss sky130_fd_pr__nfet_01v8 w=109 l=1 nf=22 ad=31.61 as=31.61 pd=218.58 ps=218.58 $ 218 uA of the 248 uA busy quiescent
 
-* Cascoded current mirror, 10 um fingers: 80 diode, 4 delay, 16 sense, 16 busy
-* Every cascode gate sits one source-gate drop below the mirror gate, so each mirror device
-* sees the same drain voltage from 0.4 mA to 10 mA. Cascode wells are tied to their sources.
-XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1600.58 ps=1600.58
-XMK1 mirror cascode top_diode top_diode sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=232 as=232 pd=1600.58 ps=1600.58
-XMP2 top_delay mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 1:20
-XMK2 pre cascode top_delay top_delay sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP3 top_sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:5, wide for matching
-XMK3 sense_load cascode top_sense top_sense sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
-XMP4 top_busy mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 1:5
-XMK4 busy_load cascode top_busy top_busy sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* Cascoded current mirror, 20 um fingers: 80 diode, 4 delay, 16 sense, 16 busy
+* The 1.24 mA quiescent current and the 1600 um diode keep the mirror gate above 0.68 V at
+* 100 pC at ss_cold. Only the cascode tops must match, so the mirror devices may leave
+* saturation at the top of the range. Cascode wells are tied to their sources.
+XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58 $ 1.24 mA to 11.6 mA
+XMK1 mirror cascode top_diode top_diode sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58
+XMP2 top_delay mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:20
+XMK2 pre cascode top_delay top_delay sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMP3 top_sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 1:5
+XMK3 sense_load cascode top_sense top_sense sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMP4 top_busy mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 1:5
+XMK4 busy_load cascode top_busy top_busy sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * Cascode gate level shift
-XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 0.4 V below mirror
+* A wide short device stays near threshold, so the diode's cascode keeps its drain voltage at
+* rest, and the 400 uA sink slews the cascode gates about 30 mV/ns.
+XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1600.58 ps=1600.58 $ about 0.5 V below mirror
 
 * Delay output load
 XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=8.13 $ 1.07 kohm, 0.53 V at 10 mA
