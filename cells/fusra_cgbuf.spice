@@ -9,37 +9,42 @@ XMC mirror gate in vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=69.6 as
 * in_sense is a Kelvin wire from the pad, apart from the 10 mA path, and the loop can be broken there.
 XMA gate in_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds in near 0.6 V
 XMB gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 units, 160 uA
-XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=35.5 $ 17 kohm, sets the loop gain and so Zin
+XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12 kohm, sets the loop gain and so Zin
 XMS1 load_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Quiescent sink and its bias leg
+* Quiescent sinks and their bias legs
 * The sinks run at low overdrive, so the one at pre stays saturated at 0.2 V. The pre sink is
-* one twentieth of the in and level-shift sinks together, as the mirror ratio is, and a little
-* wider for its lower drain voltage.
+* one twentieth of the in and level-shift sinks together, as the mirror ratio is.
 XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
 XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
 XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 840 uA, most of the mirror quiescent current
-XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ 400 uA, lets the level shift slew the cascode gates
-XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.58 l=1 nf=7 ad=9.74 as=9.74 pd=67.74 ps=67.74 $ 62 uA, 1/20 of 1.24 mA
-XMQ6 busy_load sink_bias vss vss sky130_fd_pr__nfet_01v8 w=109 l=1 nf=22 ad=31.61 as=31.61 pd=218.58 ps=218.58 $ 218 uA of the 248 uA busy quiescent
+XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ 400 uA, slews the cascode gates
+XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=1 nf=7 ad=9.74 as=9.74 pd=67.78 ps=67.78 $ 62 uA, 1/20 of 1.24 mA, and wider for its lower drain voltage
+
+* Busy sink on its own leg
+* busy_load swings by volts, and through the sink's gate-drain capacitance it would move the
+* in and level-shift sinks and add a 10% peak near 20 MHz to the mirror's transfer.
+XMQ7 busy_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
+XMQ8 busy_bias busy_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so the busy sink is small
+XMQ6 busy_load busy_bias vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=1 nf=4 ad=6.32 as=6.32 pd=44.18 ps=44.18 $ 218 uA of the 248 uA busy quiescent
 
 * Cascoded current mirror, 20 um fingers: 80 diode, 4 delay, 16 sense, 16 busy
-* The 1.24 mA quiescent current and the 1600 um diode keep the mirror gate above 0.68 V at
-* 100 pC at ss_cold. Only the cascode tops must match, so the mirror devices may leave
-* saturation at the top of the range. Cascode wells are tied to their sources.
+* The wide diode keeps the mirror gate above 0.74 V at 100 pC at ss_cold, so the common-gate
+* device keeps its drain voltage. Every PMOS of the mirror sits in one well at vdd, which also
+* raises the cascode threshold so the diode's cascode stays saturated at rest.
 XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58 $ 1.24 mA to 11.6 mA
-XMK1 mirror cascode top_diode top_diode sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58
+XMK1 mirror cascode top_diode vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58
 XMP2 top_delay mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:20
-XMK2 pre cascode top_delay top_delay sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMK2 pre cascode top_delay vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMP3 top_sense mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 1:5
-XMK3 sense_load cascode top_sense top_sense sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMK3 sense_load cascode top_sense vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 XMP4 top_busy mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 1:5
-XMK4 busy_load cascode top_busy top_busy sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
+XMK4 busy_load cascode top_busy vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * Cascode gate level shift
-* A wide short device stays near threshold, so the diode's cascode keeps its drain voltage at
-* rest, and the 400 uA sink slews the cascode gates about 30 mV/ns.
-XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1600.58 ps=1600.58 $ about 0.5 V below mirror
+* A wide short device stays near its threshold from rest to 100 pC, and the 400 uA sink slews
+* the cascode gates fast enough that the mirror devices keep their drain voltage.
+XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1600.58 ps=1600.58 $ near threshold, about 0.4 V at tt
 
 * Delay output load
 XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=8.13 $ 1.07 kohm, 0.53 V at 10 mA
@@ -61,6 +66,7 @@ XMD2 gate sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMD3 mirror awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD4 cascode awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD5 sink_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD6 busy_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Wire loads
 Cw1 in vss 20f
