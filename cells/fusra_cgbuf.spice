@@ -9,7 +9,7 @@ XMC mirror gate in vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=69.6 as
 * in_sense is a Kelvin wire from the pad, apart from the 10 mA path, and the loop can be broken there.
 XMA gate in_sense vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds in near 0.6 V
 XMB gate vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 8 units, 160 uA
-XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=25 $ 12 kohm, sets the loop gain and so Zin
+XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.7 kohm, sets the loop gain and so Zin
 XMS1 load_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Quiescent sinks and their bias legs
