@@ -48,7 +48,10 @@ XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=4
 
 * Delay output load
 XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=8.13 $ 1.07 kohm, 0.53 V at 10 mA
-XCP pre vss sky130_fd_pr__cap_mim_m3_1 w=37 l=37 $ 2.8 pF, 3 ns pole
+XCP1 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ four of 0.7 pF, 2.8 pF for a 3 ns pole
+XCP2 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCP4 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * Sense load and coupling
 XRS sense_load vss vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ 1 kohm, pole under 0.5 ns
@@ -65,18 +68,7 @@ XMD1 in sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMD2 gate sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3 mirror awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD4 cascode awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD5 sink_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD6 busy_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD5 sink_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6 busy_bias sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire loads
-Cw1 in vss 20f
-Cw2 in_sense vss 5f
-Cw3 gate vss 10f
-Cw4 mirror vss 20f
-Cw5 cascode vss 20f
-Cw6 top_diode vss 20f
-Cw7 pre vss 10f
-Cw8 sense_load vss 10f
-Cw9 busy_load vss 10f
-Cw10 sink_bias vss 5f
 .ends fusra_cgbuf
