@@ -85,12 +85,4 @@ XMD2 mirror_n awake third_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.
 XMD3 return sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD4 decide sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Wire loads
-Cw1 first_n vss 5f
-Cw2 first_p vss 5f
-Cw3 second_n vss 5f
-Cw4 second_p vss 5f
-Cw5 decide vss 5f
-Cw6 out vss 10f
-Cw7 ramp vss 5f
 .ends fusra_disc
