@@ -1,8 +1,8 @@
 # Fusra comparator layout
 #
 # Every device stands in one row on a vss rail. Each terminal rises on its own metal2 lane to a
-# metal3 track for its net in the channel above the row, so no two lanes share an x position.
-# Terminals on the body net drop into the device's guard ring instead.
+# metal3 track for its net in the channel above the transistors, so no two lanes share an x
+# position. Terminals on the body net drop into the device's guard ring instead.
 
 set root [pwd]
 file mkdir $root/build/gds $root/build/layout
@@ -17,7 +17,9 @@ puts "fusra_disc: drawing"
 set lane_width 0.28
 set track_width 0.4
 set track_pitch 0.9
-set device_gap 1.3
+set device_gap 0.6
+set well_gap 1.3
+set last_pmos 0
 set pmos_lift 1.0
 
 # Paint one rectangle
@@ -57,7 +59,7 @@ proc lane {net x y} {
 }
 
 # Place a generated cell with its lower left corner at x, y and return its box in um
-proc generate {name device parameters x y} {
+proc generate {name device parameters x y {tall 0}} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$device $name {*}$parameters
     select cell $name
@@ -71,8 +73,17 @@ proc generate {name device parameters x y} {
     set box {}
     foreach value $values {lappend box [expr {$value*0.005}]}
     global row_top
-    set row_top [expr {max($row_top, [lindex $box 3])}]
+    if {!$tall} {set row_top [expr {max($row_top, [lindex $box 3])}]}
     return $box
+}
+
+# Space devices apart
+# Separate n-wells need 1.27 um between them, so two PMOS stand further apart.
+proc gap {pmos} {
+    global device_gap well_gap last_pmos
+    set space [expr {$pmos && $last_pmos ? $well_gap : $device_gap}]
+    set last_pmos $pmos
+    return $space
 }
 
 # Place a MOSFET and route its terminals
@@ -81,6 +92,7 @@ proc generate {name device parameters x y} {
 proc mosfet {name type w l nf gate a b body x {ring 1}} {
     global pmos_lift ring_bottoms
     set pmos [string match p* $type]
+    if {$ring} {set x [expr {$x+[gap $pmos]}]}
     set parameters [sky130::sky130_fd_pr__${type}_defaults]
     dict set parameters w $w
     dict set parameters l $l
@@ -135,11 +147,13 @@ proc mosfet {name type w l nf gate a b body x {ring 1}} {
 }
 
 # Place a resistor, net a at the top end and net b at the bottom
+# Resistors reach through the channel, so their top lanes run down to the tracks.
 proc resistor {name width l a b x} {
+    set x [expr {$x+[gap 0]}]
     set parameters [sky130::sky130_fd_pr__res_high_po_${width}_defaults]
     dict set parameters l $l
     dict set parameters viagb 100
-    lassign [generate $name sky130_fd_pr__res_high_po_$width $parameters $x 0] x1 y1 x2 y2
+    lassign [generate $name sky130_fd_pr__res_high_po_$width $parameters $x 0 1] x1 y1 x2 y2
     set cx [expr {($x1+$x2)/2.0}]
     set cy [expr {($y1+$y2)/2.0}]
     set end [expr {($y2-$y1)/2.0-1.91}]
@@ -168,6 +182,7 @@ proc group_ring {x1 x2 y2} {
 # Units of one finger alternate as given in order, with a dummy at each end, inside one ring.
 proc pair {prefix type w l order nets x} {
     global ring_bottoms
+    set x [expr {$x+[gap 0]}]
     set ring_bottoms {}
     set start $x
     set x [expr {$x+0.9}]
@@ -199,79 +214,84 @@ set lanes {}
 set row_top 0.0
 set x 2.0
 
-# First stage
+# Tails and hysteresis
 puts "fusra_disc: first stage"
+set x [mosfet mt1 nfet_01v8 2 1 10 vbn vss tail1 vss [expr {$x-$device_gap}]]
+set x [mosfet mt2 nfet_01v8 2 1 5 vbn vss tail2 vss $x]
+set x [mosfet mh3 nfet_01v8 1.66 1 1 vbn vss steer vss $x]
+set x [mosfet mh2 nfet_01v8 1 0.15 1 decision_bar steer vdd vss $x]
+set x [mosfet mi4 pfet_01v8 2 0.18 1 decision_bar vdd decision vdd $x]
+set x [mosfet mi3 nfet_01v8 1 0.15 1 decision_bar vss decision vss $x]
+set x [mosfet mh1 nfet_01v8 1 0.15 1 decision steer first_n vss $x]
+
+# First and second stage pairs with their loads
 set x [resistor r1 2p85 29.5 vdd first_n $x]
-set x [resistor r2 2p85 29.5 vdd first_p [expr {$x+$device_gap}]]
+set x [resistor r2 2p85 29.5 vdd first_p $x]
 set x [pair m1 nfet_01v8 5 0.5 {A B A B B A B A} \
-    {A {inp first_n tail1} B {inn first_p tail1}} [expr {$x+$device_gap}]]
-set x [mosfet mt1 nfet_01v8 2 1 10 vbn vss tail1 vss [expr {$x+$device_gap}]]
-
-# Hysteresis
-set x [mosfet mh1 nfet_01v8 1 0.15 1 decision steer first_n vss [expr {$x+$device_gap}]]
-set x [mosfet mh2 nfet_01v8 1 0.15 1 decision_bar steer vdd vss [expr {$x+$device_gap}]]
-set x [mosfet mh3 nfet_01v8 1.66 1 1 vbn vss steer vss [expr {$x+$device_gap}]]
-
-# Second stage
+    {A {inp first_n tail1} B {inn first_p tail1}} $x]
 puts "fusra_disc: second stage"
-set x [resistor r3 1p41 34 vdd second_n [expr {$x+$device_gap}]]
-set x [resistor r4 1p41 34 vdd second_p [expr {$x+$device_gap}]]
 set x [pair m3 nfet_01v8_lvt 5 0.15 {A B B A} \
-    {A {first_p second_n tail2} B {first_n second_p tail2}} [expr {$x+$device_gap}]]
-set x [mosfet mt2 nfet_01v8 2 1 5 vbn vss tail2 vss [expr {$x+$device_gap}]]
+    {A {first_p second_n tail2} B {first_n second_p tail2}} $x]
+set x [resistor r3 1p41 34 vdd second_n $x]
+set x [resistor r4 1p41 34 vdd second_p $x]
 
-# Third stage
+# Third stage with its header
 puts "fusra_disc: third stage"
+set x [mosfet mt3 nfet_01v8 2 1 4 vbn vss tail3 vss $x]
 foreach {name gate drain} {m5a second_n mirror_p m5b second_n mirror_p m6a second_p mirror_n m6b second_p mirror_n} {
-    set x [mosfet $name nfet_01v8_lvt 4 0.15 1 $gate tail3 $drain vss [expr {$x+$device_gap}]]
+    set x [mosfet $name nfet_01v8_lvt 4 0.15 1 $gate tail3 $drain vss $x]
 }
-set x [mosfet mt3 nfet_01v8 2 1 4 vbn vss tail3 vss [expr {$x+$device_gap}]]
-foreach name {ms1a ms1b} {
-    set x [mosfet $name pfet_01v8 10 0.25 1 sleep vdd third_supply vdd [expr {$x+$device_gap}]]
+set x [mosfet md1 pfet_01v8 0.42 0.15 1 awake third_supply mirror_p vdd $x]
+foreach {name gate drain} {mp1 mirror_p mirror_p mp3a mirror_p return mp3b mirror_p return mp2 mirror_n mirror_n mp4a mirror_n decide mp4b mirror_n decide} {
+    set x [mosfet $name pfet_01v8_lvt 6 0.35 1 $gate third_supply $drain vdd $x]
 }
-foreach {name gate drain} {mp1 mirror_p mirror_p mp2 mirror_n mirror_n mp3 mirror_p return mp4 mirror_n decide} {
-    set x [mosfet $name pfet_01v8_lvt 6 0.35 1 $gate third_supply $drain vdd [expr {$x+$device_gap}]]
-}
-set x [mosfet mn1 nfet_01v8 2 0.15 1 return vss return vss [expr {$x+$device_gap}]]
-set x [mosfet mn2 nfet_01v8 2 0.15 1 return vss decide vss [expr {$x+$device_gap}]]
+set x [mosfet md2 pfet_01v8 0.42 0.15 1 awake third_supply mirror_n vdd $x]
+set x [mosfet md3 nfet_01v8 0.42 0.15 1 sleep vss return vss $x]
+set x [mosfet mn1 nfet_01v8 4 0.15 1 return vss return vss $x]
+set x [mosfet mn2 nfet_01v8 4 0.15 1 return vss decide vss $x]
+set x [mosfet md4 nfet_01v8 0.42 0.15 1 sleep vss decide vss $x]
 
-# Power-down clamps and decision inverters
+# Decision inverters, latch and output buffer
 puts "fusra_disc: logic"
-set x [mosfet md1 pfet_01v8 0.42 0.15 1 awake third_supply mirror_p vdd [expr {$x+$device_gap}]]
-set x [mosfet md2 pfet_01v8 0.42 0.15 1 awake third_supply mirror_n vdd [expr {$x+$device_gap}]]
-set x [mosfet md3 nfet_01v8 0.42 0.15 1 sleep vss return vss [expr {$x+$device_gap}]]
-set x [mosfet md4 nfet_01v8 0.42 0.15 1 sleep vss decide vss [expr {$x+$device_gap}]]
-set x [mosfet mi1 nfet_01v8 1 0.15 1 decide vss decision_bar vss [expr {$x+$device_gap}]]
-set x [mosfet mi2 pfet_01v8 2 0.18 1 decide vdd decision_bar vdd [expr {$x+$device_gap}]]
-set x [mosfet mi3 nfet_01v8 1 0.15 1 decision_bar vss decision vss [expr {$x+$device_gap}]]
-set x [mosfet mi4 pfet_01v8 2 0.18 1 decision_bar vdd decision vdd [expr {$x+$device_gap}]]
+set x [mosfet mi1 nfet_01v8 3 0.15 1 decide vss decision_bar vss $x]
+set x [mosfet mi2 pfet_01v8 6 0.18 1 decide vdd decision_bar vdd $x]
+foreach name {ml5a ml5b} {
+    set x [mosfet $name pfet_01v8 4 0.18 1 decision_bar vdd accept vdd $x]
+}
+foreach name {ml6a ml6b} {
+    set x [mosfet $name pfet_01v8 4 0.18 1 open_bar accept latch vdd $x]
+}
+set x [mosfet ml1 nfet_01v8 2 0.15 1 decision_bar latch sink vss $x]
+set x [mosfet ml2 nfet_01v8 2 0.15 1 open_bar latch sink vss $x]
+set x [mosfet ml3 nfet_01v8 2 0.15 1 latch_bar vss sink vss $x]
+set x [mosfet ml4 nfet_01v8 2 0.15 1 hold_bar vss sink vss $x]
+set x [mosfet ml7 pfet_01v8 4 0.18 1 latch_bar vdd keep vdd $x]
+set x [mosfet ml8 pfet_01v8 4 0.18 1 hold_bar keep latch vdd $x]
+set x [mosfet ml9 nfet_01v8 1 0.15 1 latch vss latch_bar vss $x]
+set x [mosfet ml10 pfet_01v8 2 0.18 1 latch vdd latch_bar vdd $x]
+set x [mosfet mi5 nfet_01v8 2 0.15 1 latch vss out_bar vss $x]
+set x [mosfet mi6 pfet_01v8 4 0.18 1 latch vdd out_bar vdd $x]
+set x [mosfet mi7 nfet_01v8 4 0.15 1 out_bar vss out vss $x]
+set x [mosfet mi8a pfet_01v8 4 0.18 1 out_bar vdd out vdd $x]
+set x [mosfet mi8b pfet_01v8 4 0.18 1 out_bar vdd out vdd $x]
 
 # Acceptance window
-set x [mosfet mw1 nfet_01v8 1 0.15 1 hold vss hold_bar vss [expr {$x+$device_gap}]]
-set x [mosfet mw2 pfet_01v8 2 0.18 1 hold vdd hold_bar vdd [expr {$x+$device_gap}]]
-set x [mosfet mw7 nfet_01v8 2 0.15 1 hold_bar vss ramp_drive vss [expr {$x+$device_gap}]]
-set x [mosfet mw8 pfet_01v8 4 0.18 1 hold_bar vdd ramp_drive vdd [expr {$x+$device_gap}]]
-set x [resistor rw 0p69 37 ramp_drive ramp [expr {$x+$device_gap}]]
-set x [mosfet mw4 nfet_01v8 2 0.15 1 hold_bar vss ramp vss [expr {$x+$device_gap}]]
-set x [mosfet mw5 nfet_01v8 1 0.15 1 ramp vss open vss [expr {$x+$device_gap}]]
-set x [mosfet mw6 pfet_01v8 2 0.18 1 ramp vdd open vdd [expr {$x+$device_gap}]]
+set x [mosfet mw1 nfet_01v8 1 0.15 1 hold vss hold_bar vss $x]
+set x [mosfet mw2 pfet_01v8 2 0.18 1 hold vdd hold_bar vdd $x]
+set x [mosfet mw6 pfet_01v8 2 0.18 1 ramp vdd open vdd $x]
+set x [mosfet mw5 nfet_01v8 1 0.15 1 ramp vss open vss $x]
+set x [mosfet mw9 nfet_01v8 1 0.15 1 open vss open_bar vss $x]
+set x [mosfet mw10 pfet_01v8 2 0.18 1 open vdd open_bar vdd $x]
+set x [mosfet mw4 nfet_01v8 2 0.15 1 hold_bar vss ramp vss $x]
+set x [mosfet mw7 nfet_01v8 2 0.15 1 hold_bar vss ramp_drive vss $x]
+set x [mosfet mw8 pfet_01v8 4 0.18 1 hold_bar vdd ramp_drive vdd $x]
+set x [resistor rw 0p69 37 ramp_drive ramp $x]
 
-# Latch and output buffer
-set x [mosfet ml1 nfet_01v8 1 0.15 1 decision accept latch_bar vss [expr {$x+$device_gap}]]
-set x [mosfet ml2 nfet_01v8 1 0.15 1 open vss accept vss [expr {$x+$device_gap}]]
-set x [mosfet ml3 nfet_01v8 1 0.15 1 latch keep latch_bar vss [expr {$x+$device_gap}]]
-set x [mosfet ml4 nfet_01v8 1 0.15 1 hold vss keep vss [expr {$x+$device_gap}]]
-set x [mosfet ml5 pfet_01v8 2 0.18 1 decision vdd pull vdd [expr {$x+$device_gap}]]
-set x [mosfet ml6 pfet_01v8 2 0.18 1 open vdd pull vdd [expr {$x+$device_gap}]]
-set x [mosfet ml7 pfet_01v8 2 0.18 1 latch pull latch_bar vdd [expr {$x+$device_gap}]]
-set x [mosfet ml8 pfet_01v8 2 0.18 1 hold pull latch_bar vdd [expr {$x+$device_gap}]]
-set x [mosfet ml9 nfet_01v8 1 0.15 1 latch_bar vss latch vss [expr {$x+$device_gap}]]
-set x [mosfet ml10 pfet_01v8 2 0.18 1 latch_bar vdd latch vdd [expr {$x+$device_gap}]]
-set x [mosfet mi5 nfet_01v8 1 0.15 1 latch vss out_bar vss [expr {$x+$device_gap}]]
-set x [mosfet mi6 pfet_01v8 2 0.18 1 latch vdd out_bar vdd [expr {$x+$device_gap}]]
-set x [mosfet mi7 nfet_01v8 2 0.15 1 out_bar vss out vss [expr {$x+$device_gap}]]
-set x [mosfet mi8 pfet_01v8 4 0.18 1 out_bar vdd out vdd [expr {$x+$device_gap}]]
-set row_end [expr {$x+$device_gap}]
+# Header of the third stage
+foreach name {ms1a ms1b ms1c ms1d ms1e ms1f} {
+    set x [mosfet $name pfet_01v8 5 0.25 1 sleep vdd third_supply vdd $x]
+}
+set row_end [expr {$x+1.3}]
 
 # Open the channel above the row
 set channel [expr {$row_top+1.5}]
@@ -343,7 +363,7 @@ dict for {net span} $extent {
 foreach entry $lanes {
     lassign $entry net lx ly
     set ty [expr {$channel+[dict get $track $net]*$track_pitch}]
-    rect m2 [expr {$lx-0.14}] [expr {$ly-0.16}] [expr {$lx+0.14}] $ty
+    rect m2 [expr {$lx-0.14}] [expr {min($ly-0.16,$ty)}] [expr {$lx+0.14}] [expr {max($ly+0.16,$ty)}]
     via2 $lx $ty
 }
 set tracks [llength [lsort -unique [dict values $track]]]
