@@ -59,7 +59,7 @@ XCS sense_load sense sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ 0.8 pF, five tim
 XRC sense rest vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 5 kohm, 4 ns coupling
 
 * Busy load and coupling
-XRB busy_load vss vss sky130_fd_pr__res_high_po w=0.69 l=31 $ 15 kohm, fifteen times the sense gain
+XRB busy_load vss vss sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kohm, twenty times the sense gain
 XCB busy_load sense_busy sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XRD sense_busy rest vss sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kohm, 20 ns coupling
 

@@ -1,10 +1,4 @@
 # Fusra input buffer layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fusra_cgbuf.tcl
-# Every device comes from the kit's generators. Device pins are joined by straight metal3
-# stubs to one metal4 track per net in a channel across the cell. The channel runs between
-# the matched PMOS block below it and the rest of the devices above it.
 
 # Start from an empty folder, so no earlier drawing is read back
 file delete -force build/mag
@@ -369,7 +363,7 @@ set x [expr {$nright + 8.0}]
 set rleft [expr {$x - 4.0}]
 foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 8.13 pre vbl
                                    xrs 2p85 7.5 sense_load vss xrc 0p69 9.5 sense rest
-                                   xrb 0p69 31 busy_load vss xrd 0p69 41.35 sense_busy rest} {
+                                   xrb 0p69 41.35 busy_load vss xrd 0p69 41.35 sense_busy rest} {
     resistor $name $width $x 125.0 $l $top $bottom
     set x [expr {$x + 6.0}]
 }
@@ -377,6 +371,8 @@ ring p $rleft 100.0 [expr {$x - 1.0}] 150.0
 pin vss m1 [expr {$rleft + 3.0}] [expr {$x - 4.0}] 100.3
 
 # Channel tracks, one a net
+# Every pin climbs or drops on a straight metal3 stub to its net's metal4 track. The channel
+# runs between the matched block with the capacitors below it and the other devices above.
 set heavy {vdd vss in mirror}
 set nets {vdd mirror cascode pre sense_load busy_load in gate vss sink_bias busy_bias
           in_sense sense sense_busy vbl rest vbp sleep awake load_top}
