@@ -86,7 +86,7 @@ proc pin {net layer x1 x2 y {step 0.05}} {
 
 # Place a MOSFET and wire its fingers
 # Even diffusion columns form terminal a and odd ones terminal b. Multi-finger devices get a
-# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter; a single
+# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter. A single
 # finger gets a metal1 arm on each side. The gates are joined by a metal1 bar at the top.
 proc fet {name model x y w l nf gate a b {wire 1}} {
     set finger [expr {double($w) / $nf}]
@@ -394,17 +394,18 @@ proc free {x y1 y2} {
     return 1
 }
 
-# Route every pin to its track
-puts "fusra_cgbuf: routing [llength $stubs] pins"
-
-# Route the pins with the least choice first
+# Order the pins with the least choice first
 proc choice {one other} {
     set a [expr {[lindex $one 3] - [lindex $one 2]}]
     set b [expr {[lindex $other 3] - [lindex $other 2]}]
     return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 set stubs [lsort -command choice $stubs]
+
+# Route every pin to its track
+puts "fusra_cgbuf: routing [llength $stubs] pins"
 set reach {}
+set missed 0
 foreach stub $stubs {
     lassign $stub net layer x1 x2 y step
     set track [dict get $tracks $net]
@@ -414,6 +415,7 @@ foreach stub $stubs {
     }
     if {$found eq ""} {
         puts "fusra_cgbuf: no room for a stub of $net at $x1 to $x2, y $y"
+        incr missed
         continue
     }
     set x $found
@@ -440,8 +442,8 @@ foreach net $nets {
     if {![dict exists $reach $net]} { continue }
     lassign [dict get $reach $net] low high
     set y [dict get $tracks $net]
-    set half [expr {$net in $heavy ? 0.6 : 0.25}]
-    rect metal4 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
+    set width [expr {$net in $heavy ? 0.6 : 0.25}]
+    rect metal4 [expr {$low - 0.3}] [expr {$y - $width}] [expr {$high + 0.3}] [expr {$y + $width}]
 }
 
 # Label the ports on their tracks
@@ -465,4 +467,10 @@ drc catchup
 puts "fusra_cgbuf: [drc list count total] Magic DRC errors"
 writeall force
 gds write ../gds/fusra_cgbuf.gds
+
+# Fail the run if a pin stayed open
+if {$missed > 0} {
+    puts "fusra_cgbuf: $missed pins left unrouted"
+    exit 1
+}
 quit -noprompt
