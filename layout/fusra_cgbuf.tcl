@@ -1,10 +1,4 @@
 # Fusra input buffer layout
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fusra_cgbuf.tcl
-# Every device comes from the kit's generators. Device pins are joined by straight metal3
-# stubs to one metal4 track per net in a channel across the cell. The channel runs between
-# the matched PMOS block below it and the rest of the devices above it.
 
 # Start from an empty folder, so no earlier drawing is read back
 file delete -force build/mag
@@ -92,7 +86,7 @@ proc pin {net layer x1 x2 y {step 0.05}} {
 
 # Place a MOSFET and wire its fingers
 # Even diffusion columns form terminal a and odd ones terminal b. Multi-finger devices get a
-# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter; a single
+# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter. A single
 # finger gets a metal1 arm on each side. The gates are joined by a metal1 bar at the top.
 proc fet {name model x y w l nf gate a b {wire 1}} {
     set finger [expr {double($w) / $nf}]
@@ -369,7 +363,7 @@ set x [expr {$nright + 8.0}]
 set rleft [expr {$x - 4.0}]
 foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 8.13 pre vbl
                                    xrs 2p85 7.5 sense_load vss xrc 0p69 9.5 sense rest
-                                   xrb 0p69 31 busy_load vss xrd 0p69 41.35 sense_busy rest} {
+                                   xrb 0p69 41.35 busy_load vss xrd 0p69 41.35 sense_busy rest} {
     resistor $name $width $x 125.0 $l $top $bottom
     set x [expr {$x + 6.0}]
 }
@@ -377,6 +371,8 @@ ring p $rleft 100.0 [expr {$x - 1.0}] 150.0
 pin vss m1 [expr {$rleft + 3.0}] [expr {$x - 4.0}] 100.3
 
 # Channel tracks, one a net
+# Every pin climbs or drops on a straight metal3 stub to its net's metal4 track. The channel
+# runs between the matched block with the capacitors below it and the other devices above.
 set heavy {vdd vss in mirror}
 set nets {vdd mirror cascode pre sense_load busy_load in gate vss sink_bias busy_bias
           in_sense sense sense_busy vbl rest vbp sleep awake load_top}
@@ -398,17 +394,18 @@ proc free {x y1 y2} {
     return 1
 }
 
-# Route every pin to its track
-puts "fusra_cgbuf: routing [llength $stubs] pins"
-
-# Route the pins with the least choice first
+# Order the pins with the least choice first
 proc choice {one other} {
     set a [expr {[lindex $one 3] - [lindex $one 2]}]
     set b [expr {[lindex $other 3] - [lindex $other 2]}]
     return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
 }
 set stubs [lsort -command choice $stubs]
+
+# Route every pin to its track
+puts "fusra_cgbuf: routing [llength $stubs] pins"
 set reach {}
+set missed 0
 foreach stub $stubs {
     lassign $stub net layer x1 x2 y step
     set track [dict get $tracks $net]
@@ -418,6 +415,7 @@ foreach stub $stubs {
     }
     if {$found eq ""} {
         puts "fusra_cgbuf: no room for a stub of $net at $x1 to $x2, y $y"
+        incr missed
         continue
     }
     set x $found
@@ -444,8 +442,8 @@ foreach net $nets {
     if {![dict exists $reach $net]} { continue }
     lassign [dict get $reach $net] low high
     set y [dict get $tracks $net]
-    set half [expr {$net in $heavy ? 0.6 : 0.25}]
-    rect metal4 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
+    set width [expr {$net in $heavy ? 0.6 : 0.25}]
+    rect metal4 [expr {$low - 0.3}] [expr {$y - $width}] [expr {$high + 0.3}] [expr {$y + $width}]
 }
 
 # Label the ports on their tracks
@@ -469,4 +467,10 @@ drc catchup
 puts "fusra_cgbuf: [drc list count total] Magic DRC errors"
 writeall force
 gds write ../gds/fusra_cgbuf.gds
+
+# Fail the run if a pin stayed open
+if {$missed > 0} {
+    puts "fusra_cgbuf: $missed pins left unrouted"
+    exit 1
+}
 quit -noprompt
