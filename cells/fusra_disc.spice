@@ -49,17 +49,17 @@ XMI4 decision decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as
 * It closes about 1 ns before the window cell's late, from the same edge and the same kit RC,
 * so a decision that is accepted here leaves the range flop a set pulse of at least that
 * length. A decision after it closes gives no output at all. With hold tied low it stays open.
-XMW1 hold_bar hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gates as the window cell
-XMW2 hold_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW1 hold_bar hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold_bar drives the ramp and the latch
+XMW2 hold_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW7 ramp_drive hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the resistor off hold
 XMW8 ramp_drive hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRW ramp_drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=37 $ 0.71 of the window cell's resistor
+XRW ramp_drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=28 $ 0.54 of the window cell's resistor
 XCW ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same capacitor as the window cell
 XMW4 ramp hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW5 open ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW6 open ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMW9 open_bar open vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMW10 open_bar open vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMW9 open_bar open vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sharp edge shortens the race with a decision
+XMW10 open_bar open vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Latch, latch = (decision and open) or (latch and hold), as one OAI gate
 * The loop regenerates a marginal decision to full swing and holds it until hold falls. It
@@ -72,8 +72,8 @@ XML5 accept decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32
 XML6 latch open_bar accept vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML7 keep latch_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML8 latch hold_bar keep vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML9 latch_bar latch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the latch node light
-XML10 latch_bar latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML9 latch_bar latch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast enough to win against a collapsing set
+XML10 latch_bar latch vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output buffer
 * Two more gates square a partial swing of the latch, so out shows no runt.

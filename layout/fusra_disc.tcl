@@ -267,8 +267,8 @@ set x [mosfet ml3 nfet_01v8 2 0.15 1 latch_bar vss sink vss $x]
 set x [mosfet ml4 nfet_01v8 2 0.15 1 hold_bar vss sink vss $x]
 set x [mosfet ml7 pfet_01v8 4 0.18 1 latch_bar vdd keep vdd $x]
 set x [mosfet ml8 pfet_01v8 4 0.18 1 hold_bar keep latch vdd $x]
-set x [mosfet ml9 nfet_01v8 1 0.15 1 latch vss latch_bar vss $x]
-set x [mosfet ml10 pfet_01v8 2 0.18 1 latch vdd latch_bar vdd $x]
+set x [mosfet ml9 nfet_01v8 2 0.15 1 latch vss latch_bar vss $x]
+set x [mosfet ml10 pfet_01v8 4 0.18 1 latch vdd latch_bar vdd $x]
 set x [mosfet mi5 nfet_01v8 2 0.15 1 latch vss out_bar vss $x]
 set x [mosfet mi6 pfet_01v8 4 0.18 1 latch vdd out_bar vdd $x]
 set x [mosfet mi7 nfet_01v8 4 0.15 1 out_bar vss out vss $x]
@@ -276,21 +276,22 @@ set x [mosfet mi8a pfet_01v8 4 0.18 1 out_bar vdd out vdd $x]
 set x [mosfet mi8b pfet_01v8 4 0.18 1 out_bar vdd out vdd $x]
 
 # Acceptance window
-set x [mosfet mw1 nfet_01v8 1 0.15 1 hold vss hold_bar vss $x]
-set x [mosfet mw2 pfet_01v8 2 0.18 1 hold vdd hold_bar vdd $x]
+set x [mosfet mw1 nfet_01v8 2 0.15 1 hold vss hold_bar vss $x]
+set x [mosfet mw2 pfet_01v8 4 0.18 1 hold vdd hold_bar vdd $x]
 set x [mosfet mw6 pfet_01v8 2 0.18 1 ramp vdd open vdd $x]
 set x [mosfet mw5 nfet_01v8 1 0.15 1 ramp vss open vss $x]
-set x [mosfet mw9 nfet_01v8 1 0.15 1 open vss open_bar vss $x]
-set x [mosfet mw10 pfet_01v8 2 0.18 1 open vdd open_bar vdd $x]
+set x [mosfet mw9 nfet_01v8 2 0.15 1 open vss open_bar vss $x]
+set x [mosfet mw10 pfet_01v8 4 0.18 1 open vdd open_bar vdd $x]
 set x [mosfet mw4 nfet_01v8 2 0.15 1 hold_bar vss ramp vss $x]
 set x [mosfet mw7 nfet_01v8 2 0.15 1 hold_bar vss ramp_drive vss $x]
 set x [mosfet mw8 pfet_01v8 4 0.18 1 hold_bar vdd ramp_drive vdd $x]
-set x [resistor rw 0p69 37 ramp_drive ramp $x]
+set x [resistor rw 0p69 28 ramp_drive ramp $x]
 
 # Header of the third stage
 foreach name {ms1a ms1b ms1c ms1d ms1e ms1f} {
     set x [mosfet $name pfet_01v8 5 0.25 1 sleep vdd third_supply vdd $x]
 }
+
 set row_end [expr {$x+1.3}]
 
 # Open the channel above the row
