@@ -46,9 +46,11 @@ XMI3 decision decision_bar vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 XMI4 decision decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Acceptance window on hold
-* It closes about 1 ns before the window cell's late, from the same edge and the same kit RC,
-* so a decision that is accepted here leaves the range flop a set pulse of at least that
-* length. A decision after it closes gives no output at all. With hold tied low it stays open.
+* It closes before the window cell's late, from the same edge and the same kit RC, so a
+* decision that is accepted here leaves the range flop a set pulse of at least 0.7 ns. A
+* decision after it closes gives no output at all. With hold tied low it stays open.
+* The resistor is sized on the extracted cell, whose wiring delays this path by about 0.5 ns,
+* so the schematic alone closes the window early and reads a higher switch point at ff_hot.
 XMW1 hold_bar hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold_bar drives the ramp and the latch
 XMW2 hold_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW7 ramp_drive hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the resistor off hold

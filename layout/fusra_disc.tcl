@@ -14,8 +14,6 @@ foreach old [glob -nocomplain *.mag] {file delete $old}
 puts "fusra_disc: drawing"
 
 # Fixed dimensions in um
-set lane_width 0.28
-set track_width 0.4
 set track_pitch 0.9
 set device_gap 0.6
 set well_gap 1.3
@@ -107,6 +105,7 @@ proc mosfet {name type w l nf gate a b body x {ring 1}} {
     set cy [expr {($y1+$y2)/2.0}]
 
     # Find stripes and gate contacts
+    # The offsets are the kit generator's own, read from the cells it draws.
     set pitch [expr {$l+0.29}]
     set middle [expr {$cy+($pmos ? -0.18 : -0.155)}]
     set top [expr {$middle+$w/2.0}]
