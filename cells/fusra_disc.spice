@@ -47,15 +47,16 @@ XMI4 decision decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as
 
 * Acceptance window on hold
 * It closes before the window cell's late, from the same edge and the same kit RC, so a
-* decision that is accepted here leaves the range flop a set pulse of at least 0.7 ns. A
+* decision that is accepted here leaves the range flop a set pulse of about 0.9 ns or more. A
 * decision after it closes gives no output at all. With hold tied low it stays open.
-* The resistor is sized on the extracted cell, whose wiring delays this path by about 0.5 ns,
-* so the schematic alone closes the window early and reads a higher switch point at ff_hot.
+* The drawn cell's wiring delays this path by about 0.5 ns, and at ff_hot the extracted cell
+* leaves 0.44 ns. A shorter resistor would restore it but refuses decisions on the schematic
+* up to 15 pC at ff_hot.
 XMW1 hold_bar hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold_bar drives the ramp and the latch
 XMW2 hold_bar hold vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMW7 ramp_drive hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the resistor off hold
 XMW8 ramp_drive hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRW ramp_drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=28 $ 0.54 of the window cell's resistor
+XRW ramp_drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=37 $ 0.71 of the window cell's resistor
 XCW ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ same capacitor as the window cell
 XMW4 ramp hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW5 open ramp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

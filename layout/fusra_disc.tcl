@@ -284,7 +284,7 @@ set x [mosfet mw10 pfet_01v8 4 0.18 1 open vdd open_bar vdd $x]
 set x [mosfet mw4 nfet_01v8 2 0.15 1 hold_bar vss ramp vss $x]
 set x [mosfet mw7 nfet_01v8 2 0.15 1 hold_bar vss ramp_drive vss $x]
 set x [mosfet mw8 pfet_01v8 4 0.18 1 hold_bar vdd ramp_drive vdd $x]
-set x [resistor rw 0p69 28 ramp_drive ramp $x]
+set x [resistor rw 0p69 37 ramp_drive ramp $x]
 
 # Header of the third stage
 foreach name {ms1a ms1b ms1c ms1d ms1e ms1f} {
