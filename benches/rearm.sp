@@ -11,7 +11,7 @@
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.dly) v(xchannel.xanalog.xgain.xnetwork.select)
-tran 0.05n 6.3u
+tran 0.05n 4.25u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
