@@ -1,9 +1,10 @@
 # Fusra build and test
 
 CONFIG := signoff/fusra.toml
+CONFIGS := signoff/fusra.toml signoff/fusra_core.toml
 CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/rearm_train.spice
 
-.PHONY: all main cases logic cosim netlist layout crossings check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist layout pictures crossings check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -36,6 +37,17 @@ build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $<
 
+# Draw the layout pictures for the documents
+PICTURES := doc/fusra_cgbuf_layout.png doc/fusra_disc_layout.png
+
+pictures: $(PICTURES)
+
+doc/fusra_cgbuf_layout.png: build/gds/fusra_cgbuf.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py fusra_cgbuf
+
+doc/fusra_disc_layout.png: build/gds/fusra_disc.gds layout/plot_disc.py
+	$(PYTHON_EXE) layout/plot_disc.py
+
 # Run the block benches at the crossing corners, outside CI
 crossings: cases logic
 	tclsh scripts/crossings.tcl
@@ -48,9 +60,13 @@ check-logic: netlist
 	tclsh tests/ctrl_reset.tcl
 	tclsh tests/ctrl_reset.tcl gates
 
-# Build everything, sign off and print the open items
-test: cases logic check-measure check-logic
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+# Build everything, sign off each configuration whole and print the open items
+test: cases logic layout check-measure check-logic
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "test: signoff run $$config"; \
+	    signoff run $$config || status=$$?; \
+	done; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -19,7 +19,7 @@ set shown {
     cgbuf {zin_ohm pm_buffer_deg charge_gain_spread_pct in_100pc_v idd_ma}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
     switch {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
-    opamp {dc_gain_db gbw_mhz pm_deg offset_mv}
+    opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
     allpass {dc_error_mv delay_ns preshoot_pct peak_linearity_pct}
     gain {gain_step_db bw_high_mhz peak_ratio baseline_high_v}
     stab {pm_high_deg pm_low_deg pm_allpass_deg pm_buffer_deg dc_gain_db gbw_mhz}
