@@ -14,11 +14,16 @@ Sense currents in the baseline reference
    string of its own, and the step reads 19.95 dB with 17.3 MHz (``ac`` bench, schematic, tt).
 
 Kick of the gain switch at ``dly``
-   When the range changes, the gain stage's input gates kick ``dly`` by about 1.6 mV for half
-   a nanosecond, which is 1% of a 50 pC pulse there. The main bench first took that kick for
-   the arrival of the delayed pulse and printed a negative settling margin. The bench now
-   takes the pulse as arrived once ``dly`` stays more than 1% of its peak away from its
-   baseline for 1 ns, and the margin at tt reads about 5 ns.
+   When the range changes, the gain stage's switches kick ``dly``. With the first op-amp the
+   kick was about 1.6 mV for half a nanosecond, and the main bench took the pulse as arrived
+   only once ``dly`` stayed more than 1% of its peak off its baseline for 1 ns. With the folded
+   cascode op-amp the fast spike is smaller, but a tail of about 0.35 mV lasts 1.5 ns, because
+   the output's 0.18 V baseline step disturbs the op-amp's input and the charge returns to
+   ``dly`` through the low range's matched resistor. That is 1% of a 9.6 pC pulse, so the
+   bench read a margin of -0.03 ns at tt where the pulse itself arrived 4 ns after the switch.
+   Each automatic-range train now starts with a forced range change and no pulse, which
+   records the kick, and the bench subtracts it at each pulse's set edge before it finds the
+   arrival. The 9.6 pC margin then reads 4.2 ns (``main`` bench, schematic, tt).
 
 Late decision window
    The window cell first raised ``late`` 1.9 ns after ``busy``, sized for the plan's delayed
@@ -32,4 +37,97 @@ A second d_cosim instance
    Two channels with d_cosim in one deck crashed ngspice, because the Verilator library holds
    one model per process. The AC and noise benches drive the analog path's range pin directly,
    and the supply bench runs the synthesised logic on the kit's standard cells.
+
+Cascode gates that could not follow the mirror
+   In the low range at 100 pC ``in`` fell to 0.13 V, because 60 uA through the level shift
+   could not pull about 10 pF of cascode gates down as fast as the 800 um mirror gate fell by
+   0.4 V. The mirror diode is now 1600 um with 1.24 mA at rest, the level shift is an 800 um
+   device at L = 0.35 with a 400 uA sink, and every mirror well is at ``vdd``. ``in`` now stays
+   at 0.60 V or more at 100 pC at every corner, and the charge gain at ``pre`` varies by 1.8%
+   to 2.3% from 0.3 pC to 100 pC (``cgbuf`` bench, schematic), against 52% to 75% before. The
+   rest is open: the level shift still draws the cascode-gate charge out of the diode current,
+   and the diode's cascode sees another drain voltage than the outputs.
+
+Busy sink on the shared sink bias
+   ``busy_load`` swings by volts, and its sink's gate-drain capacitance carried that onto the
+   bias line shared with the ``in`` and level-shift sinks, which put an 11% peak near 20 MHz into
+   the mirror at ss_cold. The busy sink now has a bias leg of its own.
+
+Linearity against a full scale never reached
+   The linearity figures divided by 0.4 V while the output reached 0.26 V to 0.35 V at the top
+   of each range. The ``inl`` bench now divides by each range's fitted output at 10 pC and at
+   100 pC and prints both full scales.
+
+Op-amp gain at 0.2 V
+   lvt NMOS devices have little intrinsic gain with 0.2 V across them, and the PMOS pair lost
+   its drain voltage at 0.15 V input, so the two-stage op-amp gave 38 dB at ff_hot. The first
+   stage is now a folded cascode with 47 dB to 56 dB of its own, and the op-amp gives 66 dB to
+   77 dB in the gain stage's loop (``stab`` bench).
+
+Systematic offset of the op-amp
+   The output device needed another gate voltage than the load mirror gave it, so each all-pass
+   section shifted the level by -5.9 mV at ff_hot. The folded cascode's mirror sits on the NMOS
+   side with equal branch currents at nearly equal drain voltages, and the section's shift is
+   now -2.4 mV at ff_hot (``allpass`` bench, schematic).
+
+Random offset at ``dly``
+   The DC error at ``dly`` under mismatch is 6.8 mV sigma at tt (``baseline`` bench, 20
+   samples), because each all-pass section doubles its op-amp's offset and one op-amp has 1.6 mV
+   to 1.85 mV sigma, 70% of it from the fold mirror. A longer mirror (L = 1.5 and 2) cost phase
+   margin or bandwidth, source degeneration reached 1.41 mV, and a 288 um pair reached 1.44 mV
+   but doubled the input capacitance and spread the pulse-peak ratio by 7.7%. The 15 mV at
+   3 sigma stays open.
+
+Pulse-peak ratio between ranges
+   38 dB of DC gain at ff_hot cost the high range about 9% of its peak. With 66 dB or more and
+   the matched RC centred on the channel's own bias, the ratio stays within 9.94 to 10.23 over
+   the corners (``inl`` bench).
+
+All-pass timing after the op-amp change
+   The larger input pair added input capacitance at ``plus`` and moved the first 1% point of
+   ``dly`` 1.8 ns earlier. The ladder's last capacitor is smaller by the same amount.
+
+Power-down leakage
+   lvt current sources with their gates at ``vdd`` leaked about 1.6 nA per unit at 85 C, each
+   off lvt load in the comparator leaked 1.2 uA with its drain clamped to ``vss``, and 0.15 um
+   logic PMOS leaked 50 nA/um. The op-amp's tail and output sources and the comparator's lvt
+   loads now sit behind standard-threshold headers that open in power-down, and the logic PMOS
+   in the comparator are 0.18 um long. The channel draws 4.8 uA in power-down at ff_hot
+   (``supply`` bench), against 10.9 uA before.
+
+Runt decisions near the switch point
+   The AC-coupled sense pulse fades before the comparator's hysteresis acts, so a pulse just
+   above the switch point gave a runt ``hit`` or one of 0.1 ns. The comparator cell now holds a
+   latch that takes a decision while its own kit-RC window is open and keeps it until ``busy``
+   falls, and two squaring gates follow the latch, because the latch alone still showed a
+   0.36 V runt. The window closes about 1 ns before ``late``, so ``late`` never cuts an
+   accepted ``hit`` short.
+
+Hysteresis at ff_hot
+   The bias unit rises 56% at ff_hot, which took the hysteresis to 22.8 mV. The steered current
+   is now 0.83 of a unit, and the hysteresis is 10.7 mV to 18.9 mV over the corners.
+
+Slow comparator after extraction
+   The first drawing needed 44 mV ns of overdrive area, because every lane ran up past the
+   43 um load resistors. The routing channel now lies above the transistors only, with the
+   devices in signal order, and the drawn comparator needs 14.8 mV ns at tt and 20.1 mV ns at
+   ss_cold.
+
+Layout script drawing over its last result
+   Magic's ``load`` read the previous run's cell from disk, and the script drew a second copy
+   over it, which shorted every net. Both layout scripts now delete the old ``.mag`` files
+   first.
+
+Switch point after the new sense gain
+   The new buffer's sense output is about 16% weaker, which moved the switch point to 11.7 pC at
+   tt and 14.8 pC at ff_hot. The threshold tap is now 0.8 of its former height above ``rest``,
+   which gives 9.46 pC, 7.99 pC and 12.06 pC at tt, ss_cold and ff_hot (``switch`` bench, core
+   extracted).
+
+High-range bandwidth at ss_cold
+   The channel reaches 12.7 MHz at ss_cold against 15 MHz. ``pre`` alone has only 24.5 MHz at
+   tt and 19.5 MHz at ss_cold, because above about 25 MHz the first all-pass section's input
+   ladder (0.7 kohm) and inverting resistor load ``pre`` in parallel with its 1.07 kohm load.
+   The folded cascode op-amp lifted the gain stage to 23.3 MHz at ss_cold, which was not
+   enough. This stays open.
 
