@@ -11,6 +11,8 @@ set config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
 set benches {bias startup cgbuf disc switch opamp allpass gain stab ac}
 set parallel 5
+set commit [exec git rev-parse --short HEAD]
+set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
 
 # Name the figures each bench shows in the report
 set shown {
@@ -85,7 +87,8 @@ puts $out ""
 puts $out "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from one run of each"
 puts $out "block bench at the crossing corners of scripts/crossings.toml, on the schematic. Each"
 puts $out "section lists the figures that the bench printed and every row that signoff reported as"
-puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
+puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+puts $out "at commit $commit$changed."
 set misses 0
 foreach bench $benches {
     puts $out ""
