@@ -30,8 +30,9 @@ part is not built yet and stands in ``signoff/pending``.
      - blocking
      - GBW of at least 300 MHz at tt and 250 MHz at ss_cold into 2 pF, DC gain of at least
        60 dB, gain stage of at least 25 MHz in both ranges at ss_cold.
-     - ``ac`` prints the gain stage's own bandwidth beside ``bw_high_mhz``. ``stab`` prints
-       GBW and DC gain.
+     - ``ac`` prints the gain stage's own bandwidth beside ``bw_high_mhz`` (row ``bw_high``).
+       ``stab`` prints GBW and DC gain (rows ``opamp_gbw``, ``opamp_gbw_typical`` and
+       ``opamp_dc_gain``).
    * - DR-2
      - The AC coupling against the input pole and the comparator's need for overdrive area
        move the switch point beyond VDD / R. At ff_hot it reached 13.3 pC to 14.6 pC against
@@ -66,7 +67,8 @@ part is not built yet and stands in ``signoff/pending``.
        SiPM model leaks through 1 Mohm, input pairs of at least 36 um2, and every peak is
        measured from the baseline of its own range.
      - ``main`` prints both baselines and the step between them. ``cgbuf`` prints the DC
-       error at ``pre``.
+       error at ``pre``. ``baseline`` prints the DC error at ``dly`` under mismatch (row
+       ``delay_dc_error``).
    * - DR-6
      - The gain stage closes at about 25 MHz at gain 10 and about 300 MHz at gain 1, so the
        pulse-peak ratio between ranges is about 7.25 instead of 10.
@@ -101,8 +103,12 @@ part is not built yet and stands in ``signoff/pending``.
      - The benches take about 60 CPU minutes, and each planted fault reruns its row at every
        corner. Four faults on whole-channel rows would add about 160 CPU minutes.
      - minor
-     - Faults aim at the ``ac``, ``stab``, ``switch`` and logic benches.
-     - Bench times in the CI log. Faults are later work.
+     - Faults aim at the ``ac``, ``stab``, ``switch`` and logic benches, and the layout fault
+       at LVS.
+     - Bench times in the CI log. The circuit faults ``divider_bottom_narrow`` (``ac``,
+       ``gain_step``) and ``compensation_to_ground`` (``stab``, ``pm_low``) and the layout
+       fault ``mirror_finger_open`` (LVS of the core) are ``[[fault]]`` entries. The logic
+       fault is later work.
    * - DR-11
      - The switch point under mismatch was read as held at every corner, where its mean would
        miss at ff_hot.
@@ -153,7 +159,9 @@ part is not built yet and stands in ``signoff/pending``.
        gate only through a 60 uA level shift, about 12 mV/ns. The charge gain at ``pre`` reads
        4.17 mV/pC at 5 pC, 4.81 at 50 pC and 3.82 at 100 pC.
      - blocking
-     - FIX_B1
+     - A 1600 um mirror diode with 1.24 mA at rest, a level shift of 800 um at L = 0.35 with a
+       400 uA sink, and every mirror well at ``vdd``, so ``in`` stays at 0.60 V or more at
+       100 pC. The charge gain still varies by about 2%, which stays open.
      - ``cgbuf`` prints ``in``, the mirror gate and the regulation output at 100 pC, and the
        charge gain at ``pre`` from 0.3 pC to 100 pC (row ``buffer_linearity``, at most 1%).
    * - B-2
@@ -168,7 +176,8 @@ part is not built yet and stands in ``signoff/pending``.
      - The op-amp's DC gain is 51 dB at tt, 56 dB at ss_cold and 38 dB at ff_hot, under the
        60 dB of DR-1. At ff_hot the pulse-peak ratio between ranges is 9.31.
      - major
-     - FIX_B3
+     - A folded cascode first stage with its mirror on the NMOS side, and the gain stage's
+       op-amp biased at twice the unit.
      - ``stab`` prints ``dc_gain_db`` and ``gbw_mhz`` (rows ``opamp_dc_gain``, ``opamp_gbw``
        and ``opamp_gbw_typical``). ``inl`` prints the pulse-peak ratio (row ``peak_ratio``).
    * - B-4
@@ -176,7 +185,8 @@ part is not built yet and stands in ``signoff/pending``.
        offset, so ``dly`` sits 17.5 mV under ``vbl`` and the high-range baseline falls to
        0.263 V, where small pulses lose about 4% of their gain.
      - major
-     - FIX_B4
+     - The folded cascode removes the systematic offset (a section shifts the level by
+       -2.4 mV at ff_hot). The random part, 6.8 mV sigma at ``dly``, stays open.
      - ``baseline`` prints the DC error at ``dly`` under mismatch (row ``delay_dc_error``,
        within 15 mV at 3 sigma, 20 samples at tt) and both baselines at every corner.
    * - B-5
@@ -201,7 +211,9 @@ part is not built yet and stands in ``signoff/pending``.
        ff_hot) than the range flop's asynchronous set accepts (0.62 ns at the slow corner), so
        the flop could go metastable.
      - major
-     - FIX_B7
+     - A latch in the comparator cell takes a decision while its own kit-RC window is open,
+       holds it until ``busy`` falls, and is squared by two gates. The window closes about
+       1 ns before ``late``.
      - ``switch`` sweeps charges within 0.05 pC of the switch point and prints the lowest
        peak and narrowest width of ``hit``, with and without ``late`` (row ``hit_width``).
        ``disc`` runs at every corner.
