@@ -26,7 +26,7 @@ XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=1 nf=7 ad=9.74 as=9.
 * in and level-shift sinks and add a 10% peak near 20 MHz to the mirror's transfer.
 XMQ7 busy_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
 XMQ8 busy_bias busy_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow, so the busy sink is small
-XMQ6 busy_load busy_bias vss vss sky130_fd_pr__nfet_01v8 w=21.8 l=1 nf=4 ad=6.32 as=6.32 pd=44.18 ps=44.18 $ 218 uA of the 248 uA busy quiescent
+XMQ6 busy_load busy_bias vss vss sky130_fd_pr__nfet_01v8 w=23.6 l=1 nf=4 ad=6.84 as=6.84 pd=47.78 ps=47.78 $ 236 uA of the 248 uA busy quiescent, 0.3 V to 1.1 V over the corners
 
 * Cascoded current mirror, 20 um fingers: 80 diode, 4 delay, 16 sense, 16 busy
 * The wide diode keeps the mirror gate above 0.74 V at 100 pC at ss_cold, so the common-gate
@@ -54,14 +54,16 @@ XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 XCP4 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * Sense load and coupling
-XRS sense_load vss vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ 1 kohm, pole under 0.5 ns
+XRS sense_load sense_foot vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ 1 kohm, pole under 0.5 ns
+XMF1 sense_foot awake vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=9 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ 9 ohm, opens in power-down
 XCS sense_load sense sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7 $ 0.8 pF, five times the comparator input
 XRC sense rest vss sky130_fd_pr__res_high_po w=0.69 l=9.5 $ 5 kohm, 4 ns coupling
 
 * Busy load and coupling
-XRB busy_load vss vss sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kohm, twenty times the sense gain
-XCB busy_load sense_busy sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-XRD sense_busy rest vss sky130_fd_pr__res_high_po w=0.69 l=41.35 $ 20 kohm, 20 ns coupling
+XRB busy_load busy_foot vss sky130_fd_pr__res_high_po w=0.35 l=39.24 $ 40 kohm, against the cascode's own output resistance
+XMF2 busy_foot awake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.3 kohm, opens in power-down
+XCB busy_load sense_busy sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF
+XRD sense_busy rest vss sky130_fd_pr__res_high_po w=0.35 l=39.24 $ 40 kohm, 20 ns coupling with a light load on busy_load
 
 * Power-down clamps
 XMD1 in sleep vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -293,7 +293,7 @@ proc cap {name x y w l top bottom} {
 puts "fusra_cgbuf: capacitors"
 set x 3.0
 foreach {name size top bottom} {xcs 19.7 sense_load sense xcp1 18.5 pre vss xcp2 18.5 pre vss
-                                xcp3 18.5 pre vss xcp4 18.5 pre vss xcb 22 busy_load sense_busy} {
+                                xcp3 18.5 pre vss xcp4 18.5 pre vss xcb 15.6 busy_load sense_busy} {
     set x [expr {$x + $size / 2 + 1.0}]
     cap $name $x [expr {-2.5 - $size / 2}] $size $size $top $bottom
     set x [expr {$x + $size / 2 + 2.5}]
@@ -307,11 +307,13 @@ set end [row 4.0 104.0 {
     {xmq2 nfet_01v8 10 1 2 sink_bias sink_bias vss}
     {xmq5 nfet_01v8 33.6 1 7 sink_bias vss pre}
     {xmq8 nfet_01v8 2 1 1 busy_bias vss busy_bias}
-    {xmq6 nfet_01v8 21.8 1 4 busy_bias vss busy_load}
+    {xmq6 nfet_01v8 23.6 1 4 busy_bias vss busy_load}
     {xmd1 nfet_01v8 2 0.15 1 sleep vss in}
     {xmd2 nfet_01v8 1 0.15 1 sleep vss gate}
     {xmd5 nfet_01v8 1 0.15 1 sleep vss sink_bias}
     {xmd6 nfet_01v8 1 0.15 1 sleep vss busy_bias}
+    {xmf1 nfet_01v8 54 0.15 9 awake vss sense_foot}
+    {xmf2 nfet_01v8 2 0.15 1 awake vss busy_foot}
     {xmq4 nfet_01v8 200 1 40 sink_bias vss cascode}
 }]
 row 4.0 113.0 {
@@ -362,8 +364,8 @@ puts "fusra_cgbuf: resistors"
 set x [expr {$nright + 8.0}]
 set rleft [expr {$x - 4.0}]
 foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 8.13 pre vbl
-                                   xrs 2p85 7.5 sense_load vss xrc 0p69 9.5 sense rest
-                                   xrb 0p69 41.35 busy_load vss xrd 0p69 41.35 sense_busy rest} {
+                                   xrs 2p85 7.5 sense_load sense_foot xrc 0p69 9.5 sense rest
+                                   xrb 0p35 39.24 busy_load busy_foot xrd 0p35 39.24 sense_busy rest} {
     resistor $name $width $x 125.0 $l $top $bottom
     set x [expr {$x + 6.0}]
 }
@@ -375,7 +377,8 @@ pin vss m1 [expr {$rleft + 3.0}] [expr {$x - 4.0}] 100.3
 # runs between the matched block with the capacitors below it and the other devices above.
 set heavy {vdd vss in mirror}
 set nets {vdd mirror cascode pre sense_load busy_load in gate vss sink_bias busy_bias
-          in_sense sense sense_busy vbl rest vbp sleep awake load_top}
+          in_sense sense sense_busy vbl rest vbp sleep awake load_top
+          sense_foot busy_foot}
 set tracks {}
 for {set k 0} {$k < [llength $nets]} {incr k} {
     dict set tracks [lindex $nets $k] [expr {58.0 + 2.0 * $k}]
