@@ -32,7 +32,7 @@ set shown {
 proc start {bench} {
     global config corners jobs
     set command [list sh -c "for corner in $corners; do \
-        signoff sim $config $bench --corner \$corner 2>&1; echo \"== \$corner \$?\"; done"]
+        signoff sim $config $bench --corner \$corner --samples 0 2>&1; echo \"== \$corner \$?\"; done"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $bench $channel]
