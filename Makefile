@@ -49,7 +49,7 @@ doc/fusra_disc_layout.png: build/gds/fusra_disc.gds layout/plot_disc.py
 	$(PYTHON_EXE) layout/plot_disc.py
 
 # Run the block benches at the crossing corners, outside CI
-crossings: cases logic
+crossings: cases logic layout
 	tclsh scripts/crossings.tcl
 
 # Run the project's own tests

@@ -10,7 +10,7 @@ cd $root
 set config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
 set benches {bias startup cgbuf disc switch opamp allpass gain stab ac}
-set parallel 5
+set parallel 2
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
 
