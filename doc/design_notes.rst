@@ -44,9 +44,8 @@ Cascode gates that could not follow the mirror
    0.4 V. The mirror diode is now 1600 um with 1.24 mA at rest, the level shift is an 800 um
    device at L = 0.35 with a 400 uA sink, and every mirror well is at ``vdd``. ``in`` now stays
    at 0.60 V or more at 100 pC at every corner, and the charge gain at ``pre`` varies by 1.8%
-   to 2.3% from 0.3 pC to 100 pC (``cgbuf`` bench, schematic), against 52% to 75% before. The
-   rest is open: the level shift still draws the cascode-gate charge out of the diode current,
-   and the diode's cascode sees another drain voltage than the outputs.
+   to 2.3% from 0.3 pC to 100 pC (``cgbuf`` bench, schematic, first round), against 20% to 75%
+   before. The rest is open (see the offset at ``pre`` below).
 
 Busy sink on the shared sink bias
    ``busy_load`` swings by volts, and its sink's gate-drain capacitance carried that onto the
@@ -125,9 +124,38 @@ Switch point after the new sense gain
    extracted).
 
 High-range bandwidth at ss_cold
-   The channel reaches 12.7 MHz at ss_cold against 15 MHz. ``pre`` alone has only 24.5 MHz at
+   The channel reached 12.7 MHz at ss_cold against 15 MHz. ``pre`` alone had only 24.5 MHz at
    tt and 19.5 MHz at ss_cold, because above about 25 MHz the first all-pass section's input
-   ladder (0.7 kohm) and inverting resistor load ``pre`` in parallel with its 1.07 kohm load.
-   The folded cascode op-amp lifted the gain stage to 23.3 MHz at ss_cold, which was not
-   enough. This stays open.
+   ladder (0.7 kohm) and its 2 kohm inverting resistor loaded ``pre`` beside its 1.07 kohm
+   load, and the gain stage closed at 23.3 MHz at ss_cold. The all-pass network now runs at
+   twice its impedance (4 kohm and 1.4 kohm, with half the capacitance), and the gain stage's
+   op-amp takes a bias of its own at twice the unit, with the matched RC recentred. The ``ac``
+   bench read 15.7 MHz at ss_cold with the core extracted, and the all-pass sections' first 1%
+   point moved later, to 10.5 ns at ss_cold.
 
+Busy output over the corners
+   0.3 pC gave 29.6 mV at ``busy_load`` at ff_hot, under the 31 mV busy threshold there. The
+   output's DC level is the difference of two large currents times its load, and at ff_hot the
+   busy mirror device sits at the edge of triode, which limits the output's own resistance to
+   about 24 kohm. The busy load is now 40 kohm with a 0.5 pF, 40 kohm coupling, and the sink is
+   retuned, which gives 45.3 mV, 40.9 mV and 35.6 mV at tt, ss_cold and ff_hot (``cgbuf``
+   bench, extracted). A sink with DC feedback that holds the load's level would give margin at
+   every corner and is not drawn yet.
+
+Leakage of the buffer's wide outputs
+   The wide lvt sense and busy outputs leaked 1.65 uA at ff_hot into their grounded loads.
+   Standard-threshold footers under both loads open in power-down, so the outputs rise and
+   lose their drain voltage, and the buffer draws 0.47 uA in power-down at ff_hot.
+
+Offset at ``pre`` and the remaining charge-gain spread
+   The diode's cascode runs at about 0.2 V across it and the output cascodes at up to 1.5 V,
+   so their drain-induced threshold shift lowers the outputs' top nodes by up to 47 mV. With
+   the mirror devices near triode at ff_hot, the delay output carries 9.4% more than a
+   twentieth of the diode current there, which leaves 9.6 mV at ``pre`` and a charge-gain
+   spread of 2.2% to 3.4% (``cgbuf`` bench, extracted). Attempts that did not close it: a
+   cascode bias leg of its own at ``pre`` (6 mV to 14 mV of offset), the mirror at L = 0.35
+   (0.4% at tt, 8.7% at ff_hot), a cascode pull-down driven from the signal (4.4%), the level
+   shift's well at ``vdd`` (2.4% to 2.9%), cascodes at L = 1 with a smaller level shift (7% to
+   29%), and cascode widths of 800 um to 2400 um with level-shift sinks of 200 uA to 800 uA. It
+   needs more gate-source headroom in the mirror, or cascodes that hold every mirror device's
+   drain voltage equal.

@@ -61,48 +61,94 @@ Every figure below comes from one whole `signoff run signoff/fusra.toml` of `mak
 
 | Pin | Type | Description |
 |---|---|---|
-| in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.6 V. |
-| out | analog out | Pulse into the ADC's 2 pF. Full scale is 0.4 V above the baseline of its range. |
+| in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.65 V. |
+| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, about 0.29 V at tt (the `inl` bench prints both at each corner). |
 | range | digital out | 1 when the pulse is amplified at 0 dB. |
 | pd | digital in | Power-down, active high. It resets the logic and stops its clock. |
 | clk | digital in | 40 MHz clock for the re-arm timer. |
 | force0, force1 | digital in | force[1:0] of 00 or 11 is automatic, 01 holds the high range, 10 holds the low range. |
 | vdd, vss | supply | 1.7 V to 1.9 V, -20 C to 85 C. |
 
+The high-range baseline lies about 0.18 V above the low-range baseline (0.2 V), so that the
+gain stage's output device stays saturated under a preshoot. Every figure of the
+specification that is given "of full scale" divides by the full scale that the output really
+reaches at that corner, because the delay line and the gain stage's bandwidth keep the output
+under the 0.4 V of the plan.
+
+## Bias and supply currents
+
+The bias generator is a constant-gm beta multiplier, so its unit follows the kit's resistors
+and mobility over the corners, and the op-amps' bandwidth follows it. Every current that cancels
+another (the quiescent sinks at `in`, at the level shift and at `pre`) is a copy of the same
+unit and is ratioed to what it cancels. The figures below come from `signoff sim` runs of the
+`bias` bench on the schematic, and from the `supply` bench of the sign-off run named under
+Results.
+
+| Current | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bias unit (uA) | 20.1 | 13.7 | 31.4 |
+| Bias generator (uA) | 184 | 127 | 286 |
+| Channel, idle (mA) | IQ_TT | | |
+| Channel, power-down (uA) | | | IPD_FF |
+
 ## How it works
 
-The detector draws its current out of `in`. An NMOS regulated common-gate stage holds `in` near
-0.6 V and passes the current to a cascoded pfet_01v8_lvt mirror. Its 1:20 output drives the
+The detector draws its current out of `in`. An NMOS regulated common-gate stage holds `in`
+near 0.65 V and passes the current to a cascoded pfet_01v8_lvt mirror whose diode carries
+1.24 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives the
 `pre` load, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns pole. A sink from
 the input stage's bias leg removes the quiescent current at `pre`, so the DC level at `dly`
-stays at `vbl`. A 1:10 output drives the sense load, AC-coupled into the range comparator, and
-a 1:5 output with a larger load drives the busy comparator, so a pulse of 0.3 pC already sets
-`busy`. Three all-pass sections delay `pre` by about 19 ns. The gain stage is a non-inverting
-two-stage op-amp whose divider of nine units over one stays connected in both ranges, and a
-transmission gate at the inverting input selects the tap or the output. In the low range the
-non-inverting input takes `dly` through an RC matched to the high range's closed-loop pole, so a
-pulse has the same shape in both ranges.
+stays at `vbl`. A 1:5 output drives the sense load, AC-coupled into the range comparator, and
+a second 1:5 output with a 40 kohm load drives the busy comparator, so a pulse of 0.3 pC
+already sets `busy`. Both loads open in power-down.
 
-The logic (`rtl/fusra_ctrl.sv`) sets `range` through an asynchronous set on the rising edge of
-`hit`. It refuses a `hit` that comes while `late` is high, which `fusra_window` raises a fixed
-RC delay after `busy` rises, so a pulse whose decision comes too late stays in the high range.
-Each `hit` and each `busy` reset a chain of eight quiet flops directly, and `range` clears once
-the chain is full, so the gain changes back at least seven clock cycles after the last
-activity. Two pulses closer than about 50 ns share the delay line, and a pulse under the busy
-threshold (about 0.3 pC) can still meet a re-arm. These pile-up cases are outside the
-guarantee.
+Three all-pass sections delay `pre` by about 19 ns. Each is a folded cascode op-amp with an
+inverting path of 4 kohm and a two-pole ladder, which loads `pre` lightly enough to keep the
+high range's bandwidth. The gain stage is a non-inverting op-amp, biased at twice the unit,
+whose divider of nine units over one stays connected in both ranges, and a transmission gate at
+the inverting input selects the tap or the output. In the low range the non-inverting input
+takes `dly` through an RC matched to the high range's closed-loop pole, so a pulse has the same
+shape in both ranges.
+
+The range comparator holds a latch. It takes a decision while its own kit-RC window, started
+by `busy`, is open, and keeps it until `busy` falls, so a pulse just above the switch point
+gives a full-swing `hit` and a later decision gives none. The logic (`rtl/fusra_ctrl.sv`) sets
+`range` through an asynchronous set on `hit`, and refuses a `hit` that comes while `late` is
+high, which `fusra_window` raises about 1 ns after the comparator's window has closed. Each
+`hit` and each `busy` reset a chain of eight quiet flops directly, and `range` clears once the
+chain is full, so the gain changes back at least seven clock cycles after the last activity.
+Two pulses closer than about 50 ns share the delay line, and a pulse under the busy threshold
+(about 0.3 pC) can still meet a re-arm. These pile-up cases are outside the guarantee.
+
+## Layout
+
+The core, `fusra_cgbuf` and `fusra_disc`, is drawn by one Magic Tcl script each under
+`layout/`, from the kit's device generators. The buffer's mirror is a common centroid of 29
+four-finger units with a dummy at each end inside one ring, and each comparator pair is
+interdigitated with dummies inside its own ring. `make layout` writes the GDS into
+`build/gds/`, and every transistor row of both configurations simulates these two cells from
+their extracted layout. The pictures are drawn by `make pictures`.
+
+| Cell | Area (um2) | Picture |
+|---|---|---|
+| fusra_cgbuf | AREA_CGBUF | `doc/fusra_cgbuf_layout.png` |
+| fusra_disc | AREA_DISC | `doc/fusra_disc_layout.png` |
 
 ## Using the project
 
 You need ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
-`read_slang`, tclsh, and the SKY130 kit under `$PDK_ROOT`. You also need `signoff`, the
+`read_slang`, tclsh, Magic and Netgen, KLayout's Python module in `$PYTHON_EXE` for the
+pictures, and the SKY130 kit under `$PDK_ROOT`. You also need `signoff`, the
 project's sign-off tool. Its last line gives the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Builds the logic library for d_cosim and runs the main bench at tt, printing its figures. |
-| `make test` | Builds everything from source, runs the project's own tests, runs `signoff run signoff/fusra.toml` whole and prints `signoff/pending`. |
+| `make test` | Builds everything from source, draws the core, runs the project's own tests, runs `signoff run` whole on `signoff/fusra.toml` and `signoff/fusra_core.toml`, and prints `signoff/pending`. |
+| `make layout` | Draws the core's GDS into `build/gds/` with Magic. |
+| `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
+| `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
 | `make check-measure` | Tests the pulse measurements of the benches on signals with known answers. |
 | `make check-logic` | Runs the Icarus test of the logic on the RTL and on the synthesised netlist. |
 
@@ -113,9 +159,10 @@ off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pendin
 | Folder | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block. `fusra_channel.spice` is the top. |
+| `layout/` | The Magic Tcl scripts of the core and the picture scripts. |
 | `rtl/` | The range logic and its d_cosim wrapper. |
 | `benches/` | ngspice decks, one a bench, and the Tcl measurements that read their waveforms. |
 | `scripts/` | Logic builds, the pulse-train writer and the measurement procedures. |
-| `tests/` | The project's own tests. `tests/cases/` holds the pulse lists of the benches. |
+| `tests/` | The project's own tests. `tests/cases/` holds the pulse lists of the benches, and `tests/faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
-| `doc/` | The design review and the design notes. |
+| `doc/` | The design review, the design notes, the crossing report and the layout pictures. |
