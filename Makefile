@@ -45,8 +45,8 @@ pictures: $(PICTURES)
 doc/fusra_cgbuf_layout.png: build/gds/fusra_cgbuf.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py fusra_cgbuf
 
-doc/fusra_disc_layout.png: build/gds/fusra_disc.gds layout/plot_disc.py
-	$(PYTHON_EXE) layout/plot_disc.py
+doc/fusra_disc_layout.png: build/gds/fusra_disc.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py fusra_disc 1600 420
 
 # Run the block benches at the crossing corners, outside CI
 crossings: cases logic layout

@@ -4,11 +4,13 @@ import sys
 
 import klayout.lay as lay
 
-# Read the arguments
+# Read the arguments: cell name, then width and height in pixels
 cell = sys.argv[1] if len(sys.argv) > 1 else "fusra_cgbuf"
+width, height = (int(v) for v in sys.argv[2:4]) if len(sys.argv) > 3 else (900, 900)
 gds = f"build/gds/{cell}.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else f"doc/{cell}_layout.png"
-window = [float(v) for v in sys.argv[3:7]] if len(sys.argv) > 6 else None
+png = f"doc/{cell}_layout.png"
+if not os.path.exists(gds):
+    sys.exit(f"plot: no layout at {gds}, run make layout first")
 print(f"plot: reading {gds}")
 
 # Load the cell with the kit's layer colours
@@ -18,13 +20,13 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-if window:
-    import klayout.db as db
-    view.zoom_box(db.DBox(*window))
-else:
-    view.zoom_fit()
+view.zoom_fit()
 
 # Write a small picture
-os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-view.save_image(png, 900, 900)
-print(f"plot: wrote {png}, {os.path.getsize(png) // 1024} kB")
+# A white background compresses well and keeps the file under 200 kB.
+os.makedirs(os.path.dirname(png), exist_ok=True)
+view.save_image(png, width, height)
+size = os.path.getsize(png)
+print(f"plot: wrote {png}, {size // 1024} kB")
+if size > 200 * 1024:
+    sys.exit("plot: image over 200 kB")
