@@ -10,7 +10,7 @@ cd $root
 set config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
 set benches {bias startup cgbuf disc switch opamp allpass gain stab ac}
-set parallel 2
+set parallel 3
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
 
@@ -32,7 +32,7 @@ set shown {
 proc start {bench} {
     global config corners jobs
     set command [list sh -c "for corner in $corners; do \
-        signoff sim $config $bench --corner \$corner --samples 0 2>&1; echo \"== \$corner \$?\"; done"]
+        signoff sim $config $bench --corner \$corner --samples 0 --out build/crossings/$bench/\$corner 2>&1; echo \"== \$corner \$?\"; done"]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     fileevent $channel readable [list collect $bench $channel]
@@ -65,7 +65,7 @@ while {[llength $queue] > 0 || $running > 0} {
 
 # Read one figure of a run from its log
 proc figure {bench corner name} {
-    set log [file join build signoff crossings.sim.$bench spec $bench $corner run.log]
+    set log [file join build crossings $bench $corner spec $bench $corner run.log]
     if {![file readable $log]} {
         return "no log"
     }
@@ -85,7 +85,8 @@ puts $out "Crossing corners"
 puts $out "================"
 puts $out ""
 puts $out "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from one run of each"
-puts $out "block bench at the crossing corners of scripts/crossings.toml, on the schematic. Each"
+puts $out "block bench at the crossing corners of scripts/crossings.toml, with the core simulated from"
+puts $out "its extracted layout and the other blocks from their schematics. Each"
 puts $out "section lists the figures that the bench printed and every row that signoff reported as"
 puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
 puts $out "at commit $commit$changed."
