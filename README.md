@@ -26,36 +26,67 @@ powered down between spills.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/fusra.toml` of `make test` on a clean clone, on the schematic (no layout is extracted yet), at tt, ss_cold and ff_hot. Worst is the worst corner or sample, and rows marked missed stand in `signoff/pending`. The stretch ENC figure integrates the output noise from 1 kHz to 1 GHz with no baseline subtraction, so it includes the low-frequency noise of the delay line.
+Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of
+commit 997b2b6, with `fusra_cgbuf` and `fusra_disc` simulated from their extracted layout and
+every other block from its schematic, at tt, ss_cold and ff_hot. Worst is the worst corner or
+sample, and rows marked missed stand in `signoff/pending` with their reason. The core's own
+configuration, `signoff/fusra_core.toml`, passed whole in the same run (zero DRC errors, LVS
+matched, switch_core met at every corner, its layout fault caught), and both circuit faults of
+`signoff/fusra.toml` were caught. The stretch ENC figure integrates the output noise from
+1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also prints the reading of
+peak minus pre-pulse baseline (about 1.4 times larger). The rows marked with a finding in
+parentheses are the project's own, beside the locked rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 19.701 | dB | ff_hot | 19.701 | 19.959 | met on the schematic |
-| Integral nonlinearity, high range, of full scale | at most 2 | 0.76899 | % | tt | 0.40233 | 0.76899 | met on the schematic |
-| Integral nonlinearity, low range, of full scale | at most 2 | 2.5469 | % | tt | 1.8284 | 2.5469 | missed on the schematic |
-| -3 dB bandwidth, high range | at least 15 | 13.624 | MHz | ss_cold | 13.624 | 20.651 | missed on the schematic |
-| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.0413 | pC | tt, 3sigma of 20 samples | 8.0413 | 10.834 | met on the schematic |
-| Range switch point at every corner | at least 6.5, at most 13.5 | 12.062 | pC | ff_hot | 8.5625 | 12.062 | met on the schematic |
-| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.43025 | us | ss_cold | 0.17874 | 0.43025 | met on the schematic |
-| Quiescent supply current | at most 18 | 11.439 | mA | tt | 11.439 | 11.439 | met on the schematic |
-| Power-down supply current | at most 10 | 10.943 | uA | ff_hot | 10.943 | 10.943 | missed on the schematic |
-| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 106.07 | fC | ff_hot | 94.882 | 106.07 | missed on the schematic (stretch) |
-| Integral nonlinearity, high range (stretch) | at most 1 | 0.76899 | % | tt | 0.40233 | 0.76899 | met on the schematic (stretch) |
-| Integral nonlinearity, low range (stretch) | at most 1 | 2.5469 | % | tt | 1.8284 | 2.5469 | missed on the schematic (stretch) |
-| Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 4 |  | tt | 4 | 4 | missed on the schematic |
-| Whole channel, auto-ranging pulse train, every corner | at most 0 | 7 |  | ff_hot | 4 | 7 | missed on the schematic |
-| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.5138 | ns | ss_cold | 3.5138 | 4.9985 | met on the schematic |
-| Phase margin, gain stage at ratio 10 | at least 45 | 88.16 | deg | tt | 88.16 | 88.797 | met on the schematic |
-| Phase margin, gain stage at ratio 1 | at least 45 | 69.892 | deg | tt | 69.892 | 73.264 | met on the schematic |
-| Phase margin, worst all-pass section | at least 45 | 91.949 | deg | ff_hot | 91.949 | 100.73 | met on the schematic |
-| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 55.299 | deg | tt | 55.299 | 62.258 | met on the schematic |
-| Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Behavioural model against transistors, output peak over 20 charges | at most 3 |  | % |  |  |  | not measured |
-| Self-checking bench around the behavioural model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 19.8554 | dB | ff_hot | 19.855 | 20.041 | met, core extracted |
+| Integral nonlinearity, high range, of full scale | at most 2.0 | 0.387458 | % | ss_cold | 0.095442 | 0.38746 | met, core extracted |
+| Integral nonlinearity, low range, of full scale | at most 2.0 | 0.86052 | % | ff_hot | 0.33743 | 0.86052 | met, core extracted |
+| -3 dB bandwidth, high range | at least 15.0 | 15.7196 | MHz | ss_cold | 15.72 | 26.806 | met, core extracted |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8.0, at most 12.0 | 8.558978 | pC | tt, 3sigma of 20 samples | 8.559 | 10.171 | met, core extracted |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 7.85156 | pC | ss_cold | 7.8516 | 12.035 | met, core extracted |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2.0 | 0.47274 | us | ss_cold | 0.21524 | 0.47274 | met, core extracted |
+| Quiescent supply current | at most 18.0 | 14.0599 | mA | tt | 14.0599 | 14.0599 | met, core extracted |
+| Power-down supply current | at most 10.0 | 3.10748 | uA | ff_hot | 3.10748 | 3.10748 | met, core extracted |
+| Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Whole channel, auto-ranging pulse train, every corner | at most 0 | 1 |  | ff_hot | 0 | 1 | missed, core extracted |
+| Range settled before the delayed pulse reaches the gain stage | at least 0.0 | 3.75184 | ns | ff_hot | 3.7518 | 5.7345 | met, core extracted |
+| Phase margin, gain stage at ratio 10 | at least 45.0 | 89.0797 | deg | tt | 89.08 | 90.91 | met, core extracted |
+| Phase margin, gain stage at ratio 1 | at least 45.0 | 59.0911 | deg | ss_cold | 59.091 | 79.49 | met, core extracted |
+| Phase margin, worst all-pass section | at least 45.0 | 90.3736 | deg | ff_hot | 90.374 | 100.4 | met, core extracted |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45.0 | 56.9037 | deg | tt | 56.904 | 62.04 | met, core extracted |
+| Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core extracted |
+| Behavioural model against transistors, output peak over 20 charges | at most 3.0 |  | % |  |  |  | not built, pending |
+| Self-checking bench around the behavioural model | at most 0 |  |  |  |  |  | not built, pending |
+| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not built, pending |
+| Worst slack, slow corner | at least 0.0 |  | ns |  |  |  | not built, pending |
+| Worst slack, fast corner | at least 0.0 |  | ns |  |  |  | not built, pending |
+| Violations after detailed routing | at most 0 |  |  |  |  |  | not built, pending |
+| Charge gain at pre from 0.3 pC to 100 pC, largest over smallest (B-1) | at most 1.0 | 3.36078 | % | ss_cold | 2.202 | 3.3608 | missed, core extracted |
+| Input impedance at rest (DR-2, DR-8) | at least 4.0, at most 6.0 | 7.31983 | ohm | ss_cold | 3.1687 | 7.3198 | missed, core extracted |
+| Op-amp DC gain in the gain stage's loop (B-3) | at least 60.0 | 36.9222 | dB | ff_hot | 36.922 | 79.549 | missed, core extracted |
+| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250.0 | 342.491 | MHz | ff_hot | 342.49 | 591.28 | met, core extracted |
+| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300.0 | 539.311 | MHz | tt | 539.311 | 539.311 | met, core extracted |
+| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15.0, at most 15.0 | -28.41415 | mV | tt, 3sigma of 20 samples | -28.414 | 25.73 | missed, core extracted |
+| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.330158 | V | ss_cold | 0.33016 | 0.442 | met, core extracted |
+| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.08631254 | V | tt, 3sigma of 20 samples | 0.086313 | 0.66207 | missed, core extracted |
+| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 19.7081 | dB | ff_hot | 19.708 | 20.044 | met, core extracted |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.181 |  | ss_cold | 10.049 | 10.181 | met, core extracted |
+| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.06227 | ns | ff_hot | 1.0623 | 2.3394 | met, core extracted |
+| Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core extracted |
+| Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Equivalent noise charge, high range, estimated from .noise on the schematic (stretch) | at most 15 | 108.32 | fC | ff_hot | 94.797 | 108.32 | missed, core extracted (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.38746 | % | ss_cold | 0.095442 | 0.38746 | met, core extracted (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 0.86052 | % | ff_hot | 0.33743 | 0.86052 | met, core extracted (stretch) |
+| Range switch point at every corner, core drawn and extracted (fusra_core, switch_core) | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.035 | met, core extracted |
+
+The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
+with the passives at the other extreme) are run outside CI by `make crossings`, and
+`doc/crossings.rst` records that run, misses included.
+
+The `wake` bench still takes its band as 4 mV, 1% of the plan's 0.4 V full scale, where 1% of
+the real full scale is 2.8 mV to 3.6 mV over the corners. That band is not yet narrowed, and the
+item stands in `signoff/pending`.
 
 ## Ports
 
@@ -82,14 +113,14 @@ and mobility over the corners, and the op-amps' bandwidth follows it. Every curr
 another (the quiescent sinks at `in`, at the level shift and at `pre`) is a copy of the same
 unit and is ratioed to what it cancels. The figures below come from `signoff sim` runs of the
 `bias` bench on the schematic, and from the `supply` bench of the sign-off run named under
-Results.
+Results, which runs at tt and ff_hot only.
 
 | Current | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias unit (uA) | 20.1 | 13.7 | 31.4 |
 | Bias generator (uA) | 184 | 127 | 286 |
-| Channel, idle (mA) | IQ_TT | | |
-| Channel, power-down (uA) | | | IPD_FF |
+| Channel, idle (mA) | 14.06 | | 22.05 |
+| Channel, power-down (uA) | 0.30 | | 3.11 |
 
 ## How it works
 
@@ -131,8 +162,8 @@ their extracted layout. The pictures are drawn by `make pictures`.
 
 | Cell | Area (um2) | Picture |
 |---|---|---|
-| fusra_cgbuf | AREA_CGBUF | `doc/fusra_cgbuf_layout.png` |
-| fusra_disc | AREA_DISC | `doc/fusra_disc_layout.png` |
+| fusra_cgbuf | 37984 | `doc/fusra_cgbuf_layout.png` |
+| fusra_disc | 11653 | `doc/fusra_disc_layout.png` |
 
 ## Using the project
 
