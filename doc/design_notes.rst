@@ -159,3 +159,12 @@ Offset at ``pre`` and the remaining charge-gain spread
    29%), and cascode widths of 800 um to 2400 um with level-shift sinks of 200 uA to 800 uA. It
    needs more gate-source headroom in the mirror, or cascodes that hold every mirror device's
    drain voltage equal.
+
+Gain-stage op-amp at twice the unit
+   The gain stage's op-amp now runs at twice the unit for the high range's bandwidth. At
+   ff_hot its DC gain in the unity loop falls to 36.9 dB (``stab`` bench), the 100 pC pulse in
+   the low range lies 4.2% under its range's mean (``main`` bench), and at ss, -20 C and 1.9 V
+   the unity loop's phase margin falls to 41.2 deg (``doc/crossings.rst``). At twice the unit
+   the fold's current sources and the output device lose their headroom at the fast corner. A
+   factor of 1.5 gave 15.1 MHz at ss_cold on the schematic, too close to the limit, so the
+   factor and the compensation are still to be retuned together.
