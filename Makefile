@@ -4,7 +4,7 @@ CONFIG := signoff/fusra.toml
 CONFIGS := signoff/fusra.toml signoff/fusra_core.toml
 CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/rearm_train.spice
 
-.PHONY: all main cases logic cosim netlist layout pictures crossings check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist flow layout pictures crossings check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -26,6 +26,10 @@ cosim:
 
 netlist:
 	yosys -q -c scripts/synth.tcl
+
+# Place and route the logic with the stock OpenROAD flow
+flow:
+	tclsh scripts/flow.tcl
 
 # Draw the core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -168,3 +168,15 @@ Gain-stage op-amp at twice the unit
    the fold's current sources and the output device lose their headroom at the fast corner. A
    factor of 1.5 gave 15.1 MHz at ss_cold on the schematic, too close to the limit, so the
    factor and the compensation are still to be retuned together.
+
+Asynchronous set left out of timing
+   The first timing of the routed logic found no path from ``hit`` to ``range``, because
+   OpenSTA drops a flop's set and clear arcs unless ``sta_preset_clear_arcs_enabled`` is set,
+   so the bound on the set path was never judged. The flow's timing step now sets it and fails
+   when the path is missing. The path then read 1.17 ns at the slow Liberty corner (ss, -40 C,
+   1.60 V) with the 5% derate, 0.17 ns of it from a driving cell that stood in for the
+   comparator's own output gate and a clock uncertainty taken off the bound. Without both it
+   reads 1.10 ns (``flow`` bench), against the 1.05 ns that the logic's co-simulation counts,
+   which is the same path before the derate. The bound is still missed by 0.05 ns. The
+   co-simulation's delays and the bound are to be raised together by the derate, or the set
+   path made faster.

@@ -168,10 +168,10 @@ their extracted layout. The pictures are drawn by `make pictures`.
 ## Using the project
 
 You need ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
-`read_slang`, tclsh, Magic and Netgen, KLayout's Python module in `$PYTHON_EXE` for the
-pictures, and the SKY130 kit under `$PDK_ROOT`. You also need `signoff`, the
-project's sign-off tool. Its last line gives the verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+`read_slang`, tclsh, Magic and Netgen, OpenROAD with its stock flow under `$FLOW_HOME`,
+KLayout's Python module in `$PYTHON_EXE` for the pictures, and the SKY130 kit under
+`$PDK_ROOT`. You also need `signoff`, the project's sign-off tool. Its last line gives the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -182,6 +182,7 @@ off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pendin
 | `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
 | `make check-measure` | Tests the pulse measurements of the benches on signals with known answers. |
 | `make check-logic` | Runs the Icarus test of the logic on the RTL and on the synthesised netlist. |
+| `make flow` | Places and routes the logic with the stock OpenROAD flow in `build/flow/` and prints its worst slack at the slow and fast Liberty corners and the router's violations. |
 
 `.ci/run` installs what is missing and runs `make test`.
 
