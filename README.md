@@ -171,7 +171,8 @@ You need ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Icarus Verilog
 `read_slang`, tclsh, Magic and Netgen, OpenROAD with its stock flow under `$FLOW_HOME`,
 KLayout's Python module in `$PYTHON_EXE` for the pictures, and the SKY130 kit under
 `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool. Its last line gives the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pending`.
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
+failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
