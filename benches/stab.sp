@@ -16,15 +16,16 @@ Vdly dly 0 0.2
 Vtest test 0 0 ac 1
 
 * Open the gain stage at ratio 10
-xhigh_network dly vbl 0 hout hplus hreturn hbias vbn vbp sleep awake vdd 0 fusra_gain_network
-xhigh_amp hplus hminus hout vbn hbias sleep awake vdd 0 fusra_opamp
+* The op-amp's sizes are those of fusra_gain.
+xhigh_network dly vbl 0 hout hplus hreturn vbn vbp sleep awake vdd 0 fusra_gain_network
+xhigh_amp hplus hminus hout vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
 LH hreturn hminus 1g
 CH test hminus 1
 CHload hout 0 2p
 
 * Open the gain stage at ratio 1
-xlow_network dly vbl vdd lout lplus lreturn lbias vbn vbp sleep awake vdd 0 fusra_gain_network
-xlow_amp lplus lminus lout vbn lbias sleep awake vdd 0 fusra_opamp
+xlow_network dly vbl vdd lout lplus lreturn vbn vbp sleep awake vdd 0 fusra_gain_network
+xlow_amp lplus lminus lout vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
 LL lreturn lminus 1g
 CL test lminus 1
 CLload lout 0 2p

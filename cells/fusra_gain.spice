@@ -5,8 +5,13 @@
 * Place the network and the amplifier
 * They are separate subcircuits so that the stability bench can open the loop at minus with
 * the very same parts.
-XNETWORK dly vbl range out plus minus amp_bias vbn vbp sleep awake vdd vss fusra_gain_network
-XAMP plus minus out vbn amp_bias sleep awake vdd vss fusra_opamp
+XNETWORK dly vbl range out plus minus vbn vbp sleep awake vdd vss fusra_gain_network
+
+* Amplify at twice the unit
+* The closed-loop pole sets most of the high range's bandwidth, so this op-amp is twice as wide
+* as the all-pass op-amps and draws twice their current at the same operating point. Its
+* compensation (1.4 pF, 0.27 kohm) keeps 59 deg or more at ratio 1 over the corners.
+XAMP plus minus out vbn vbp sleep awake vdd vss fusra_opamp size=2 comp_side=25.7 zero_width=8.6
 
 * Wire loads
 Cw1 minus vss 10f
@@ -15,14 +20,7 @@ Cw3 out vss 20f
 .ends fusra_gain
 
 * Gain-stage network
-.subckt fusra_gain_network dly vbl range out plus minus amp_bias vbn vbp sleep awake vdd vss
-
-* Bias the amplifier at twice the unit
-* The gain stage's closed-loop pole sets most of the high range's bandwidth, so its op-amp
-* runs at twice the current of the all-pass op-amps.
-XBN amp_bias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, 20 uA
-XBP amp_bias amp_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit's width, twice its density
-XBC amp_bias awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the bias off in power-down
+.subckt fusra_gain_network dly vbl range out plus minus vbn vbp sleep awake vdd vss
 
 * Buffer the range bit
 XDN1 select_bar range vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four gates and XDN2/XDP2
@@ -53,7 +51,7 @@ XMLO tap lift vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd
 XMLP lift sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Match the high-range pole
-XRM dly matched vss sky130_fd_pr__res_high_po w=1.41 l=11.4 $ about 2.9 kohm, peak ratio centred over the corners
+XRM dly matched vss sky130_fd_pr__res_high_po w=1.41 l=6.6 $ about 1.7 kohm, peak ratio centred over the corners
 XCM matched vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * Select the input

@@ -1,34 +1,40 @@
 * Fusra two-stage op-amp
 
-.subckt fusra_opamp inp inn out vbn vbp sleep awake vdd vss
+.subckt fusra_opamp inp inn out vbn vbp sleep awake vdd vss size=1 comp_side=22.5 zero_width=5.73
+
+* Set size to the op-amp's width over the unit op-amp's
+* Every signal device and supply header scales with it at the unit's current density, so a
+* larger op-amp keeps the unit's operating point. The cascode bias legs do not scale. Currents
+* beside the devices are those at size 1. comp_side and zero_width size the compensation,
+* which a larger op-amp sets for its own load.
 
 * Bias the tail
 * The lvt sources leak about 1.6 nA per unit at 85 C with their gates at vdd, so the two large
 * ones take their supply through standard-threshold headers that open in power-down.
-XMT tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=25 ad=29 as=29 pd=200.58 ps=200.58 $ 25 units, 500 uA
-XST tail_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=30 ad=87 as=87 pd=600.58 ps=600.58 $ opens in power-down, about 5 mV drop
+XMT tail vbp tail_supply vdd sky130_fd_pr__pfet_01v8_lvt w={100*size} l=1 nf={25*size} ad={29*size} as={29*size} pd={200*size+0.58} ps={200*size+0.58} $ 25 units, 500 uA
+XST tail_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w={300*size} l=0.15 nf={30*size} ad={87*size} as={87*size} pd={600*size+0.58} ps={600*size+0.58} $ opens in power-down, about 5 mV drop
 
 * Compare the inputs
 * The wells go to vdd, not to the tail. The back bias raises the threshold, so the tail stays
 * high enough for the pair to work with its gates down at 0.15 V.
-XM1 fold_right inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=16 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 144 um2, offset and gm
-XM2 fold_left inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=1 nf=16 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ as XM1
+XM1 fold_right inp tail vdd sky130_fd_pr__pfet_01v8_lvt w={144*size} l=1 nf={16*size} ad={41.76*size} as={41.76*size} pd={288*size+0.58} ps={288*size+0.58} $ 144 um2, offset and gm
+XM2 fold_left inn tail vdd sky130_fd_pr__pfet_01v8_lvt w={144*size} l=1 nf={16*size} ad={41.76*size} as={41.76*size} pd={288*size+0.58} ps={288*size+0.58} $ as XM1
 
 * Fold into a cascoded mirror
 * The pair works into low fold nodes (about 0.3 V), so it keeps its drain voltage at 0.15 V
 * input. The mirror is on the NMOS side, where both branches carry the same current at nearly
 * the same drain voltages, so the stage has almost no systematic offset. The mirror and the
 * current sources above it set most of the random offset, so they are long.
-XM3 fold_left mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 350 uA, long for matching, narrow for a fast mirror pole
-XM4 fold_right mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XM3
-XMC3 mirror vcasn fold_left vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 100 uA, small fold capacitance
-XMC4 first vcasn fold_right vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.25 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as XMC3
+XM3 fold_left mirror vss vss sky130_fd_pr__nfet_01v8_lvt w={40*size} l=1 nf={10*size} ad={11.6*size} as={11.6*size} pd={80*size+0.58} ps={80*size+0.58} $ 350 uA, long for matching, narrow for a fast mirror pole
+XM4 fold_right mirror vss vss sky130_fd_pr__nfet_01v8_lvt w={40*size} l=1 nf={10*size} ad={11.6*size} as={11.6*size} pd={80*size+0.58} ps={80*size+0.58} $ as XM3
+XMC3 mirror vcasn fold_left vss sky130_fd_pr__nfet_01v8_lvt w={24*size} l=0.25 nf={4*size} ad={6.96*size} as={6.96*size} pd={48*size+0.58} ps={48*size+0.58} $ 100 uA, small fold capacitance
+XMC4 first vcasn fold_right vss sky130_fd_pr__nfet_01v8_lvt w={24*size} l=0.25 nf={4*size} ad={6.96*size} as={6.96*size} pd={48*size+0.58} ps={48*size+0.58} $ as XMC3
 
 * Source the cascode branches
-XM8L top_left vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 5 units, 100 uA, long for matching
-XM8R top_right vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XM8L
-XM9L mirror vcasp top_left vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 2 uA/um, as XMB6
-XM9R first vcasp top_right vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ as XM9L
+XM8L top_left vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={40*size} l=2 nf={10*size} ad={11.6*size} as={11.6*size} pd={80*size+0.58} ps={80*size+0.58} $ 5 units, 100 uA, long for matching
+XM8R top_right vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={40*size} l=2 nf={10*size} ad={11.6*size} as={11.6*size} pd={80*size+0.58} ps={80*size+0.58} $ as XM8L
+XM9L mirror vcasp top_left vdd sky130_fd_pr__pfet_01v8_lvt w={50*size} l=0.5 nf={5*size} ad={14.5*size} as={14.5*size} pd={100*size+0.58} ps={100*size+0.58} $ 2 uA/um, as XMB6
+XM9R first vcasp top_right vdd sky130_fd_pr__pfet_01v8_lvt w={50*size} l=0.5 nf={5*size} ad={14.5*size} as={14.5*size} pd={100*size+0.58} ps={100*size+0.58} $ as XM9L
 
 * Bias the NMOS cascodes
 * A diode at the cascodes' current density plus one unit through about 23 kohm leaves the
@@ -43,13 +49,13 @@ XRB2 pcas_top vcasp vss sky130_fd_pr__res_high_po w=1.41 l=80 $ about 24 kohm
 XMB6 pcas_top pcas_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ density of XM9L
 
 * Drive the output
-XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.18 nf=50 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ short for a small gate, wide for 0.15 V at the output
-XM7 out vbp out_supply vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=55 ad=63.8 as=63.8 pd=440.58 ps=440.58 $ 55 units, 1.1 mA
-XSO out_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=174 as=174 pd=1200.58 ps=1200.58 $ opens in power-down, about 5 mV drop
+XM6 out first vss vss sky130_fd_pr__nfet_01v8_lvt w={220*size} l=0.18 nf={50*size} ad={63.8*size} as={63.8*size} pd={440*size+0.58} ps={440*size+0.58} $ short for a small gate, wide for 0.15 V at the output
+XM7 out vbp out_supply vdd sky130_fd_pr__pfet_01v8_lvt w={220*size} l=1 nf={55*size} ad={63.8*size} as={63.8*size} pd={440*size+0.58} ps={440*size+0.58} $ 55 units, 1.1 mA
+XSO out_supply sleep vdd vdd sky130_fd_pr__pfet_01v8 w={600*size} l=0.15 nf={60*size} ad={174*size} as={174*size} pd={1200*size+0.58} ps={1200*size+0.58} $ opens in power-down, about 5 mV drop
 
 * Compensate the loop
-XRZ first comp vss sky130_fd_pr__res_high_po w=5.73 l=6.5 $ about 0.4 kohm, zero near the output pole
-XCC comp out sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1.05 pF, 340 MHz with the pair
+XRZ first comp vss sky130_fd_pr__res_high_po w={zero_width} l=6.5 $ about 0.4 kohm at the unit, zero near the output pole
+XCC comp out sky130_fd_pr__cap_mim_m3_1 w={comp_side} l={comp_side} $ about 1.05 pF at the unit, 340 MHz with the pair
 
 * Clamp in power-down
 XMS1 first sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
