@@ -2,6 +2,11 @@ Fusra input buffer testbench
 
 .include $ROOT/benches/sipm.spice
 
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
 * Supplies, the buffer apart from its bias
 Vdd vdd 0 {vdd}
 Vbuf vddbuf 0 {vdd}

@@ -1,6 +1,11 @@
 * Fusra channel harness
 * The including deck gives the pulse train (Isignal into det, Vforce0 and Vforce1).
 
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
 * Supply and SiPM
 Vdd vdd 0 {vdd}
 xsipm in det 0 sipm

@@ -6,6 +6,11 @@
 .include $ROOT/benches/sipm.spice
 .include $ROOT/build/synth/fusra_ctrl_cells.spice
 
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
 * Each channel here is its analog path with the synthesised logic on the kit's standard-cell
 * transistors in place of d_cosim, which draws no supply current.
 

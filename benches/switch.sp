@@ -4,6 +4,11 @@ Fusra range switch point testbench
 .include $ROOT/cells/fusra_ref.spice
 .include $ROOT/cells/fusra_window.spice
 
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
 * Supply and power-down
 Vdd vdd 0 {vdd}
 Vpd pd 0 0

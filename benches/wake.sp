@@ -6,6 +6,11 @@
 .include $ROOT/cells/fusra_channel.spice
 .include $ROOT/benches/sipm.spice
 
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
 * Supply and SiPM at rest
 Vdd vdd 0 {vdd}
 Isignal det 0 0
