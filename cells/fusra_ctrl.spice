@@ -6,16 +6,17 @@
 
 * Input thresholds
 * Each input passes one gate before the flop, so each bridge carries the
-* a21oi_1 delay at the slow Liberty corner (0.15 ns).
+* a21oi_1 delay at the slow Liberty corner with the 5% derate (0.16 ns).
 ainputs [%vd(clk vss) %vd(pd vss) %vd(hit vss) %vd(busy vss) %vd(late vss) %vd(force1 vss) %vd(force0 vss)]
 + [clk_d pd_d hit_d busy_d late_d force1_d force0_d] fusra_ctrl_input
-.model fusra_ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.15n fall_delay=0.15n
+.model fusra_ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.16n fall_delay=0.16n
 
 * Logic
-* The delay is the dfbbp_1 asynchronous set to Q at the slow Liberty corner
-* (ss, -40 C, 1.60 V) with 0.08 ns at SET_B and 5 fF at Q (0.90 ns).
+* The delay bounds the routed dfbbp_1 asynchronous set to Q at the slow Liberty
+* corner (ss, -40 C, 1.60 V) with the 5% derate, so with the input bridge it is
+* the 1.15 ns that the flow's constraints hold hit to range to.
 alogic [clk_d pd_d hit_d busy_d late_d force1_d force0_d] [range_d] fusra_ctrl_logic
-.model fusra_ctrl_logic d_cosim simulation="$ROOT/build/cosim/fusra_ctrl_cosim.so" delay=0.9n
+.model fusra_ctrl_logic d_cosim simulation="$ROOT/build/cosim/fusra_ctrl_cosim.so" delay=0.99n
 
 * Output level
 * The ramp is the flop's output transition at the same corner. The bridge drives

@@ -23,11 +23,11 @@ set_input_delay 0 -clock clk [all_inputs -no_clocks]
 set_output_delay 0 -clock clk [get_ports range]
 
 # Bound the asynchronous set
-# 1.05 ns is what the channel's benches count for hit to range at the slow
-# corner (0.15 ns in the set gate, 0.90 ns from set to Q). OpenSTA times this
+# 1.15 ns is what the channel's benches count for hit to range (0.16 ns in
+# the set gate, 0.99 ns from set to Q). OpenSTA times this
 # path only with sta_preset_clear_arcs_enabled set, which the flow's timing
 # step sets.
-set_max_delay 1.05 -from [get_ports hit] -to [get_ports range]
+set_max_delay 1.15 -from [get_ports hit] -to [get_ports range]
 
 # Cut the asynchronous inputs at the flops
 # hit and busy clear the quiet chain directly, and a release near a clock edge
