@@ -160,14 +160,32 @@ Offset at ``pre`` and the remaining charge-gain spread
    needs more gate-source headroom in the mirror, or cascodes that hold every mirror device's
    drain voltage equal.
 
+Input impedance over the corners
+   The input impedance at rest is 7.3 ohm at ss_cold and 3.2 ohm at ff_hot (``cgbuf`` bench,
+   extracted), against a window of 4 ohm to 6 ohm. It is the inverse of the common-gate
+   device's transconductance times the regulation loop's gain, and both follow mobility and
+   the poly load over the corners, so it spans a ratio of 2.3 where the window allows 1.5. No
+   choice of the load resistor fits both ends. A series poly resistor of about 4 ohm ahead of
+   the sensed node, with a regulation loop four times stronger, would hold the window, but the
+   stronger loop needs a compensation of its own to keep the 45 deg that the loop with the
+   100 pF detector holds now (51 deg at fast and hot with passives high). This is not drawn.
+   The window's purposes are held by other rows, the range settling before the delayed pulse
+   (3.7 ns or more) and the switch point over the corners.
+
 Gain-stage op-amp at twice the unit
-   The gain stage's op-amp now runs at twice the unit for the high range's bandwidth. At
-   ff_hot its DC gain in the unity loop falls to 36.9 dB (``stab`` bench), the 100 pC pulse in
-   the low range lies 4.2% under its range's mean (``main`` bench), and at ss, -20 C and 1.9 V
-   the unity loop's phase margin falls to 41.2 deg (``doc/crossings.rst``). At twice the unit
-   the fold's current sources and the output device lose their headroom at the fast corner. A
-   factor of 1.5 gave 15.1 MHz at ss_cold on the schematic, too close to the limit, so the
-   factor and the compensation are still to be retuned together.
+   The gain stage's op-amp ran at twice the unit's current density for the high range's
+   bandwidth. Its fold's current sources and output device then lost their headroom at the
+   fast corner, and its cascode bias legs, fed from the same line, put the cascodes 0.3 V too
+   high. The DC gain in the unity loop fell to 36.9 dB at ff_hot (``stab`` bench), the 100 pC
+   pulse in the low range lay 4.2% under its range's mean (``main`` bench), and the unity
+   loop's phase margin fell to 41.2 deg at ss, -20 C and 1.9 V (``doc/crossings.rst``). A
+   factor of 1.5 gave 15.1 MHz at ss_cold, too close to the limit. The op-amp now takes a
+   ``size`` parameter, and the gain stage uses one twice as wide at the unit's density, from
+   the common ``vbp`` line, with 1.4 pF and 0.27 kohm of compensation for its load. With the
+   op-amp on its schematic the DC gain is 66.4 dB to 77.3 dB, the unity loop keeps 61.6 deg or more (62.0
+   deg at ss, -20 C and 1.9 V) and the high range reaches 16.3 MHz at ss_cold, with the core
+   extracted. The matched pole of the low range was shortened to 1.7 kohm to keep the peak
+   ratio near 10.
 
 Asynchronous set left out of timing
    The first timing of the routed logic found no path from ``hit`` to ``range``, because
@@ -177,6 +195,6 @@ Asynchronous set left out of timing
    1.60 V) with the 5% derate, 0.17 ns of it from a driving cell that stood in for the
    comparator's own output gate and a clock uncertainty taken off the bound. Without both it
    reads 1.10 ns (``flow`` bench), against the 1.05 ns that the logic's co-simulation counts,
-   which is the same path before the derate. The bound is still missed by 0.05 ns. The
-   co-simulation's delays and the bound are to be raised together by the derate, or the set
-   path made faster.
+   which is the same path before the derate. The co-simulation's delays were raised to 0.16 ns
+   and 0.99 ns, and the bound to their sum of 1.15 ns, so the channel's benches count the
+   routed path at the slow corner with its derate.
