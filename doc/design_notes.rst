@@ -168,3 +168,31 @@ Gain-stage op-amp at twice the unit
    the fold's current sources and the output device lose their headroom at the fast corner. A
    factor of 1.5 gave 15.1 MHz at ss_cold on the schematic, too close to the limit, so the
    factor and the compensation are still to be retuned together.
+
+Reset test blind to an output stuck at X
+   The reset test counted an unknown ``range`` only when the output changed, so an output that
+   stayed X after reset made no event and was never counted, and its flag was armed in the same
+   step as ``pd`` rose, before the clear had acted. The test now also looks at the output when
+   its flag is armed, 0.1 ns after ``pd`` rises, and counts each unknown output once. A copy of
+   the RTL whose ``pd`` no longer clears the range now gives one unknown output on the RTL.
+
+Pulses that took an earlier pulse's charge
+   In the logic bench every second pulse of a re-arm pair drove 20 pC whatever its own charge.
+   Icarus gave the ``join_none`` process that shapes a pulse the returned frame of the task
+   that started it, and the next call had already written its own charge there. The task now
+   waits ``#0`` after the fork, so the new process takes its argument first.
+
+Power-down read as part of a pulse
+   A power-down that came 60 ns after a 20 pC pulse pulled the model's ``dly`` from ``vbl`` to
+   ``vss`` inside the pulse's window, so the bench read the pulse as still on ``dly`` when
+   ``range`` cleared. The power-down and the force now come 180 ns after the pulse, and a
+   pulse's window ends where ``pd`` rises.
+
+Model range set after its delayed pulse
+   In the behavioural model at its own defaults, ``dly`` leaves its baseline by 1% of its peak
+   4.65 ns after the input pulse starts, while ``late`` rises 3.5 ns after ``busy``, about 5.5
+   ns after the start. A 10.2 pC pulse gets its ``hit`` inside that gap and its range is set
+   0.08 ns after its delayed pulse arrived, and pulses of 10.3 pC to 10.5 pC settle with 0.03 ns
+   to 0.24 ns to spare (``logic`` bench). On transistors the delayed pulse moves about 9 ns after
+   the start at tt (see Late decision window above). This stays open in the model, and the
+   bench prints failures = 3 until the model's delay or window is corrected.

@@ -151,6 +151,34 @@ chain is full, so the gain changes back at least seven clock cycles after the la
 Two pulses closer than about 50 ns share the delay line, and a pulse under the busy threshold
 (about 0.3 pC) can still meet a re-arm. These pile-up cases are outside the guarantee.
 
+## Logic bench
+
+The `logic` bench runs the behavioural model with the project's RTL in Icarus. It drives
+trapezoid current pulses (1 ns edges, 10 ns at half height) and the 40 MHz clock, names every
+check in its log, and prints `failures`, the failed checks of the channel bench and of the reset
+test together. The delayed pulse has arrived once `dly` stays more than 1% of its peak off its
+baseline for 1 ns. The reset test then runs on the RTL and on the gate netlist of `make
+netlist`, and `unknown_outputs` counts the outputs that were X or Z after reset at either level.
+
+| Check | What must hold |
+|---|---|
+| one_range | The range at the delayed pulse's arrival, at its peak and at its end is the same known value. |
+| settled_first | No range change falls between the delayed pulse's arrival and its peak. |
+| no_gain_change | No range change falls while `dly` carries the pulse. |
+| decision | A pulse over 12 pC takes the low range and one under 8 pC stays in the high range, the specification's switch point at the typical corner. |
+| busy_raised | A pulse of 1 pC or more raises `busy`. |
+| rearm_after_hold | The range returns to high at a clock edge 200 ns to 225 ns after `hit` and `busy` last fell, never before, and never later. |
+| force_01_holds_high, force_10_holds_low | A forced range holds through every pulse, and takes hold at once. |
+| pd_clears_range, pd_holds_clear | `pd` clears the range at once and holds it clear, whatever the pulse or force. |
+| channel_wakes | The model is awake within 5 us of `pd` falling. |
+
+The pulses step across both thresholds and the clock phase, and re-arm pairs place a second
+pulse of 20 pC, 5 pC, 0.5 pC or 0.2 pC around the clock edge at which the first pulse's hold
+ends. Two cases lie outside the guarantee and are listed in the log without being counted.
+A pulse that starts while `dly` still carries the one before shares the delay line, and a pulse
+under 8 pC that starts in the previous pulse's hold is amplified in the held low range, or,
+when it does not raise `busy`, can meet the re-arm partway through.
+
 ## Layout
 
 The core, `fusra_cgbuf` and `fusra_disc`, is drawn by one Magic Tcl script each under
@@ -181,7 +209,7 @@ off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pendin
 | `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
 | `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
 | `make check-measure` | Tests the pulse measurements of the benches on signals with known answers. |
-| `make check-logic` | Runs the Icarus test of the logic on the RTL and on the synthesised netlist. |
+| `make check-logic` | Runs the logic bench outside signoff, the model's self-checking bench and the reset test on the RTL and on the synthesised netlist. `make test` leaves it out, since signoff runs the same bench. |
 
 `.ci/run` installs what is missing and runs `make test`.
 
@@ -192,7 +220,7 @@ off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pendin
 | `cells/` | One SPICE subcircuit a block. `fusra_channel.spice` is the top. |
 | `layout/` | The Magic Tcl scripts of the core and the picture scripts. |
 | `rtl/` | The range logic and its d_cosim wrapper. |
-| `benches/` | ngspice decks, one a bench, and the Tcl measurements that read their waveforms. |
+| `benches/` | ngspice decks, one a bench, the Tcl measurements that read their waveforms, and the logic bench in SystemVerilog with its Tcl runner. |
 | `scripts/` | Logic builds, the pulse-train writer and the measurement procedures. |
 | `tests/` | The project's own tests. `tests/cases/` holds the pulse lists of the benches, and `tests/faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
