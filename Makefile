@@ -4,7 +4,7 @@ CONFIG := signoff/fusra.toml
 CONFIGS := signoff/fusra.toml signoff/fusra_core.toml
 CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/rearm_train.spice
 
-.PHONY: all main cases logic cosim netlist flow layout pictures crossings check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist flow layout pictures plots crossings check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -52,6 +52,13 @@ doc/fusra_cgbuf_layout.png: build/gds/fusra_cgbuf.gds layout/plot.py
 doc/fusra_disc_layout.png: build/gds/fusra_disc.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py fusra_disc 1600 420
 
+# Draw the datasheet plots from the last sign-off run, or from SPEC_DIR
+# It needs gnuplot and a whole run of signoff/fusra.toml; it runs no simulation.
+SPEC_DIR :=
+
+plots:
+	tclsh scripts/plots.tcl $(SPEC_DIR)
+
 # Run the block benches at the crossing corners, outside CI
 crossings: cases logic layout
 	tclsh scripts/crossings.tcl
@@ -59,6 +66,7 @@ crossings: cases logic layout
 # Run the project's own tests
 check-measure:
 	tclsh tests/pulse_test.tcl
+	tclsh tests/plots_test.tcl
 
 check-logic: netlist
 	tclsh tests/ctrl_reset.tcl

@@ -169,10 +169,10 @@ their extracted layout. The pictures are drawn by `make pictures`.
 
 You need ngspice 45 with XSPICE and `ngspice vlnggen`, Verilator, Icarus Verilog, Yosys with
 `read_slang`, tclsh, Magic and Netgen, OpenROAD with its stock flow under `$FLOW_HOME`,
-KLayout's Python module in `$PYTHON_EXE` for the pictures, and the SKY130 kit under
-`$PDK_ROOT`. You also need `signoff`, the project's sign-off tool. Its last line gives the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that
-failed stands in `signoff/pending`.
+KLayout's Python module in `$PYTHON_EXE` for the pictures, gnuplot for the plots, and the
+SKY130 kit under `$PDK_ROOT`. You also need `signoff`, the project's sign-off tool. Its last
+line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+check that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -180,8 +180,9 @@ failed stands in `signoff/pending`.
 | `make test` | Builds everything from source, draws the core, runs the project's own tests, runs `signoff run` whole on `signoff/fusra.toml` and `signoff/fusra_core.toml`, and prints `signoff/pending`. |
 | `make layout` | Draws the core's GDS into `build/gds/` with Magic. |
 | `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
+| `make plots` | Draws the datasheet plots `doc/plot_*.png` with gnuplot from the last sign-off run of `signoff/fusra.toml`, or from the run's spec folder given as `SPEC_DIR=...`. It needs gnuplot and runs no simulation. |
 | `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
-| `make check-measure` | Tests the pulse measurements of the benches on signals with known answers. |
+| `make check-measure` | Tests the pulse measurements of the benches and the figures of the datasheet plots on inputs with known answers. |
 | `make check-logic` | Runs the Icarus test of the logic on the RTL and on the synthesised netlist. |
 | `make flow` | Places and routes the logic with the stock OpenROAD flow in `build/flow/` and prints its worst slack at the slow and fast Liberty corners and the router's violations. |
 
@@ -198,4 +199,4 @@ failed stands in `signoff/pending`.
 | `scripts/` | Logic builds, the pulse-train writer and the measurement procedures. |
 | `tests/` | The project's own tests. `tests/cases/` holds the pulse lists of the benches, and `tests/faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
-| `doc/` | The design review, the design notes, the crossing report and the layout pictures. |
+| `doc/` | The design review, the design notes, the crossing report, the layout pictures and the datasheet plots. |
