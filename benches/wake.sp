@@ -11,9 +11,11 @@
 * deck, where it gives wrong results.
 .options klu
 
-* Supply and SiPM at rest
+* Supply and SiPM
+* One 10 pC pulse at 3.6 us, once the output has settled, gives the full scale that the
+* settling band is 1% of.
 Vdd vdd 0 {vdd}
-Isignal det 0 0
+Isignal det 0 pwl(0 0 3.6u 0 3.601u 1m 3.61u 1m 3.611u 0)
 xsipm in det 0 sipm
 
 * Release power-down at 100 ns
@@ -21,7 +23,11 @@ Vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 Rpd pd_source pd 50
 Vclk clk_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
 Rclk clk_source clk 50
-Rforce0 force0 0 50
+
+* Hold the high range for the full-scale pulse
+* The channel wakes in automatic mode, so a false decision during wake-up still counts.
+Vforce0 force0_source 0 pwl(0 0 3.3u 0 3.3002u {vdd})
+Rforce0 force0_source force0 50
 Rforce1 force1 0 50
 
 * Channel into the ADC's sampling load
@@ -31,7 +37,7 @@ Cadc out 0 2p
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.vbl)
-tran 0.2n 3.6u
+tran 0.2n 3.8u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -160,6 +160,13 @@ Offset at ``pre`` and the remaining charge-gain spread
    needs more gate-source headroom in the mirror, or cascodes that hold every mirror device's
    drain voltage equal.
 
+Wake-up band against an assumed full scale
+   The ``wake`` bench settled the output to 4 mV, 1% of the planned 0.4 V, while the full scale
+   that the high range reaches is 0.29 V to 0.39 V over the corners. The bench now ends with one
+   10 pC pulse in the held high range, after the channel has woken in automatic mode, and takes
+   the band as 1% of that pulse's height (2.9 mV at ss_cold, where the output settles in
+   0.47 us because a decision during wake-up sets the low range until the re-arm).
+
 Input impedance over the corners
    The input impedance at rest is 7.3 ohm at ss_cold and 3.2 ohm at ff_hot (``cgbuf`` bench,
    extracted), against a window of 4 ohm to 6 ohm. It is the inverse of the common-gate
