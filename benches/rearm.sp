@@ -11,7 +11,9 @@
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.dly) v(xchannel.xanalog.xgain.xnetwork.select)
-tran 0.05n 4.25u
+* Step at most 0.2 ns
+* The default cap of 50 ps took twice as long, and the inl figures moved by 0.01 mV or less.
+tran 0.05n 4.25u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
