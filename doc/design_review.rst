@@ -133,7 +133,7 @@ part is not built yet and stands in ``signoff/pending``.
      - blocking
      - The busy comparator gets its own sense signal with enough gain that its threshold
        exceeds hysteresis plus three sigma of offset.
-     - ``switch`` prints whether ``busy`` has fallen 30 ns after a pulse (row
+     - ``hit`` prints whether ``busy`` has fallen 30 ns after a pulse (row
        ``busy_release``). ``main`` sends a 0.4 pC pulse during a hold.
    * - R2-3
      - A pulse just above the switch point trips the range comparator at about 4 ns or later
@@ -214,6 +214,7 @@ part is not built yet and stands in ``signoff/pending``.
      - A latch in the comparator cell takes a decision while its own kit-RC window is open,
        holds it until ``busy`` falls, and is squared by two gates. The window closes about
        1 ns before ``late``.
-     - ``switch`` sweeps charges within 0.05 pC of the switch point and prints the lowest
-       peak and narrowest width of ``hit``, with and without ``late`` (row ``hit_width``).
+     - ``hit`` finds the switch point as ``switch`` does, sweeps charges within 0.05 pC of it
+       and prints the lowest peak and narrowest width of ``hit``, with and without ``late``
+       (row ``hit_width``).
        ``disc`` runs at every corner.

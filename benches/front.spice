@@ -1,0 +1,82 @@
+* Fusra front-end harness
+* The including deck gives the title line and the analyses. The search below finds the least
+* charge whose hit the window accepts, in $low and $high.
+
+.include $ROOT/benches/sipm.spice
+.include $ROOT/cells/fusra_ref.spice
+.include $ROOT/cells/fusra_window.spice
+
+* Solve with KLU
+* It runs these transients about a quarter faster with the same figures. Never in a .noise
+* deck, where it gives wrong results.
+.options klu
+
+* Supply and power-down
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+
+* Channel front end
+Xbias pd vbn vbp sleep awake vdd 0 fusra_bias
+Xref vbl vth vbusy rest vbn vbp sleep awake vdd 0 fusra_ref
+Xsipm in det 0 sipm
+Xbuffer in in pre sense sense_busy vbl rest vbp sleep awake vdd 0 fusra_cgbuf
+* busy holds hit, and the busy comparator's own hold is tied low
+Xrange sense vth hit busy vbn sleep awake vdd 0 fusra_disc
+Xbusy sense_busy vbusy busy 0 vbn sleep awake vdd 0 fusra_disc
+Xwindow busy late vdd 0 fusra_window
+
+* Logic input loads
+Chit hit 0 10f
+Cbusy busy 0 10f
+
+* Detector pulse, set by the control section; the leading edge is centred at 20.5 ns
+Isig det 0 pwl(0 0 20n 0 21n 1m 30n 1m 31n 0 200n 0)
+
+.control
+set num_threads=1
+save vdd hit busy late sense sense_busy vth vbusy rest vbl
+
+* Static threshold above rest
+op
+let threshold_mv = (v(vth)-v(rest))*1e3
+let busy_threshold_mv = (v(vbusy)-v(rest))*1e3
+echo "threshold_mv = $&threshold_mv"
+echo "busy_threshold_mv = $&busy_threshold_mv"
+let half_supply = v(vdd)/2
+set half = $&half_supply
+
+* Bisect the charge between 2 pC and 30 pC in a fixed number of steps
+set low = 2e-12
+set high = 30e-12
+repeat 10
+  let charge = ($low+$high)/2
+  let top = charge/10n
+  set charge = $&charge
+  set top = $&top
+  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
+  tran 20p 60n 0 50p
+
+  * Count the pulse as setting the range only if hit rises before late refuses it
+  let accepted = 0
+  if vecmax(v(hit)) > 0.9
+    let accepted = 1
+    meas tran hit_at when v(hit)=0.9 rise=1
+    if vecmax(v(late)) > 0.9
+      meas tran late_at when v(late)=0.9 rise=1
+      if late_at < hit_at
+        let accepted = 0
+      end
+    end
+  end
+  if accepted > 0.5
+    set high = $charge
+  else
+    set low = $charge
+  end
+  let charge_pc = $charge*1e12
+  let hit_peak = vecmax(v(hit))
+  echo "switch: $&charge_pc pC, hit peak $&hit_peak V, accepted $&accepted"
+end
+let switch_pc = $high*1e12
+echo "switch_pc = $&switch_pc"
+.endc
