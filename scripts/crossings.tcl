@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
-set benches {bias startup cgbuf disc switch opamp allpass gain stab ac}
+set benches {bias startup cgbuf disc hit opamp allpass gain stab ac}
 set parallel 3
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
@@ -20,7 +20,7 @@ set shown {
     startup {bias_ratio}
     cgbuf {zin_ohm pm_buffer_deg charge_gain_spread_pct in_100pc_v idd_ma}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
-    switch {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
+    hit {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
     opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
     allpass {dc_error_mv delay_ns preshoot_pct peak_linearity_pct}
     gain {gain_step_db bw_high_mhz peak_ratio baseline_high_v}
@@ -63,20 +63,21 @@ while {[llength $queue] > 0 || $running > 0} {
     vwait running
 }
 
-# Read one figure of a run from its log
-proc figure {bench corner name} {
+# Read the figures of a run from its log
+# The last value printed under a name counts, as in signoff.
+proc figures {bench corner} {
     set log [file join build crossings $bench $corner spec $bench $corner run.log]
     if {![file readable $log]} {
-        return "no log"
+        return {}
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    set value "not printed"
-    foreach {- found} [regexp -all -line -inline "^$name = (\\S+)\$" $text] {
-        set value $found
+    set values {}
+    foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
+        dict set values $name $value
     }
-    return $value
+    return [dict set values log 1]
 }
 
 # Write the report
@@ -107,8 +108,15 @@ foreach bench $benches {
     set text $jobs($bench)
     foreach corner $corners {
         puts $out "   * - $corner"
+        set values [figures $bench $corner]
         foreach name [dict get $shown $bench] {
-            puts $out "     - [figure $bench $corner $name]"
+            if {![dict exists $values log]} {
+                puts $out "     - no log"
+            } elseif {[dict exists $values $name]} {
+                puts $out "     - [dict get $values $name]"
+            } else {
+                puts $out "     - not printed"
+            }
         }
 
         # Take signoff's own words on this run
