@@ -1,11 +1,5 @@
 #!/usr/bin/env tclsh
 # Logic bench
-#
-# Runs the self-checking bench of the channel model around the project's RTL in Icarus, then the
-# reset test on the RTL and on the gate netlist that `make netlist` writes. It prints failures,
-# the failed checks of both benches, and unknown_outputs, the outputs left X or Z after reset at
-# either level. It exits non-zero, printing no figure, when a compile or a run fails or a count
-# cannot be read.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
