@@ -55,6 +55,7 @@ crossings: cases logic layout
 # Run the project's own tests
 check-measure:
 	tclsh tests/pulse_test.tcl
+	tclsh tests/agreement_test.tcl
 
 check-logic: netlist
 	tclsh tests/ctrl_reset.tcl

@@ -36,8 +36,7 @@ module fusra_channel (
     real range_hysteresis_pc = 0.5;
     real busy_threshold_pc   = 0.3;
     real busy_hysteresis_pc  = 0.05;
-    real hit_delay_ns        = 1.5;
-    real busy_delay_ns       = 1.0;
+    real disc_delay_ns       = 1.5;
     real window_ns           = 3.5;
     real wake_us             = 0.3;
 
@@ -129,8 +128,7 @@ module fusra_channel (
         take("range_hysteresis_pc", range_hysteresis_pc);
         take("busy_threshold_pc", busy_threshold_pc);
         take("busy_hysteresis_pc", busy_hysteresis_pc);
-        take("hit_delay_ns", hit_delay_ns);
-        take("busy_delay_ns", busy_delay_ns);
+        take("disc_delay_ns", disc_delay_ns);
         take("window_ns", window_ns);
         take("wake_us", wake_us);
 
@@ -166,8 +164,8 @@ module fusra_channel (
     end
 
     // Delay the comparator decisions
-    always @(range_decision) range_seen <= #(hit_delay_ns) range_decision;
-    always @(busy_decision) busy <= #(busy_delay_ns) busy_decision;
+    always @(range_decision) range_seen <= #(disc_delay_ns) range_decision;
+    always @(busy_decision) busy <= #(disc_delay_ns) busy_decision;
 
     // Step the channel
     always #(step_ns) begin : channel_step
