@@ -6,20 +6,6 @@
 
 source [file join [file dirname [info script]] .. scripts agreement.tcl]
 
-set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "model: $name is not set; run the bench through signoff"
-    }
-}
-set folder $::env(SIGNOFF_DIR)
-set corner $::env(SIGNOFF_CORNER)
-set vdd $::env(SIGNOFF_VDD)
-set temp $::env(SIGNOFF_TEMP)
-set cells {fusra_bias fusra_cgbuf fusra_disc fusra_opamp fusra_window}
-set pulse_list [file join $root tests cases model_pulses.txt]
-puts "model: corner $corner, $vdd V, $temp C, in $folder"
-
 # Read a whole file
 proc slurp {path} {
     if {![file readable $path]} {
@@ -30,27 +16,6 @@ proc slurp {path} {
     close $channel
     return $text
 }
-
-# Check that the header is this corner's and that every block is transistors
-set header [slurp $::env(SIGNOFF_HEADER)]
-if {![regexp -line "^\\.temp\\s+$temp\\s*$" $header]
-        || ![regexp -line "^\\.param\\s+vdd=$vdd\\s*$" $header]
-        || ![regexp -line {^\.include .*/corners/([a-z]+)\.spice} $header -> process]
-        || $process ne $::env(SIGNOFF_PROCESS)} {
-    error "model: the header does not set the $corner corner ($vdd V, $temp C, $::env(SIGNOFF_PROCESS))"
-}
-set netlist [slurp $::env(SIGNOFF_NETLIST)]
-foreach cell $cells {
-    set pattern "(?s)\\.subckt $cell (.*?)\\.ends"
-    if {![regexp -nocase $pattern $netlist -> body]} {
-        error "model: the netlist has no subcircuit $cell"
-    }
-    set devices [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet_01v8} $body]
-    if {$devices < 4} {
-        error "model: $cell holds $devices transistors, so it is no transistor netlist"
-    }
-}
-puts "model: header and netlist hold the corner and [llength $cells] transistor blocks"
 
 # Write a deck from a template, naming the run's own files
 proc write_deck {template target map} {
@@ -85,6 +50,77 @@ proc run_spice {folder deck} {
     return [agreement::read_figures $log]
 }
 
+# Write a deck into the run's folder and run it there
+proc simulate {name {extra {}}} {
+    global root folder map
+    write_deck [file join $root benches $name.sp] [file join $folder $name.sp] [concat $map $extra]
+    cd $folder
+    set figures [run_spice $folder $name.sp]
+    cd $root
+    return $figures
+}
+
+# Return one row of a response column
+proc column_at {response name row} {
+    return [lindex [pulse::column $response $name] $row]
+}
+
+# Give a block's group delay from its phase at 1 MHz, the first row
+proc delay_ns {response block} {
+    return [agreement::group_delay_ns [expr {[column_at $response ${block}_phase 0] * 180 / acos(-1)}] 1e6]
+}
+
+# Weigh each frequency by the power that a pulse carries there after the given blocks
+proc weights_after {response pulse_weights blocks} {
+    set weights {}
+    set count [llength $pulse_weights]
+    for {set row 0} {$row < $count} {incr row} {
+        set weight [lindex $pulse_weights $row]
+        foreach block $blocks {
+            set weight [expr {$weight * pow([column_at $response ${block}_mag $row] / [column_at $response ${block}_mag 0], 2)}]
+        }
+        lappend weights $weight
+    }
+    return $weights
+}
+
+# Read the run's corner and files
+set root [pwd]
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER
+        SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "model: $name is not set; run the bench through signoff"
+    }
+}
+set folder $::env(SIGNOFF_DIR)
+set corner $::env(SIGNOFF_CORNER)
+set vdd $::env(SIGNOFF_VDD)
+set temp $::env(SIGNOFF_TEMP)
+set cells {fusra_bias fusra_cgbuf fusra_disc fusra_opamp fusra_window}
+set pulse_list [file join $root tests cases model_pulses.txt]
+puts "model: corner $corner, $vdd V, $temp C, in $folder"
+
+# Check that the header is this corner's and that every block is transistors
+set header [slurp $::env(SIGNOFF_HEADER)]
+if {![regexp -line "^\\.temp\\s+$temp\\s*$" $header]
+        || ![regexp -line "^\\.param\\s+vdd=$vdd\\s*$" $header]
+        || ![regexp -line {^\.include .*/corners/([a-z]+)\.spice} $header -> process]
+        || $process ne $::env(SIGNOFF_PROCESS)} {
+    error "model: the header does not set the $corner corner ($vdd V, $temp C, $::env(SIGNOFF_PROCESS))"
+}
+set netlist [slurp $::env(SIGNOFF_NETLIST)]
+foreach cell $cells {
+    set pattern "(?s)\\.subckt $cell (.*?)\\.ends"
+    if {![regexp -nocase $pattern $netlist -> body]} {
+        error "model: the netlist has no subcircuit $cell"
+    }
+    set devices [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet_01v8} $body]
+    if {$devices < 4} {
+        error "model: $cell holds $devices transistors, so it is no transistor netlist"
+    }
+}
+puts "model: header and netlist hold the corner and [llength $cells] transistor blocks"
+
 # Stage the run's own copy of the logic cell
 # The cell names the co-simulation library through $ROOT, which a plain ngspice run does not
 # expand.
@@ -96,74 +132,87 @@ set channel [open [file join $folder fusra_ctrl.spice] w]
 puts -nonewline $channel [string map [list {$ROOT} $root] [slurp [file join $root cells fusra_ctrl.spice]]]
 close $channel
 
+# Name the files that every deck includes
 set map [list {$SIGNOFF_HEADER} $::env(SIGNOFF_HEADER) {$SIGNOFF_NETLIST} $::env(SIGNOFF_NETLIST) \
     {$ROOT} $root]
 
-# Measure the blocks' transfers in the channel
-write_deck [file join $root benches model_ac.sp] [file join $folder model_ac.sp] $map
-cd $folder
-set ac [run_spice $folder model_ac.sp]
-cd $root
+# Measure the blocks' responses in the channel
+set ac [simulate model_ac]
+set response [agreement::read_table [file join $folder response.txt]]
+set frequencies [pulse::column $response frequency]
+if {abs([lindex $frequencies 0] - 1e6) > 1} {
+    error "model: the response table does not start at 1 MHz"
+}
 
+# Take the baselines and the sense loads
 set parameters [dict create]
 foreach name {vbl_v baseline_high_v baseline_low_v} {
     dict set parameters $name [agreement::figure $ac $name]
 }
-dict set parameters input_tau_ns [agreement::group_delay_ns [agreement::figure $ac input_phase_deg] 1e6]
-dict set parameters pre_tau_ns [agreement::group_delay_ns [agreement::figure $ac front_phase_deg] 1e6]
 set sense_ohm [agreement::figure $ac sense_ohm_1mhz]
 set busy_ohm [agreement::figure $ac busy_ohm_1mhz]
 dict set parameters sense_ohm $sense_ohm
 
-# Split the delay line's group delay into its all-pass and pole parts
-set delay_gain [agreement::figure $ac delay_gain_1mhz]
-set delay_ns [agreement::group_delay_ns [agreement::figure $ac delay_phase_deg] 1e6]
-set droop [expr {[agreement::figure $ac delay_gain_50mhz] / $delay_gain}]
-lassign [agreement::allpass_split $delay_ns $droop 50e6 3] allpass_tau allpass_pole
-dict set parameters allpass_tau_ns $allpass_tau
-dict set parameters allpass_pole_ns $allpass_pole
+# Fit the input's resonance, from the detector to the pin current
+set pulse_weights {}
+foreach frequency $frequencies {
+    lappend pulse_weights [agreement::pulse_weight $frequency 10e-9 1e-9]
+}
+lassign [agreement::lowpass_fit $frequencies [pulse::column $response input_mag] \
+    [pulse::column $response input_phase] $pulse_weights] tau tau2 gain
+dict set parameters input_tau_ns $tau
+dict set parameters input_tau2_ns2 $tau2
 
-# Take each range's gain and pole
+# Take the buffer's pole from its group delay and its gain at 1 MHz, carried to dly
+set delay_gain [column_at $response delay_mag 0]
+dict set parameters pre_ohm [expr {[column_at $response front_mag 0] * $delay_gain}]
+dict set parameters pre_tau_ns [delay_ns $response front]
+
+# Split the delay line into its all-pass sections and their low-passes, from 10 MHz to 80 MHz
+set band_frequencies {}
+set band_magnitudes {}
+foreach frequency $frequencies magnitude [pulse::column $response delay_mag] {
+    if {$frequency >= 10e6 && $frequency <= 80e6} {
+        lappend band_frequencies $frequency
+        lappend band_magnitudes [expr {$magnitude / $delay_gain}]
+    }
+}
+set delay_ns [delay_ns $response delay]
+lassign [agreement::section_fit $band_frequencies $band_magnitudes $delay_ns 3] allpass tau tau2
+dict set parameters allpass_tau_ns $allpass
+dict set parameters section_tau_ns $tau
+dict set parameters section_tau2_ns2 $tau2
+
+# Fit each range's gain and low-pass, weighted by the pulse as the delay line gives it
+set weights [weights_after $response $pulse_weights {input front delay}]
 foreach side {high low} {
-    dict set parameters gain_$side [agreement::figure $ac gain_${side}_1mhz]
-    dict set parameters pole_${side}_ns [agreement::group_delay_ns [agreement::figure $ac ${side}_phase_deg] 1e6]
+    lassign [agreement::lowpass_fit $frequencies [pulse::column $response ${side}_mag] \
+        [pulse::column $response ${side}_phase] $weights] tau tau2 gain
+    dict set parameters gain_$side $gain
+    dict set parameters ${side}_tau_ns $tau
+    dict set parameters ${side}_tau2_ns2 $tau2
 }
 
-# Sweep the buffer and the gain stage for their static curves
+# Fit the buffer's static curve, in powers of the current over 10 mA
 set vbl [dict get $parameters vbl_v]
-write_deck [file join $root benches model_static.sp] [file join $folder model_static.sp] [concat $map \
-    [list {$VBL_V} $vbl {$HIGH_TOP_V} [expr {$vbl + 0.08}] {$LOW_TOP_V} [expr {$vbl + 0.6}]]]
-cd $folder
-run_spice $folder model_static.sp
-cd $root
-
-# Fit the buffer's curve from the pin to pre, carried to dly by the delay line's gain
-# The full-scale currents are the flat tops of 10 pC and 100 pC pulses.
+simulate model_buffer [list {$VBL_V} $vbl]
 set buffer_sweep [agreement::read_table [file join $folder buffer_sweep.txt]]
-set currents [pulse::column $buffer_sweep swept]
-set rises [pulse::column $buffer_sweep rise]
-lassign [agreement::quadratic_fit $currents $rises] slope curve
-dict set parameters pre_ohm [expr {$slope * $delay_gain}]
-dict set parameters pre_bend [expr {$curve * 10e-3 / $slope}]
+lassign [agreement::cubic_fit [pulse::column $buffer_sweep swept] [pulse::column $buffer_sweep rise]] \
+    linear square cube
+dict set parameters pre_bend [expr {$square / $linear * 10e-3}]
+dict set parameters pre_bow [expr {$cube / $linear * 1e-4}]
 
-# Fit each range's curve from dly to out
-# The bend is the fraction by which the gain has changed at the range's full scale, the static
-# output at its full-scale current.
-foreach side {high low} full_current {1e-3 10e-3} {
-    set sweep [agreement::read_table [file join $folder ${side}_sweep.txt]]
-    set inputs [pulse::column $sweep swept]
-    set outputs [pulse::column $sweep rise]
-    set full_input [expr {[pulse::value_at $currents $rises $full_current] * $delay_gain}]
-    lassign [agreement::quadratic_fit $inputs $outputs] slope curve
-    dict set parameters bend_$side [expr {$curve / $slope * $full_input}]
-    dict set parameters full_scale_${side}_v [pulse::value_at $inputs $outputs $full_input]
+# Measure each range's bend with pulses at a tenth of full scale and at full scale
+# The full scale at dly is the flat top of a 10 pC or a 100 pC pulse.
+set full_high [expr {[dict get $parameters pre_ohm] * 1e-3}]
+set gain [simulate model_gain [list {$VBL_V} $vbl {$HIGH_FULL_V} $full_high {$LOW_FULL_V} [expr {10 * $full_high}]]]
+foreach side {high low} {
+    dict set parameters bend_$side [agreement::figure $gain pulse_bend_$side]
+    dict set parameters full_scale_${side}_v [agreement::figure $gain pulse_full_scale_${side}_v]
 }
 
 # Measure the thresholds and the window on the front end
-write_deck [file join $root benches model_front.sp] [file join $folder model_front.sp] $map
-cd $folder
-set front [run_spice $folder model_front.sp]
-cd $root
+set front [simulate model_front]
 dict set parameters range_threshold_pc [agreement::figure $front switch_pc]
 dict set parameters busy_threshold_pc [agreement::figure $front busy_pc]
 dict set parameters window_ns [agreement::figure $front window_ns]
@@ -171,10 +220,7 @@ dict set parameters window_ns [agreement::figure $front window_ns]
 # Measure the comparator's hysteresis and delay
 # The hysteresis is referred to the input as the charge of a 10 ns pulse through each
 # comparator's own load.
-write_deck [file join $root benches model_disc.sp] [file join $folder model_disc.sp] $map
-cd $folder
-set disc [run_spice $folder model_disc.sp]
-cd $root
+set disc [simulate model_disc]
 set hysteresis_v [expr {[agreement::figure $disc hysteresis_mv] * 1e-3}]
 if {$hysteresis_v <= 0} {
     error "model: the comparator shows no hysteresis ($hysteresis_v V)"
@@ -185,10 +231,7 @@ dict set parameters disc_delay_ns [agreement::figure $disc delay_ns]
 
 # Measure the wake-up after power-down
 # The band is the wake bench's 4 mV, so the two agree.
-write_deck [file join $root benches model_wake.sp] [file join $folder model_wake.sp] $map
-cd $folder
-run_spice $folder model_wake.sp
-cd $root
+simulate model_wake
 set waves [pulse::read_waveforms [file join $folder wake.txt]]
 set times [pulse::column $waves time]
 set out [pulse::column $waves v(out)]
@@ -223,11 +266,7 @@ if {[llength $pulses] != 20} {
 set last [dict get [lindex $pulses end] start_ns]
 set stop_ns [expr {$last + 160}]
 exec tclsh [file join $root scripts train.tcl] $pulse_list [file join $folder model_train.spice]
-write_deck [file join $root benches model_channel.sp] [file join $folder model_channel.sp] \
-    [concat $map [list {$STOP_NS} ${stop_ns}n]]
-cd $folder
-run_spice $folder model_channel.sp
-cd $root
+simulate model_channel [list {$STOP_NS} ${stop_ns}n]
 
 # Run the same train on the model
 set train [open [file join $folder model_pulses.txt] w]

@@ -46,48 +46,35 @@ echo "vbl_v = $&vbl_v"
 echo "baseline_high_v = $&baseline_high_v"
 echo "baseline_low_v = $&baseline_low_v"
 
-* Take each block's gain and phase at 1 MHz and its gain at 50 MHz
+* Write each block's response from 1 MHz to 100 MHz
 * The pin current flows out of the pin, against the probe's own direction.
 echo "model_ac: small signal"
-ac lin 50 1meg 50meg
+ac lin 100 1meg 100meg
 let pin = -i(Vpin_high)
-let input_ratio = pin
 let front = v(xhigh.pre) / pin
-let sense_ratio = v(xhigh.xbuffer.sense_load) / pin
-let busy_ratio = v(xhigh.xbuffer.busy_load) / pin
 let delay_line = v(xhigh.dly) / v(xhigh.pre)
 let stage_high = v(out_high) / v(xhigh.dly)
 let stage_low = v(out_low) / v(xlow.dly)
-let input_gain = mag(input_ratio)
-let input_deg = cph(input_ratio) * 180 / pi
-let front_deg = cph(front) * 180 / pi
-let delay_deg = cph(delay_line) * 180 / pi
-let high_deg = cph(stage_high) * 180 / pi
-let low_deg = cph(stage_low) * 180 / pi
-let front_ohm = mag(front)
-let sense_ohm = mag(sense_ratio)
-let busy_ohm = mag(busy_ratio)
-let delay_gain = mag(delay_line)
-let high_gain = mag(stage_high)
-let low_gain = mag(stage_low)
-meas ac input_phase_deg find input_deg at=1e6
-meas ac front_phase_deg find front_deg at=1e6
-meas ac delay_phase_deg find delay_deg at=1e6
-meas ac high_phase_deg find high_deg at=1e6
-meas ac low_phase_deg find low_deg at=1e6
-meas ac input_gain_1mhz find input_gain at=1e6
-meas ac input_gain_50mhz find input_gain at=50e6
-meas ac front_ohm_1mhz find front_ohm at=1e6
-meas ac front_ohm_50mhz find front_ohm at=50e6
+let input_mag = mag(pin)
+let input_phase = cph(pin)
+let front_mag = mag(front)
+let front_phase = cph(front)
+let delay_mag = mag(delay_line)
+let delay_phase = cph(delay_line)
+let high_mag = mag(stage_high)
+let high_phase = cph(stage_high)
+let low_mag = mag(stage_low)
+let low_phase = cph(stage_low)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata response.txt input_mag input_phase front_mag front_phase delay_mag delay_phase high_mag high_phase low_mag low_phase
+
+* Take the sense loads' transresistance at 1 MHz
+let sense_ohm = mag(v(xhigh.xbuffer.sense_load) / pin)
+let busy_ohm = mag(v(xhigh.xbuffer.busy_load) / pin)
 meas ac sense_ohm_1mhz find sense_ohm at=1e6
 meas ac busy_ohm_1mhz find busy_ohm at=1e6
-meas ac delay_gain_1mhz find delay_gain at=1e6
-meas ac delay_gain_50mhz find delay_gain at=50e6
-meas ac gain_high_1mhz find high_gain at=1e6
-meas ac gain_high_50mhz find high_gain at=50e6
-meas ac gain_low_1mhz find low_gain at=1e6
-meas ac gain_low_50mhz find low_gain at=50e6
-
 echo "model_ac: done"
 .endc
 .end

@@ -12,36 +12,51 @@ module fusra_channel (
 );
 
     // Parameters, each overridden by a +name=value plusarg at time zero
-    // The defaults come from the model bench's tt run, listed in the model's documentation.
+    // Every low-pass below is 1 / (1 + s tau + s^2 tau2). The defaults come from the model
+    // bench's tt run, listed in the model's documentation.
     real step_ns             = 0.01;
-    real input_tau_ns        = 1.0;
-    real pre_ohm             = 53.5;
-    real pre_bend            = 0.0;
-    real pre_tau_ns          = 3.0;
-    real allpass_tau_ns      = 0.9;
-    real allpass_pole_ns     = 0.8;
-    real gain_high           = 10.0;
-    real gain_low            = 1.0;
-    real pole_high_ns        = 5.0;
-    real pole_low_ns         = 5.0;
-    real bend_high           = 0.0;
-    real bend_low            = 0.0;
-    real full_scale_high_v   = 0.29;
-    real full_scale_low_v    = 0.29;
-    real vbl_v               = 0.2;
-    real baseline_high_v     = 0.38;
-    real baseline_low_v      = 0.2;
-    real sense_ohm           = 200.0;
-    real range_threshold_pc  = 9.5;
-    real range_hysteresis_pc = 0.5;
-    real busy_threshold_pc   = 0.3;
-    real busy_hysteresis_pc  = 0.05;
-    real disc_delay_ns       = 1.5;
-    real window_ns           = 3.5;
-    real wake_us             = 0.3;
+    real input_tau_ns        = 0.931;
+    real input_tau2_ns2      = 1.098;
+    real pre_ohm             = 53.8;
+    real pre_bend            = 0.030;
+    real pre_bow             = -0.026;
+    real pre_tau_ns          = 5.418;
+    real allpass_tau_ns      = 1.485;
+    real section_tau_ns      = 2.813;
+    real section_tau2_ns2    = 2.962;
+    real gain_high           = 10.044;
+    real high_tau_ns         = 3.784;
+    real high_tau2_ns2       = 1.304;
+    real bend_high           = -0.0012;
+    real full_scale_high_v   = 0.535;
+    real baseline_high_v     = 0.3946;
+    real gain_low            = 0.9997;
+    real low_tau_ns          = 3.876;
+    real low_tau2_ns2        = 1.595;
+    real bend_low            = 0.0001;
+    real full_scale_low_v    = 0.533;
+    real baseline_low_v      = 0.2013;
+    real vbl_v               = 0.2010;
+    real sense_ohm           = 204.3;
+    real range_threshold_pc  = 9.33;
+    real range_hysteresis_pc = 0.68;
+    real busy_threshold_pc   = 0.22;
+    real busy_hysteresis_pc  = 0.036;
+    real disc_delay_ns       = 1.71;
+    real window_ns           = 4.22;
+    real wake_us             = 0.218;
 
     // The thresholds are charges of the SiPM's 10 ns pulse
     localparam real PULSE_NS = 10.0;
+
+    // Low-pass stages of the signal path
+    localparam int INPUT    = 0;
+    localparam int PRE      = 1;
+    localparam int SECTION  = 2;  // three, one for each all-pass section
+    localparam int ALLPASS  = 5;  // three all-pass lags
+    localparam int HIGH     = 8;
+    localparam int LOW      = 9;
+    localparam int STAGES   = 10;
 
     // Signals a bench may probe
     real  sense;
@@ -52,12 +67,22 @@ module fusra_channel (
     logic late;
     logic awake;
 
-    // Filter states
+    // Stage coefficients and states, y[n] = (b x[n] + c x[n-1] + d x[n-2] - e y[n-1] - f y[n-2]) / a
+    real coefficient_a [STAGES];
+    real coefficient_b [STAGES];
+    real coefficient_c [STAGES];
+    real coefficient_d [STAGES];
+    real coefficient_e [STAGES];
+    real coefficient_f [STAGES];
+    real last_in [STAGES];
+    real older_in [STAGES];
+    real last_out [STAGES];
+    real older_out [STAGES];
+
+    // Signal path
     real current;
-    real pre_signal;
-    real allpass_lag [3];
-    real section [3];
-    real output_signal;
+    real high_signal;
+    real low_signal;
 
     // Discriminator states
     logic range_decision;
@@ -66,14 +91,6 @@ module fusra_channel (
     real  busy_time_ns;
     real  sleep_time_ns;
     logic started;
-
-    // Pole coefficients for one step
-    real input_step;
-    real pre_step;
-    real allpass_step;
-    real section_step;
-    real high_step;
-    real low_step;
 
     // Range logic, the project's own RTL
     fusra_ctrl ctrl (
@@ -92,37 +109,77 @@ module fusra_channel (
         if ($value$plusargs({name, "=%f"}, given)) value = given;
     endtask
 
-    // Give the step coefficient of a first-order pole
-    function automatic real pole_step(input real tau_ns);
-        return (tau_ns > 0.0) ? 1.0 - $exp(-step_ns / tau_ns) : 1.0;
+    // Discretise a low-pass stage with the bilinear transform
+    // A stage with tau2 of zero is a single pole, and one with tau of zero passes its input.
+    task automatic prepare(input int k, input real tau_ns, input real tau2_ns2);
+        real rate;
+        rate = 2.0 / step_ns;
+        if (tau2_ns2 > 0.0) begin
+            coefficient_a[k] = 1.0 + tau_ns * rate + tau2_ns2 * rate * rate;
+            coefficient_b[k] = 1.0;
+            coefficient_c[k] = 2.0;
+            coefficient_d[k] = 1.0;
+            coefficient_e[k] = 2.0 - 2.0 * tau2_ns2 * rate * rate;
+            coefficient_f[k] = 1.0 - tau_ns * rate + tau2_ns2 * rate * rate;
+        end else if (tau_ns > 0.0) begin
+            coefficient_a[k] = 1.0 + tau_ns * rate;
+            coefficient_b[k] = 1.0;
+            coefficient_c[k] = 1.0;
+            coefficient_d[k] = 0.0;
+            coefficient_e[k] = 1.0 - tau_ns * rate;
+            coefficient_f[k] = 0.0;
+        end else begin
+            coefficient_a[k] = 1.0;
+            coefficient_b[k] = 1.0;
+            coefficient_c[k] = 0.0;
+            coefficient_d[k] = 0.0;
+            coefficient_e[k] = 0.0;
+            coefficient_f[k] = 0.0;
+        end
+    endtask
+
+    // Step one low-pass stage
+    function automatic real pass(input int k, input real x);
+        real y;
+        y = (coefficient_b[k] * x + coefficient_c[k] * last_in[k] + coefficient_d[k] * older_in[k]
+             - coefficient_e[k] * last_out[k] - coefficient_f[k] * older_out[k]) / coefficient_a[k];
+        older_in[k]  = last_in[k];
+        last_in[k]   = x;
+        older_out[k] = last_out[k];
+        last_out[k]  = y;
+        return y;
     endfunction
 
-    // Give the output of a range from its delayed input
-    // The bend is the fraction by which the gain has changed at the range's full scale.
+    // Bend a range's output by the fraction its gain has changed at full scale
     function automatic real bent(input real linear, input real bend, input real full_scale);
         return linear * (1.0 + bend * linear / full_scale);
     endfunction
 
-    // Read the parameters
+    // Read the parameters and design the stages
     initial begin
         take("step_ns", step_ns);
         take("input_tau_ns", input_tau_ns);
+        take("input_tau2_ns2", input_tau2_ns2);
         take("pre_ohm", pre_ohm);
         take("pre_bend", pre_bend);
+        take("pre_bow", pre_bow);
         take("pre_tau_ns", pre_tau_ns);
         take("allpass_tau_ns", allpass_tau_ns);
-        take("allpass_pole_ns", allpass_pole_ns);
+        take("section_tau_ns", section_tau_ns);
+        take("section_tau2_ns2", section_tau2_ns2);
         take("gain_high", gain_high);
-        take("gain_low", gain_low);
-        take("pole_high_ns", pole_high_ns);
-        take("pole_low_ns", pole_low_ns);
+        take("high_tau_ns", high_tau_ns);
+        take("high_tau2_ns2", high_tau2_ns2);
         take("bend_high", bend_high);
-        take("bend_low", bend_low);
         take("full_scale_high_v", full_scale_high_v);
-        take("full_scale_low_v", full_scale_low_v);
-        take("vbl_v", vbl_v);
         take("baseline_high_v", baseline_high_v);
+        take("gain_low", gain_low);
+        take("low_tau_ns", low_tau_ns);
+        take("low_tau2_ns2", low_tau2_ns2);
+        take("bend_low", bend_low);
+        take("full_scale_low_v", full_scale_low_v);
         take("baseline_low_v", baseline_low_v);
+        take("vbl_v", vbl_v);
         take("sense_ohm", sense_ohm);
         take("range_threshold_pc", range_threshold_pc);
         take("range_hysteresis_pc", range_hysteresis_pc);
@@ -132,21 +189,27 @@ module fusra_channel (
         take("window_ns", window_ns);
         take("wake_us", wake_us);
 
-        input_step   = pole_step(input_tau_ns);
-        pre_step     = pole_step(pre_tau_ns);
-        allpass_step = pole_step(allpass_tau_ns);
-        section_step = pole_step(allpass_pole_ns);
-        high_step    = pole_step(pole_high_ns);
-        low_step     = pole_step(pole_low_ns);
+        prepare(INPUT, input_tau_ns, input_tau2_ns2);
+        prepare(PRE, pre_tau_ns, 0.0);
+        for (int i = 0; i < 3; i++) begin
+            prepare(SECTION + i, section_tau_ns, section_tau2_ns2);
+            prepare(ALLPASS + i, allpass_tau_ns, 0.0);
+        end
+        prepare(HIGH, high_tau_ns, high_tau2_ns2);
+        prepare(LOW, low_tau_ns, low_tau2_ns2);
     end
 
     // Start at rest
     initial begin
+        for (int k = 0; k < STAGES; k++) begin
+            last_in[k]   = 0.0;
+            older_in[k]  = 0.0;
+            last_out[k]  = 0.0;
+            older_out[k] = 0.0;
+        end
         current        = 0.0;
-        pre_signal     = 0.0;
-        output_signal  = 0.0;
-        allpass_lag    = '{0.0, 0.0, 0.0};
-        section        = '{0.0, 0.0, 0.0};
+        high_signal    = 0.0;
+        low_signal     = 0.0;
         sense          = 0.0;
         pre            = 0.0;
         dly            = 0.0;
@@ -170,7 +233,6 @@ module fusra_channel (
     // Step the channel
     always #(step_ns) begin : channel_step
         real threshold;
-        real linear;
         real stage;
 
         // Wake after power-down
@@ -189,20 +251,22 @@ module fusra_channel (
 
         if (!awake) begin
             // Hold everything at rest, out pulled to vss
-            current        = 0.0;
-            pre_signal     = 0.0;
-            output_signal  = 0.0;
-            allpass_lag    = '{0.0, 0.0, 0.0};
-            section        = '{0.0, 0.0, 0.0};
+            for (int k = 0; k < STAGES; k++) begin
+                last_in[k]   = 0.0;
+                older_in[k]  = 0.0;
+                last_out[k]  = 0.0;
+                older_out[k] = 0.0;
+            end
             range_decision = 1'b0;
             busy_decision  = 1'b0;
+            current        = 0.0;
             sense          = 0.0;
             pre            = 0.0;
             dly            = 0.0;
             out            = 0.0;
         end else begin
-            // Pass the detector pole at the input
-            current = current + input_step * (in - current);
+            // Pass the detector's resonance at the input
+            current = pass(INPUT, in);
 
             // Sense the undelayed pulse
             sense = sense_ohm * current;
@@ -217,28 +281,22 @@ module fusra_channel (
             else if (sense < threshold * (1.0 - busy_hysteresis_pc / busy_threshold_pc))
                 busy_decision = 1'b0;
 
-            // Shape pre with the buffer's nonlinearity and pole
-            linear     = pre_ohm * current * (1.0 + pre_bend * current / 10e-3);
-            pre_signal = pre_signal + pre_step * (linear - pre_signal);
-            pre        = vbl_v + pre_signal;
+            // Shape pre with the buffer's curve and pole
+            // The curve is in powers of the current over 10 mA, the top of the low range.
+            stage = current / 10e-3;
+            stage = pass(PRE, pre_ohm * current * (1.0 + pre_bend * stage + pre_bow * stage * stage));
+            pre   = vbl_v + stage;
 
-            // Delay through three all-pass sections, each with its own pole
-            stage = pre_signal;
+            // Delay through three all-pass sections, each with its own low-pass
             for (int i = 0; i < 3; i++) begin
-                allpass_lag[i] = allpass_lag[i] + allpass_step * (stage - allpass_lag[i]);
-                section[i]     = section[i] + section_step * (2.0 * allpass_lag[i] - stage - section[i]);
-                stage          = section[i];
+                stage = pass(SECTION + i, 2.0 * pass(ALLPASS + i, stage) - stage);
             end
             dly = vbl_v + stage;
 
-            // Amplify in the range that the logic holds
-            if (range) begin
-                output_signal = output_signal + low_step * (gain_low * (dly - vbl_v) - output_signal);
-                out = baseline_low_v + bent(output_signal, bend_low, full_scale_low_v);
-            end else begin
-                output_signal = output_signal + high_step * (gain_high * (dly - vbl_v) - output_signal);
-                out = baseline_high_v + bent(output_signal, bend_high, full_scale_high_v);
-            end
+            // Amplify in both ranges and give the one that the logic holds
+            high_signal = bent(pass(HIGH, gain_high * stage), bend_high, full_scale_high_v);
+            low_signal  = bent(pass(LOW, gain_low * stage), bend_low, full_scale_low_v);
+            out = (range === 1'b1) ? baseline_low_v + low_signal : baseline_high_v + high_signal;
         end
 
         // Open the hit window with busy

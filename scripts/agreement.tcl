@@ -95,30 +95,86 @@ proc agreement::group_delay_ns {phase_deg frequency_hz} {
     return [expr {-$phase_deg / (360.0 * $frequency_hz) * 1e9}]
 }
 
-# Split the delay of a chain of equal all-pass sections into the all-pass time constant and
-# the pole of each section, as {tau_ns pole_ns}
-# Each section is (1 - s tau) / (1 + s tau) / (1 + s pole), whose group delay is 2 tau + pole
-# and whose magnitude is set by the pole alone. magnitude is the chain's gain at frequency_hz
-# over its gain at low frequency.
-proc agreement::allpass_split {group_delay_ns magnitude frequency_hz sections} {
-    foreach value [list $group_delay_ns $magnitude $frequency_hz $sections] {
-        if {![string is double -strict $value]} {
-            error "all-pass split needs numbers, got '$value'"
+# Solve a square linear system by Gauss elimination with partial pivoting
+proc agreement::solve {matrix vector} {
+    set n [llength $vector]
+    if {[llength $matrix] != $n} {
+        error "a linear system needs as many rows as unknowns"
+    }
+    for {set row 0} {$row < $n} {incr row} {
+        if {[llength [lindex $matrix $row]] != $n} {
+            error "a linear system needs a square matrix"
+        }
+        lset vector $row [expr {double([lindex $vector $row])}]
+        for {set column 0} {$column < $n} {incr column} {
+            lset matrix $row $column [expr {double([lindex $matrix $row $column])}]
         }
     }
-    if {$sections < 1 || $frequency_hz <= 0} {
-        error "all-pass split needs one or more sections and a positive frequency"
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "a linear system is singular"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $n} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
     }
-    if {$magnitude <= 0 || $magnitude > 1} {
-        error "all-pass magnitude $magnitude lies outside 0 to 1"
+    set solution [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $solution $k]}]
+        }
+        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
     }
-    set omega [expr {2 * acos(-1) * $frequency_hz}]
-    set pole [expr {sqrt(pow($magnitude, -2.0 / $sections) - 1) / $omega * 1e9}]
-    set tau [expr {($group_delay_ns / $sections - $pole) / 2}]
-    if {$tau <= 0} {
-        error "all-pass split leaves no all-pass delay (pole $pole ns, group delay $group_delay_ns ns)"
+    return $solution
+}
+
+# Solve rows . x = targets by least squares, through the normal equations
+proc agreement::least_squares {rows targets} {
+    if {[llength $rows] == 0 || [llength $rows] != [llength $targets]} {
+        error "least squares needs one target for each of one or more rows"
     }
-    return [list $tau $pole]
+    set n [llength [lindex $rows 0]]
+    if {[llength $rows] < $n} {
+        error "least squares needs at least as many rows as unknowns"
+    }
+    set normal [lrepeat $n [lrepeat $n 0.0]]
+    set right [lrepeat $n 0.0]
+    foreach row $rows target $targets {
+        if {[llength $row] != $n} {
+            error "least squares rows differ in length"
+        }
+        foreach value [concat $row [list $target]] {
+            if {![string is double -strict $value]} {
+                error "least squares needs numbers, got '$value'"
+            }
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $row $i] * $target}]
+            for {set k 0} {$k < $n} {incr k} {
+                lset normal $i $k [expr {[lindex $normal $i $k] + [lindex $row $i] * [lindex $row $k]}]
+            }
+        }
+    }
+    return [agreement::solve $normal $right]
 }
 
 # Fit y = a x + b x^2 through the origin by least squares, returning {a b}
@@ -148,6 +204,108 @@ proc agreement::quadratic_fit {xs ys} {
     set a [expr {($sxy * $s4 - $sx2y * $s3) / $determinant}]
     set b [expr {($s2 * $sx2y - $s3 * $sxy) / $determinant}]
     return [list $a $b]
+}
+
+# Fit y = a x + b x^2 + c x^3 through the origin, returning {a b c}
+proc agreement::cubic_fit {xs ys} {
+    if {[llength $xs] < 3 || [llength $xs] != [llength $ys]} {
+        error "a cubic fit needs three or more pairs, got [llength $xs] and [llength $ys] values"
+    }
+    set rows {}
+    foreach x $xs {
+        if {![string is double -strict $x]} {
+            error "a cubic fit needs numbers, got '$x'"
+        }
+        lappend rows [list $x [expr {$x * $x}] [expr {$x * $x * $x}]]
+    }
+    return [agreement::least_squares $rows $ys]
+}
+
+# Give the power spectrum of a trapezoid pulse at a frequency, 1 at zero frequency
+# The pulse is width_s at half height with edges of edge_s, as the SiPM's.
+proc agreement::pulse_weight {frequency_hz width_s edge_s} {
+    set weight 1.0
+    foreach time [list $width_s $edge_s] {
+        set x [expr {acos(-1) * $frequency_hz * $time}]
+        if {abs($x) > 1e-12} {
+            set weight [expr {$weight * sin($x) / $x}]
+        }
+    }
+    return [expr {$weight * $weight}]
+}
+
+# Fit a low-pass gain / (1 + s tau + s^2 tau2) to a block's response, returning
+# {tau_ns tau2_ns2 gain}
+# The response is given as magnitude and phase (radians) at each frequency. The fit is Levy's
+# linearised least squares, weighted by the power that a pulse carries at each frequency.
+proc agreement::lowpass_fit {frequencies magnitudes phases weights} {
+    set count [llength $frequencies]
+    if {$count < 3 || [llength $magnitudes] != $count || [llength $phases] != $count
+            || [llength $weights] != $count} {
+        error "a low-pass fit needs three or more frequencies, each with a magnitude, phase and weight"
+    }
+    set rows {}
+    set targets {}
+    foreach frequency $frequencies magnitude $magnitudes phase $phases weight $weights {
+        foreach value [list $frequency $magnitude $phase $weight] {
+            if {![string is double -strict $value]} {
+                error "a low-pass fit needs numbers, got '$value'"
+            }
+        }
+        set omega [expr {2 * acos(-1) * $frequency * 1e-9}]
+        set real [expr {$magnitude * cos($phase)}]
+        set imaginary [expr {$magnitude * sin($phase)}]
+        set root [expr {sqrt($weight)}]
+        lappend rows [list [expr {-$root * $omega * $imaginary}] [expr {-$root * $omega * $omega * $real}] [expr {-$root}]]
+        lappend targets [expr {-$root * $real}]
+        lappend rows [list [expr {$root * $omega * $real}] [expr {-$root * $omega * $omega * $imaginary}] 0.0]
+        lappend targets [expr {-$root * $imaginary}]
+    }
+    lassign [agreement::least_squares $rows $targets] tau tau2 gain
+    if {$tau <= 0} {
+        error "a low-pass fit gives no positive delay ($tau ns)"
+    }
+    if {$gain <= 0} {
+        error "a low-pass fit gives no positive gain ($gain)"
+    }
+    return [list $tau [expr {max($tau2, 0.0)}] $gain]
+}
+
+# Split a chain of equal all-pass sections into each section's all-pass time constant and its
+# low-pass, returning {allpass_ns tau_ns tau2_ns2}
+# Each section is (1 - s a) / (1 + s a) / (1 + s tau + s^2 tau2). Its magnitude is set by the
+# low-pass alone, |H|^(-2/sections) - 1 = (tau^2 - 2 tau2) w^2 + tau2^2 w^4, which is fitted
+# over the given frequencies (magnitudes over the low-frequency gain), and the group delay,
+# 2 a + tau for each section, gives a.
+proc agreement::section_fit {frequencies magnitudes group_delay_ns sections} {
+    if {![string is double -strict $group_delay_ns] || ![string is double -strict $sections]
+            || $sections < 1} {
+        error "a section fit needs a group delay and one or more sections"
+    }
+    set us {}
+    set ys {}
+    foreach frequency $frequencies magnitude $magnitudes {
+        if {![string is double -strict $frequency] || ![string is double -strict $magnitude]
+                || $magnitude <= 0} {
+            error "a section fit needs positive magnitudes, got '$magnitude'"
+        }
+        lappend us [expr {pow(2 * acos(-1) * $frequency * 1e-9, 2)}]
+        lappend ys [expr {pow($magnitude, -2.0 / $sections) - 1}]
+    }
+    lassign [agreement::quadratic_fit $us $ys] first second
+    if {$second <= 0} {
+        error "a section fit finds no second-order roll-off"
+    }
+    set tau2 [expr {sqrt($second)}]
+    if {$first + 2 * $tau2 <= 0} {
+        error "a section fit finds a response that no damped low-pass gives"
+    }
+    set tau [expr {sqrt($first + 2 * $tau2)}]
+    set allpass [expr {($group_delay_ns / $sections - $tau) / 2}]
+    if {$allpass <= 0} {
+        error "a section fit leaves no all-pass delay (low-pass $tau ns, group delay $group_delay_ns ns)"
+    }
+    return [list $allpass $tau $tau2]
 }
 
 # Measure one pulse of an automatic-range waveform from the baseline of its own range

@@ -79,19 +79,83 @@ expect_error "leading phase" "*no lag*" {agreement::group_delay_ns [expr {-$phas
 expect_error "phase of an inverted signal" "*no lag*" {agreement::group_delay_ns [expr {$phase - 180}] 1e6}
 expect_error "garbled phase" "*needs numbers*" {agreement::group_delay_ns abc 1e6}
 
-# Split three sections of a 1.8 ns all-pass with a 0.8 ns pole
-# The chain's low-frequency group delay is 3 (2 x 1.8 + 0.8) = 13.2 ns.
+# Solve a small system, and refuse a singular one
+puts "solving linear systems"
+lassign [agreement::solve {{2 1} {1 3}} {3 5}] x y
+expect_near "first unknown" $x 0.8 1e-12
+expect_near "second unknown" $y 1.4 1e-12
+lassign [agreement::solve {{0 1} {1 0}} {2 3}] x y
+expect_near "solution that needs a pivot" $x 3.0 1e-12
+expect_error "singular system" "*singular*" {agreement::solve {{1 2} {2 4}} {1 2}}
+expect_error "too few rows for least squares" "*at least as many rows*" {agreement::least_squares {{1 2}} {1}}
+
+# Build the response of a known low-pass, 1 / (1 + s 3.8 ns + s^2 1.3 ns^2), from 1 MHz to 100 MHz
+proc response {tau tau2 gain} {
+    set frequencies {}
+    set magnitudes {}
+    set phases {}
+    for {set i 1} {$i <= 100} {incr i} {
+        set omega [expr {2 * acos(-1) * $i * 1e6 * 1e-9}]
+        set real [expr {1 - $omega * $omega * $tau2}]
+        set imaginary [expr {$omega * $tau}]
+        lappend frequencies [expr {$i * 1e6}]
+        lappend magnitudes [expr {$gain / hypot($real, $imaginary)}]
+        lappend phases [expr {-atan2($imaginary, $real)}]
+    }
+    return [list $frequencies $magnitudes $phases]
+}
+puts "fitting low-passes"
+lassign [response 3.8 1.3 10.0] frequencies magnitudes phases
+set weights {}
+foreach frequency $frequencies {
+    lappend weights [agreement::pulse_weight $frequency 10e-9 1e-9]
+}
+lassign [agreement::lowpass_fit $frequencies $magnitudes $phases $weights] tau tau2 gain
+expect_near "low-pass delay" $tau 3.8 1e-6
+expect_near "low-pass curvature" $tau2 1.3 1e-6
+expect_near "low-pass gain" $gain 10.0 1e-6
+lassign [response 7.6 2.6 1.0] frequencies magnitudes phases
+lassign [agreement::lowpass_fit $frequencies $magnitudes $phases $weights] tau tau2 gain
+expect_near "low-pass twice as slow" $tau 7.6 1e-6
+expect_near "low-pass gain of one" $gain 1.0 1e-6
+set leading {}
+foreach phase $phases {
+    lappend leading [expr {-$phase}]
+}
+expect_error "leading response" "*no positive delay*" {agreement::lowpass_fit $frequencies $magnitudes $leading $weights}
+expect_error "garbled response" "*needs numbers*" {agreement::lowpass_fit $frequencies [lreplace $magnitudes 5 5 x] $phases $weights}
+expect_error "short response" "*three or more*" {agreement::lowpass_fit {1e6 2e6} {1 1} {0 0} {1 1}}
+
+# Weigh a 10 ns pulse: no weight at 100 MHz, and sinc^2 of one half at 50 MHz
+puts "weighing a pulse"
+expect_near "weight at zero frequency" [agreement::pulse_weight 0 10e-9 1e-9] 1.0 1e-12
+expect_near "weight at the first null" [agreement::pulse_weight 100e6 10e-9 1e-9] 0.0 1e-12
+set half [expr {pow(sin(acos(-1) / 2) / (acos(-1) / 2), 2) * pow(sin(acos(-1) / 20) / (acos(-1) / 20), 2)}]
+expect_near "weight at 50 MHz" [agreement::pulse_weight 50e6 10e-9 1e-9] $half 1e-12
+
+# Split three sections of a 1.5 ns all-pass, each with a low-pass of 2.8 ns and 2.95 ns^2
+# The chain's group delay at low frequency is 3 (2 x 1.5 + 2.8) = 17.4 ns.
 puts "splitting an all-pass chain"
-set omega [expr {2 * $pi * 50e6}]
-set magnitude [expr {pow(1 + pow($omega * 0.8e-9, 2), -1.5)}]
-lassign [agreement::allpass_split 13.2 $magnitude 50e6 3] tau pole
-expect_near "all-pass time constant" $tau 1.8 1e-6
-expect_near "section pole" $pole 0.8 1e-6
-lassign [agreement::allpass_split 13.2 [expr {$magnitude * $magnitude}] 50e6 6] tau pole
-expect_near "section pole with six sections of the same chain" $pole 0.8 1e-6
-expect_error "magnitude above one" "*outside 0 to 1*" {agreement::allpass_split 13.2 1.2 50e6 3}
-expect_error "pole longer than the delay" "*no all-pass delay*" {agreement::allpass_split 1.0 $magnitude 50e6 3}
-expect_error "garbled delay" "*needs numbers*" {agreement::allpass_split x $magnitude 50e6 3}
+set band_frequencies {}
+set band_magnitudes {}
+for {set i 10} {$i <= 80} {incr i} {
+    set omega [expr {2 * acos(-1) * $i * 1e6 * 1e-9}]
+    lappend band_frequencies [expr {$i * 1e6}]
+    lappend band_magnitudes [expr {pow(hypot(1 - $omega * $omega * 2.95, $omega * 2.8), -3)}]
+}
+lassign [agreement::section_fit $band_frequencies $band_magnitudes 17.4 3] allpass tau tau2
+expect_near "all-pass time constant" $allpass 1.5 1e-6
+expect_near "section delay" $tau 2.8 1e-6
+expect_near "section curvature" $tau2 2.95 1e-6
+lassign [agreement::section_fit $band_frequencies $band_magnitudes 34.8 3] allpass tau tau2
+expect_near "all-pass of a chain twice as long" $allpass 4.4 1e-6
+expect_error "delay shorter than the low-pass" "*no all-pass delay*" {agreement::section_fit $band_frequencies $band_magnitudes 5.0 3}
+set rising {}
+foreach magnitude $band_magnitudes {
+    lappend rising [expr {1.0 / $magnitude}]
+}
+expect_error "response that rises" "*section fit finds*" {agreement::section_fit $band_frequencies $rising 17.4 3}
+expect_error "garbled section" "*positive magnitudes*" {agreement::section_fit $band_frequencies [lreplace $band_magnitudes 3 3 abc] 17.4 3}
 
 # Fit a known curve, y = 2 x - 0.5 x^2, in both orders
 puts "fitting curves"
@@ -110,6 +174,18 @@ expect_near "square term in reverse order" $b -0.5 1e-9
 expect_error "fit of one point" "*two or more pairs*" {agreement::quadratic_fit {1} {2}}
 expect_error "fit of one x value" "*different nonzero*" {agreement::quadratic_fit {1 1} {2 2}}
 expect_error "garbled fit" "*needs numbers*" {agreement::quadratic_fit {1 x} {2 2}}
+set cubes {}
+foreach x $xs {
+    lappend cubes [expr {53.0 * $x * (1 + 0.03 * $x - 0.026 * $x * $x)}]
+}
+lassign [agreement::cubic_fit $xs $cubes] a b c
+expect_near "cubic, linear term" $a 53.0 1e-9
+expect_near "cubic, square term, its sign kept" [expr {$b / $a}] 0.03 1e-9
+expect_near "cubic, cube term, its sign kept" [expr {$c / $a}] -0.026 1e-9
+lassign [agreement::cubic_fit [lreverse $xs] [lreverse $cubes]] a b c
+expect_near "cubic in reverse order" [expr {$c / $a}] -0.026 1e-9
+expect_error "cubic of two points" "*three or more*" {agreement::cubic_fit {1 2} {1 2}}
+expect_error "garbled cubic" "*needs numbers*" {agreement::cubic_fit {1 2 y} {1 2 3}}
 
 # Measure pulses from each range's baseline
 # The waveform holds a high-range pulse of 0.1 V on 0.38 V at 100 ns, and a pulse at 400 ns that
