@@ -168,3 +168,49 @@ Gain-stage op-amp at twice the unit
    the fold's current sources and the output device lose their headroom at the fast corner. A
    factor of 1.5 gave 15.1 MHz at ss_cold on the schematic, too close to the limit, so the
    factor and the compensation are still to be retuned together.
+
+Model poles lumped from group delay
+   The model's first bench run took each block as one pole whose time constant was the block's
+   group delay at 1 MHz. Its peaks lay 6.4% to 7.5% under the transistors' at tt, because one
+   pole spreads a pulse more than the several poles it stands for, and the peak of a 10 ns
+   pulse is only about 60% of its flat top after the channel's poles. Each block is now fitted
+   in the band of a 10 ns pulse. The input is a damped resonance (the detector against the
+   pin's inductive impedance lifts the pin current by 6.6% at 50 MHz), each all-pass section
+   has a second-order low-pass fitted to the delay line's roll-off, and each range's low-pass
+   is fitted by weighted least squares. The largest error fell to 1.9% at tt, 2.0% at ss_cold
+   and 1.5% at ff_hot (``model`` bench).
+
+Buffer gain read from a static fit
+   A quadratic fit through the buffer's static curve from 0 to 10 mA gave 53.8 ohm, 1.5% more
+   than the 53.0 ohm that the AC run gives at 1 MHz, because the curve rises by 0.9% to 6 mA
+   and falls again at 10 mA, which no quadratic through the origin follows. The model now
+   takes the transresistance from the AC run and the curve from a cubic fit.
+
+Whole-channel operating points in a DC sweep
+   A DC sweep of the whole channel spent about 40 s on each point, since every point fell back
+   to gmin stepping, so 26 points would have taken most of the bench's time. The buffer is now
+   swept on its own (3 s), and each range's bend is taken from pulses on the gain stage alone
+   (6 s).
+
+Time step of the whole-channel train
+   With the maximum step at 50 ps, as the main bench runs, the 4.8 us train took 11.6 CPU
+   minutes at tt. With a maximum step of 0.5 ns it took 3.4 minutes, and the 20 peaks agreed
+   with the fine run within 0.08% (``model`` bench, tt). The bench runs at 0.5 ns.
+
+Switch point bisection in the model bench
+   Ten steps of the range bisection and eight of the busy bisection, each a 60 ns run of the
+   front end, took 194 s at tt. Seven and five steps of 45 ns runs take 97 s and resolve the
+   thresholds to 0.125 pC and 0.023 pC, which no pulse of the agreement train comes near.
+
+Low range just after the gain switch
+   At tt the model's low-range peaks lie 1.0% to 1.9% over the transistors', the most at
+   15 pC. When the range switches, ``out`` falls by 0.19 V and undershoots by about 5 mV,
+   and the pulse arrives while it recovers. The model switches its baseline at once and leaves
+   this out.
+
+Model tools
+   A SystemVerilog task named ``design`` stopped Icarus with a syntax error, since ``design``
+   is a keyword of the configuration syntax. A deck run by hand outside ``signoff`` failed
+   with "Dsub is negative" in the kit's nfet models, because ``set ngbehavior=hsa`` comes from
+   the start-up file that ``signoff`` points ngspice to. The model bench runs inside
+   ``signoff``, whose command benches inherit that start-up file.

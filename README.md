@@ -192,8 +192,9 @@ off. `SIGNOFF OPEN` means that every check that failed stands in `signoff/pendin
 | `cells/` | One SPICE subcircuit a block. `fusra_channel.spice` is the top. |
 | `layout/` | The Magic Tcl scripts of the core and the picture scripts. |
 | `rtl/` | The range logic and its d_cosim wrapper. |
+| `model/` | The real-number model of the channel, described in `doc/model.rst`. |
 | `benches/` | ngspice decks, one a bench, and the Tcl measurements that read their waveforms. |
 | `scripts/` | Logic builds, the pulse-train writer and the measurement procedures. |
 | `tests/` | The project's own tests. `tests/cases/` holds the pulse lists of the benches, and `tests/faults/` the planted faults. |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items. |
-| `doc/` | The design review, the design notes, the crossing report and the layout pictures. |
+| `doc/` | The design review, the design notes, the model's guide, the crossing report and the layout pictures. |
