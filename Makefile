@@ -67,6 +67,7 @@ crossings: cases logic layout
 check-measure:
 	tclsh tests/pulse_test.tcl
 	tclsh tests/plots_test.tcl
+	tclsh tests/agreement_test.tcl
 
 # Run the logic bench outside signoff
 check-logic: netlist
