@@ -6,7 +6,7 @@ block bench at the crossing corners of scripts/crossings.toml, with the core sim
 its extracted layout and the other blocks from their schematics. Each
 section lists the figures that the bench printed and every row that signoff reported as
 missed. A run that stopped with an error says so. Run on 2026-12-22
-at commit 9c39951.
+at commit 6d6daa0.
 
 bias
 ----
@@ -77,32 +77,32 @@ cgbuf
      - Status
    * - ss_cold_high_supply
      - 4.19438
-     - 51.5072
-     - 2.32484
-     - 0.632708
+     - 51.5078
+     - 2.32548
+     - 0.632712
      - 1.5554
-     - ran; row buffer_linearity, missed on the schematic: 2.32484 % (at most 1) at ss_cold_high_supply
+     - ran; row buffer_linearity, missed on the schematic: 2.32548 % (at most 1) at ss_cold_high_supply
    * - ff_hot_low_supply
      - 5.13216
      - 69.5131
-     - 2.5629
+     - 2.56338
      - 0.584064
      - 3.03676
-     - ran; row buffer_linearity, missed on the schematic: 2.5629 % (at most 1) at ff_hot_low_supply
+     - ran; row buffer_linearity, missed on the schematic: 2.56338 % (at most 1) at ff_hot_low_supply
    * - ss_cold_passives_low
      - 7.60935
      - 82.3589
-     - 2.57284
-     - 0.621618
+     - 2.5756
+     - 0.621621
      - 2.12677
-     - ran; row buffer_linearity, missed on the schematic: 2.57284 % (at most 1) at ss_cold_passives_low; row buffer_input_impedance, missed on the schematic: 7.60935 ohm (at least 4, at most 6) at ss_cold_passives_low
+     - ran; row buffer_linearity, missed on the schematic: 2.5756 % (at most 1) at ss_cold_passives_low; row buffer_input_impedance, missed on the schematic: 7.60935 ohm (at least 4, at most 6) at ss_cold_passives_low
    * - ff_hot_passives_high
      - 3.91597
      - 50.5898
-     - 3.4177
-     - 0.566988
+     - 3.42768
+     - 0.566991
      - 2.12922
-     - ran; row buffer_linearity, missed on the schematic: 3.4177 % (at most 1) at ff_hot_passives_high; row buffer_input_impedance, missed on the schematic: 3.91597 ohm (at least 4, at most 6) at ff_hot_passives_high
+     - ran; row buffer_linearity, missed on the schematic: 3.42768 % (at most 1) at ff_hot_passives_high; row buffer_input_impedance, missed on the schematic: 3.91597 ohm (at least 4, at most 6) at ff_hot_passives_high
 
 disc
 ----
@@ -141,8 +141,8 @@ disc
      - 15.1318
      - ran
 
-switch
-------
+hit
+---
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +156,9 @@ switch
      - Status
    * - ss_cold_high_supply
      - 8.09765
-     - 5.42626
+     - 5.42643
      - 4.93297
-     - 2.46771
+     - 2.46766
      - 1
      - ran
    * - ff_hot_low_supply
@@ -170,16 +170,16 @@ switch
      - ran
    * - ss_cold_passives_low
      - 12.9922
-     - 4.59749
+     - 4.59752
      - 3.36684
-     - 0.99245
+     - 0.99228
      - 0
      - ran; row busy_release, missed on the schematic: 0 (at least 1) at ss_cold_passives_low
    * - ff_hot_passives_high
      - 7.52343
-     - 5.39347
+     - 5.39346
      - 5.51633
-     - 2.87776
+     - 2.87778
      - 1
      - ran
 
@@ -196,28 +196,28 @@ opamp
      - offset_mv
      - Status
    * - ss_cold_high_supply
-     - 78.6683
-     - 498.743
-     - 68.3572
-     - -0.0621599
+     - 78.6496
+     - 496.351
+     - 68.734
+     - -0.0581123
      - ran
    * - ff_hot_low_supply
-     - 62.5101
-     - 253.766
-     - 61.645
-     - -0.436644
+     - 63.4641
+     - 256.991
+     - 61.5819
+     - -0.42826
      - ran
    * - ss_cold_passives_low
-     - 72.6497
-     - 362.393
-     - 62.1823
-     - -0.123145
+     - 72.6332
+     - 359.377
+     - 62.3446
+     - -0.114783
      - ran
    * - ff_hot_passives_high
-     - 67.1289
-     - 294.623
-     - 77.5932
-     - -0.233607
+     - 67.7881
+     - 296.607
+     - 77.5444
+     - -0.23373
      - ran
 
 allpass
@@ -233,28 +233,28 @@ allpass
      - peak_linearity_pct
      - Status
    * - ss_cold_high_supply
-     - -0.3729
-     - 21.5319
-     - 5.87339
-     - -1.61166
+     - -0.3486
+     - 21.526
+     - 5.9122
+     - -1.96732
      - ran
    * - ff_hot_low_supply
-     - -2.6169
-     - 18.1967
-     - 1.64951
-     - -2.95616
+     - -2.5668
+     - 18.1482
+     - 1.67191
+     - -3.47234
      - ran
    * - ss_cold_passives_low
-     - -0.7386
-     - 16.3381
-     - 2.40749
-     - -6.35391
+     - -0.6884
+     - 16.3378
+     - 2.41902
+     - -6.65227
      - ran
    * - ff_hot_passives_high
-     - -1.401
-     - 23.4709
-     - 5.19767
-     - -0.620535
+     - -1.4018
+     - 23.4609
+     - 5.22158
+     - -1.09008
      - ran
 
 gain
@@ -270,28 +270,28 @@ gain
      - baseline_high_v
      - Status
    * - ss_cold_high_supply
-     - 20.0441
-     - 39.5544
-     - 10.3154
-     - 0.352814
+     - 20.0416
+     - 45.6491
+     - 9.69531
+     - 0.353305
      - ran
    * - ff_hot_low_supply
-     - 19.9589
-     - 51.4313
-     - 9.89721
-     - 0.407625
+     - 20.0768
+     - 70.5869
+     - 9.99874
+     - 0.440221
      - ran
    * - ss_cold_passives_low
-     - 20.0437
-     - 62.9774
-     - 10.2291
-     - 0.362896
+     - 20.0423
+     - 77.3712
+     - 10.0369
+     - 0.364046
      - ran
    * - ff_hot_passives_high
-     - 19.8812
-     - 32.5664
-     - 9.85353
-     - 0.373289
+     - 20.0626
+     - 41.7411
+     - 9.52696
+     - 0.419059
      - ran
 
 stab
@@ -309,37 +309,37 @@ stab
      - gbw_mhz
      - Status
    * - ss_cold_high_supply
-     - 90.3374
-     - 41.2444
-     - 103.353
-     - 51.5318
-     - 80.6933
-     - 770.827
-     - ran; row pm_low, missed on the schematic: 41.2444 deg (at least 45) at ss_cold_high_supply
+     - 87.7947
+     - 61.7947
+     - 103.298
+     - 51.5298
+     - 79.6073
+     - 400.174
+     - ran
    * - ff_hot_low_supply
-     - 88.8828
-     - 76.1311
-     - 88.6647
-     - 69.6364
-     - 46.2281
-     - 347.563
-     - ran; row opamp_dc_gain, missed on the schematic: 46.2281 dB (at least 60) at ff_hot_low_supply
+     - 84.3895
+     - 60.1243
+     - 88.8472
+     - 69.6353
+     - 67
+     - 355.424
+     - ran
    * - ss_cold_passives_low
-     - 87.5986
-     - 59.9638
-     - 92.2013
-     - 82.3886
-     - 74.886
-     - 630.66
+     - 84.5197
+     - 52.0301
+     - 92.1715
+     - 82.3947
+     - 75.6333
+     - 448.384
      - ran
    * - ff_hot_passives_high
-     - 91.8124
-     - 86.634
-     - 98.635
-     - 50.7126
-     - 44.7251
-     - 326.653
-     - ran; row opamp_dc_gain, missed on the schematic: 44.7251 dB (at least 60) at ff_hot_passives_high
+     - 87.5393
+     - 70.162
+     - 98.75
+     - 50.7056
+     - 72.3332
+     - 305.03
+     - ran
 
 ac
 --
@@ -352,18 +352,18 @@ ac
      - bw_high_mhz
      - Status
    * - ss_cold_high_supply
-     - 20.041
-     - 16.2482
+     - 20.0388
+     - 16.912
      - ran
    * - ff_hot_low_supply
-     - 19.971
-     - 26.1768
+     - 20.0828
+     - 30.1866
      - ran
    * - ss_cold_passives_low
-     - 20.0469
-     - 27.158
+     - 20.0456
+     - 29.2168
      - ran
    * - ff_hot_passives_high
-     - 19.888
-     - 15.1087
+     - 20.0508
+     - 16.6117
      - ran

@@ -226,13 +226,13 @@ Power-down read as part of a pulse
    pulse's window ends where ``pd`` rises.
 
 Model range set after its delayed pulse
-   In the behavioural model at its own defaults, ``dly`` leaves its baseline by 1% of its peak
-   4.65 ns after the input pulse starts, while ``late`` rises 3.5 ns after ``busy``, about 5.5
-   ns after the start. A 10.2 pC pulse gets its ``hit`` inside that gap and its range is set
-   0.08 ns after its delayed pulse arrived, and pulses of 10.3 pC to 10.5 pC settle with 0.03 ns
-   to 0.24 ns to spare (``logic`` bench). On transistors the delayed pulse moves about 9 ns after
-   the start at tt (see Late decision window above). This stays open in the model, and the
-   bench prints failures = 3 until the model's delay or window is corrected.
+   In the first behavioural model, at its own defaults, ``dly`` left its baseline by 1% of its
+   peak 4.65 ns after the input pulse started, while ``late`` rose 3.5 ns after ``busy``, about
+   5.5 ns after the start. A 10.2 pC pulse got its ``hit`` inside that gap and its range was set
+   0.08 ns after its delayed pulse arrived (``logic`` bench, 3 failures). The model's all-pass
+   constants were about half those of the transistors. With each block fitted to the
+   transistors' response in the pulse band and the defaults taken from the tt run, the bench
+   gives no failure.
 
 Model poles lumped from group delay
    The model's first bench run took each block as one pole whose time constant was the block's
