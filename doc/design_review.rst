@@ -48,7 +48,8 @@ part is not built yet and stands in ``signoff/pending``.
      - Every ``hit`` restarts the hold, and a busy comparator at about 0.3 pC vetoes the
        clear. Pile-up closer than about 50 ns is outside the guarantee.
      - ``main`` runs a 50 pC pulse followed by 20 pC and by 2 pC across the clear edge. The
-       Icarus test of the logic places short ``hit`` pulses before the clear edge.
+       ``logic`` bench places re-arm pairs of 20 pC to 0.2 pC around the clear edge on the
+       behavioural model with the RTL (row ``logic_bench``).
    * - DR-4
      - With ``pd`` high and the clock running, the flops draw about 7 uA at ff_hot and the
        power-down current reaches about 12 uA against 10 uA. d_cosim draws no supply current,
@@ -56,8 +57,8 @@ part is not built yet and stands in ``signoff/pending``.
      - blocking
      - A clock-gate cell stops the clock in power-down, and the power-down current is taken
        with the synthesised logic on the kit's standard-cell transistors.
-     - ``supply`` at ff_hot with the clock running. Until the logic runs there at transistor
-       level, the ``ipd`` row stays pending.
+     - ``supply`` at ff_hot with the clock running and the synthesised logic on the kit's
+       standard-cell transistors (row ``ipd``).
    * - DR-5
      - A DC error E at ``dly`` gives a baseline of 10E in the high range and E in the low
        range, so ``out`` steps by 9E at every range change. The uncancelled mirror current and
@@ -75,7 +76,10 @@ part is not built yet and stands in ``signoff/pending``.
      - major
      - In the low range the non-inverting input takes ``dly`` through a kit RC matched to the
        high range's closed-loop pole.
-     - ``inl`` prints the pulse-peak ratio of 5 pC high against 50 pC low.
+     - ``inl`` prints the pulse-peak ratio of 5 pC high against 50 pC low (row
+       ``peak_ratio``). The ``model`` bench measures each range's gain, full scale and
+       bandwidth at every corner and compares the model's peaks with the transistors' (row
+       ``model_agreement``).
    * - DR-7
      - The standard PMOS needs 1.0 V to 1.1 V of gate drive at 1 uA for W/L = 10/1 (tt and ss,
        27 C and -20 C), which leaves no input range for a PMOS pair at 1.7 V.
@@ -107,8 +111,8 @@ part is not built yet and stands in ``signoff/pending``.
        at LVS.
      - Bench times in the CI log. The circuit faults ``divider_bottom_narrow`` (``ac``,
        ``gain_step``) and ``compensation_to_ground`` (``stab``, ``pm_low``) and the layout
-       fault ``mirror_finger_open`` (LVS of the core) are ``[[fault]]`` entries. The logic
-       fault is later work.
+       fault ``mirror_finger_open`` (LVS of the core) are ``[[fault]]`` entries, and so is the
+       logic fault ``busy_off_hold_reset`` (``logic``, ``logic_bench``).
    * - DR-11
      - The switch point under mismatch was read as held at every corner, where its mean would
        miss at ff_hot.

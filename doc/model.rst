@@ -128,16 +128,16 @@ are the figures of the model bench's tt run named under Results.
      - Fixed time step
    * - ``input_tau_ns``
      - ns
-     - 0.906275
+     - 0.906237
      - Delay of the input resonance, fitted to the pin current over the detector current from 1
        MHz to 100 MHz, weighted by a 10 ns pulse (``model_ac``)
    * - ``input_tau2_ns2``
      - ns\ :sup:`2`
-     - 1.09614
+     - 1.09557
      - Curvature of the input resonance, from the same fit
    * - ``pre_ohm``
      - ohm
-     - 52.9299
+     - 52.9321
      - Transresistance from the pin to ``dly`` at 1 MHz (``model_ac``)
    * - ``pre_bend``
      - 
@@ -150,73 +150,73 @@ are the figures of the model bench's tt run named under Results.
      - Cube term of the same curve over its linear term, for 10 mA
    * - ``pre_tau_ns``
      - ns
-     - 5.4178
+     - 5.41994
      - Group delay from the pin to ``pre`` at 1 MHz (``model_ac``)
    * - ``allpass_tau_ns``
      - ns
-     - 1.48321
+     - 1.4889
      - All-pass time constant of each section, from the delay line's group delay at 1 MHz less
        its low-passes (``model_ac``)
    * - ``section_tau_ns``
      - ns
-     - 2.8172
+     - 2.80618
      - Delay of each section's low-pass, fitted to the delay line's magnitude from 10 MHz to 80
        MHz (``model_ac``)
    * - ``section_tau2_ns2``
      - ns\ :sup:`2`
-     - 2.9515
+     - 2.93645
      - Curvature of each section's low-pass, from the same fit
    * - ``gain_high``
      - 
-     - 10.0261
+     - 10.0682
      - Gain of the high range, fitted to ``out`` over ``dly`` from 1 MHz to 100 MHz, weighted by
        the pulse at ``dly`` (``model_ac``)
    * - ``high_tau_ns``
      - ns
-     - 3.77768
+     - 3.53545
      - Delay of the high range's low-pass, from the same fit
    * - ``high_tau2_ns2``
      - ns\ :sup:`2`
-     - 1.3402
+     - 2.8007
      - Curvature of the high range's low-pass, from the same fit
    * - ``bend_high``
      - 
-     - 0.000450451
+     - -0.00118582
      - Change of the gain stage's pulse gain from a tenth of full scale to full scale, high
        range (``model_gain``)
    * - ``full_scale_high_v``
      - V
-     - 0.426447
+     - 0.446598
      - Gain stage's pulse peak for the flat top of a 10 pC pulse at ``dly``, shaped by 1 ns and
        3 ns poles (``model_gain``)
    * - ``baseline_high_v``
      - V
-     - 0.394571
+     - 0.396937
      - ``out`` at rest in the high range (``model_ac``)
    * - ``gain_low``
      - 
-     - 1.0073
+     - 1
      - Gain of the low range, fitted as for the high range (``model_ac``)
    * - ``low_tau_ns``
      - ns
-     - 3.90512
+     - 2.95016
      - Delay of the low range's low-pass, from the same fit
    * - ``low_tau2_ns2``
      - ns\ :sup:`2`
-     - 1.4342
+     - 1.52817
      - Curvature of the low range's low-pass, from the same fit
    * - ``bend_low``
      - 
-     - -0.0084908
+     - -0.00409324
      - Change of the pulse gain from a tenth of full scale to full scale, low range
        (``model_gain``)
    * - ``full_scale_low_v``
      - V
-     - 0.421368
+     - 0.455209
      - Gain stage's pulse peak for the flat top of a 100 pC pulse at ``dly`` (``model_gain``)
    * - ``baseline_low_v``
      - V
-     - 0.201332
+     - 0.201539
      - ``out`` at rest in the low range (``model_ac``)
    * - ``vbl_v``
      - V
@@ -224,7 +224,7 @@ are the figures of the model bench's tt run named under Results.
      - ``vbl`` at rest (``model_ac``)
    * - ``sense_ohm``
      - ohm
-     - 204.272
+     - 204.233
      - Transresistance from the pin to the sense load at 1 MHz (``model_ac``)
    * - ``range_threshold_pc``
      - pC
@@ -233,7 +233,7 @@ are the figures of the model bench's tt run named under Results.
        ``late`` (``model_front``)
    * - ``range_hysteresis_pc``
      - pC
-     - 0.684431
+     - 0.684562
      - Comparator hysteresis (``model_disc``) over ``sense_ohm``, as the charge of a 10 ns pulse
    * - ``busy_threshold_pc``
      - pC
@@ -241,7 +241,7 @@ are the figures of the model bench's tt run named under Results.
      - Least charge that raises ``busy``, bisected with 10 ns pulses (``model_front``)
    * - ``busy_hysteresis_pc``
      - pC
-     - 0.0363623
+     - 0.0363638
      - Comparator hysteresis over the busy load's transresistance at 1 MHz, as the charge of a
        10 ns pulse
    * - ``disc_delay_ns``
@@ -254,7 +254,7 @@ are the figures of the model bench's tt run named under Results.
      - Time from ``busy`` to ``late`` for a 12 pC pulse (``model_front``)
    * - ``wake_us``
      - us
-     - 0.217555
+     - 0.233927
      - Time from ``pd`` falling to ``out`` within 4 mV of its final baseline (``model_wake``)
 
 Using the model
@@ -311,10 +311,10 @@ compared all the same, so it shows as an error of several hundred percent.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/fusra.toml model --corner CORNER`` at each
-corner of the sign-off, on the bench of commit b7908d8, with ``fusra_cgbuf`` and
-``fusra_disc`` from their extracted layout and the other blocks from their schematics. The tt
-run (``build/model_tt``) gives the defaults above. The limit is the specification's 3%.
+The figures below come from the model bench of the clean-clone sign-off run of commit 010f9d4
+(``.ci/run``), at each corner, with ``fusra_cgbuf`` and ``fusra_disc`` from their extracted
+layout and the other blocks from their schematics. Its tt run gives the defaults above. The
+limit is the specification's 3%.
 
 .. list-table::
    :header-rows: 1
@@ -325,47 +325,45 @@ run (``build/model_tt``) gives the defaults above. The limit is the specificatio
      - ss_cold
      - ff_hot
    * - ``peak_error_pct`` (%)
-     - 1.88
-     - 2.03
-     - 1.50
+     - 1.61
+     - 2.39
+     - 1.72
    * - Worst pulse
      - 15 pC, low
-     - 15 pC, low
-     - 6 pC, high
+     - 100 pC, low
+     - 40 pC, low
    * - Pulses in another range
      - 0
      - 0
      - 0
    * - ``gain_high``
-     - 10.026
+     - 10.068
      - 10.050
-     - 10.118
+     - 10.093
    * - ``gain_low``
-     - 1.007
-     - 1.001
-     - 1.038
+     - 1.000
+     - 1.000
+     - 1.000
    * - ``delay_ns`` (delay line at 1 MHz)
      - 17.35
-     - 21.58
-     - 13.76
+     - 21.59
+     - 13.75
    * - ``range_threshold_pc``
      - 9.375
      - 7.875
      - 12.125
    * - ``wake_us``
-     - 0.218
-     - 0.291
-     - 0.215
+     - 0.234
+     - 0.321
+     - 0.175
    * - Bench time (min)
-     - 6.4
-     - 7.3
-     - 7.2
+     - 4.8
+     - 4.9
+     - 4.9
 
-The whole-channel train takes about 3.3 minutes of each run and the front end's bisections
-about 1.6 minutes. At tt the model's high-range peaks lie within 0.7% of the transistors' and
-its low-range peaks 1.0% to 1.9% over them, the most at 15 pC, where the output is still
-recovering from the gain switch when the pulse arrives (see the design notes). At ff_hot the
-model's peaks lie 0.8% to 1.5% under the transistors' in both ranges.
+At tt the model's high-range peaks lie within 0.9% of the transistors' and its low-range peaks
+0.8% to 1.6% over them, the most at 15 pC, where the output is still recovering from the gain
+switch when the pulse arrives (see the design notes).
 
 A circuit fault
 ---------------
@@ -373,7 +371,8 @@ A circuit fault
 The planted fault ``tests/faults/divider_bottom_narrow.patch`` draws the bottom unit of the
 gain stage's divider at the narrower width. With the patch applied to a copy of the tree, the
 model bench at tt (``build/model_fault_tt`` in that copy) gave these parameters, against the
-clean run above.
+clean run of the same tree. Both runs are of commit b7908d8, before the gain stage's op-amp was
+widened, so their clean figures differ a little from the Results above.
 
 .. list-table::
    :header-rows: 1
@@ -401,5 +400,5 @@ clean run above.
 The fault moves ``gain_high`` by 45%, and the model, built from the faulty blocks, still
 follows the faulty channel within 1.75%, so the agreement row does not catch it. The
 ``gain_step`` row does, as its ``[[fault]]`` entry in ``signoff/fusra.toml`` shows. No
-``[[fault]]`` entry runs the model bench, because it would rerun about 7 minutes at each of
+``[[fault]]`` entry runs the model bench, because it would rerun about 5 minutes at each of
 the three corners.

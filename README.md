@@ -84,10 +84,6 @@ The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each pr
 with the passives at the other extreme) are run outside CI by `make crossings`, and
 `doc/crossings.rst` records that run, misses included.
 
-The `wake` bench still takes its band as 4 mV, 1% of the plan's 0.4 V full scale, where 1% of
-the real full scale is 2.8 mV to 3.6 mV over the corners. That band is not yet narrowed, and the
-item stands in `signoff/pending`.
-
 ## Ports
 
 | Pin | Type | Description |
@@ -135,11 +131,11 @@ already sets `busy`. Both loads open in power-down.
 
 Three all-pass sections delay `pre` by about 19 ns. Each is a folded cascode op-amp with an
 inverting path of 4 kohm and a two-pole ladder, which loads `pre` lightly enough to keep the
-high range's bandwidth. The gain stage is a non-inverting op-amp, biased at twice the unit,
-whose divider of nine units over one stays connected in both ranges, and a transmission gate at
-the inverting input selects the tap or the output. In the low range the non-inverting input
-takes `dly` through an RC matched to the high range's closed-loop pole, so a pulse has the same
-shape in both ranges.
+high range's bandwidth. The gain stage is a non-inverting op-amp, twice as wide as the all-pass
+op-amps and drawing twice their current, whose divider of nine units over one stays connected
+in both ranges, and a transmission gate at the inverting input selects the tap or the output.
+In the low range the non-inverting input takes `dly` through an RC matched to the high range's
+closed-loop pole, so a pulse has the same shape in both ranges.
 
 The range comparator holds a latch. It takes a decision while its own kit-RC window, started
 by `busy`, is open, and keeps it until `busy` falls, so a pulse just above the switch point
