@@ -74,8 +74,10 @@ Random offset at ``dly``
    samples), because each all-pass section doubles its op-amp's offset and one op-amp has 1.6 mV
    to 1.85 mV sigma, 70% of it from the fold mirror. A longer mirror (L = 1.5 and 2) cost phase
    margin or bandwidth, source degeneration reached 1.41 mV, and a 288 um pair reached 1.44 mV
-   but doubled the input capacitance and spread the pulse-peak ratio by 7.7%. The 15 mV at
-   3 sigma stays open.
+   but doubled the input capacitance and spread the pulse-peak ratio by 7.7%. Once the gain
+   stage's op-amp was widened, the same run gave 5.0 mV sigma and 15.8 mV at mean + 3 sigma
+   (sign-off run of commit 010f9d4), so the 15 mV stays open by 0.8 mV. Widening the three
+   all-pass op-amps as well would cost about 6 mA, over the quiescent budget.
 
 Pulse-peak ratio between ranges
    38 dB of DC gain at ff_hot cost the high range about 9% of its peak. With 66 dB or more and
