@@ -138,9 +138,10 @@ set rows [concat \
 set benches [read_benches [file join $root signoff fusra.toml]]
 set values [read_values [file join $spec_dir values.csv]]
 set status [read_status [file join $spec_dir table.md]]
-if {[catch {exec git -C $root rev-parse --short HEAD} commit]
-        || [catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
-    fail "cannot read the commit"
+# Name the commit of the tree that made the run
+if {[catch {exec git -C $spec_dir rev-parse --short HEAD} commit]
+        || [catch {exec git -C $spec_dir status --porcelain --untracked-files=no} changes]} {
+    fail "cannot read the commit of the run in $spec_dir"
 }
 if {$changes ne ""} {
     append commit " with local changes"
@@ -151,8 +152,9 @@ set lines {}
 lappend lines "Fusra figures" "=============" ""
 lappend lines "Written by scripts/datasheet.tcl from the sign-off run of signoff/fusra.toml on commit" \
     "$commit, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma" \
-    "of their samples at tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn" \
-    "layout, with every other block from its schematic." ""
+    "of their samples at tt. The logic and flow rows run at no process corner and give their one" \
+    "figure under tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn layout," \
+    "with every other block from its schematic." ""
 lappend lines ".. list-table::" "   :header-rows: 1" ""
 lappend lines "   * - Row" "     - Limit" "     - Unit" "     - tt" "     - ss_cold" "     - ff_hot" \
     "     - Source" "     - Status"
