@@ -4,7 +4,7 @@ CONFIG := signoff/fusra.toml
 CONFIGS := signoff/fusra.toml signoff/fusra_core.toml
 CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/rearm_train.spice
 
-.PHONY: all main cases logic cosim netlist flow layout pictures plots crossings check-measure check-logic test clean
+.PHONY: all main cases logic cosim netlist flow layout pictures plots datasheet crossings check-measure check-logic test clean
 
 # Run the main bench at tt
 all: main
@@ -58,6 +58,10 @@ SPEC_DIR :=
 
 plots:
 	tclsh scripts/plots.tcl $(SPEC_DIR)
+
+# Write the datasheet's figure table from the same run
+datasheet:
+	tclsh scripts/datasheet.tcl $(SPEC_DIR)
 
 # Run the block benches at the crossing corners, outside CI
 crossings: cases logic layout

@@ -205,6 +205,7 @@ check that failed stands in `signoff/pending`.
 | `make layout` | Draws the core's GDS into `build/gds/` with Magic. |
 | `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
 | `make plots` | Draws the datasheet plots `doc/plot_*.png` with gnuplot from the last sign-off run of `signoff/fusra.toml`, or from the run's spec folder given as `SPEC_DIR=...`. It needs gnuplot and runs no simulation. |
+| `make datasheet` | Writes `doc/figures.rst`, the datasheet's table of every row at each corner, from the same run as `make plots`. |
 | `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
 | `make check-measure` | Tests the pulse measurements of the benches and the figures of the datasheet plots on inputs with known answers. |
 | `make check-logic` | Runs the logic bench outside signoff, the model's self-checking bench and the reset test on the RTL and on the synthesised netlist. `make test` leaves it out, since signoff runs the same bench. |
