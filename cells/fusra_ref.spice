@@ -6,8 +6,8 @@
 * Each tap is a fixed share of vdd, as the comparator thresholds are meant to be.
 XMS1 string_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 0.5% of the string
 XR1 string_top vth vss sky130_fd_pr__res_high_po w=0.69 l=59.85 $ vdd to vth
-XR2 vth vbusy vss sky130_fd_pr__res_high_po w=0.69 l=9.4 $ vth above vbusy, sets the 9.5 pC switch point at tt
-XR3 vbusy rest vss sky130_fd_pr__res_high_po w=0.69 l=2.07 $ vbusy above rest
+XR2 vth vbusy vss sky130_fd_pr__res_high_po w=0.69 l=9.77 $ vth above vbusy, sets the 9.5 pC switch point at tt
+XR3 vbusy rest vss sky130_fd_pr__res_high_po w=0.69 l=1.7 $ vbusy above rest, 0.3 pC passes with passives low at ss, -20 C
 XR4 rest string_bottom vss sky130_fd_pr__res_high_po w=0.69 l=94.4 $ rest above the former vbl tap
 XR5 string_bottom vss vss sky130_fd_pr__res_high_po w=0.69 l=20.1
 

@@ -169,17 +169,29 @@ Wake-up band against an assumed full scale
    the band as 1% of that pulse's height (2.9 mV at ss_cold, where the output settles in
    0.47 us because a decision during wake-up sets the low range until the re-arm).
 
+Busy threshold with passives low
+   At ss, -20 C and 1.7 V with the resistors and capacitors low, a 0.3 pC pulse raised no
+   ``busy`` (``doc/crossings.rst``), because the busy load and its coupling are then smaller
+   and the slow comparator needs more overdrive. The busy tap was lowered from 28 mV to 25 mV
+   above ``rest`` at that crossing (26 mV at tt), with the range tap kept where it was, and
+   ``busy`` now rises 8.2 ns after a 0.3 pC pulse there and falls after it (``hit`` bench). The
+   threshold stays twice the comparator's hysteresis.
+
 Input impedance over the corners
    The input impedance at rest is 7.3 ohm at ss_cold and 3.2 ohm at ff_hot (``cgbuf`` bench,
    extracted), against a window of 4 ohm to 6 ohm. It is the inverse of the common-gate
-   device's transconductance times the regulation loop's gain, and both follow mobility and
-   the poly load over the corners, so it spans a ratio of 2.3 where the window allows 1.5. No
-   choice of the load resistor fits both ends. A series poly resistor of about 4 ohm ahead of
-   the sensed node, with a regulation loop four times stronger, would hold the window, but the
-   stronger loop needs a compensation of its own to keep the 45 deg that the loop with the
-   100 pF detector holds now (51 deg at fast and hot with passives high). This is not drawn.
-   The window's purposes are held by other rows, the range settling before the delayed pulse
-   (3.7 ns or more) and the switch point over the corners.
+   device's transconductance times the regulation loop's gain, and both follow mobility over
+   the corners, so it spans a ratio of 2.3 where the window allows 1.5. Four attempts were run
+   on the buffer's schematic with an AC run of its own at ss_cold and ff_hot, outside the
+   benches. The regulation load at 0.7 and at 1.5 times its length gave 7.9 ohm to 3.6 ohm and
+   6.5 ohm to 2.8 ohm, because the loop's gain is set mostly by the output resistances at the
+   regulation node and hardly by the load. A series resistor of 3.5 ohm ahead of the sensed
+   node with the load four times as long gave 8.8 ohm to 5.5 ohm, and 4 ohm with three times
+   the load 9.6 ohm to 6.2 ohm, since the active part still spans 2 ohm to 5 ohm. Holding the
+   window needs a regulation amplifier with several times the gain (a cascoded one) behind such
+   a resistor, with a compensation of its own for the 100 pF detector. This is not drawn. The
+   window's purposes are held by other rows, the range settling before the delayed pulse
+   (3.6 ns or more) and the switch point over the corners.
 
 Gain-stage op-amp at twice the unit
    The gain stage's op-amp ran at twice the unit's current density for the high range's
