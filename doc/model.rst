@@ -128,12 +128,12 @@ are the figures of the model bench's tt run named under Results.
      - Fixed time step
    * - ``input_tau_ns``
      - ns
-     - 0.906237
+     - 0.906238
      - Delay of the input resonance, fitted to the pin current over the detector current from 1
        MHz to 100 MHz, weighted by a 10 ns pulse (``model_ac``)
    * - ``input_tau2_ns2``
      - ns\ :sup:`2`
-     - 1.09557
+     - 1.09551
      - Curvature of the input resonance, from the same fit
    * - ``pre_ohm``
      - ohm
@@ -150,7 +150,7 @@ are the figures of the model bench's tt run named under Results.
      - Cube term of the same curve over its linear term, for 10 mA
    * - ``pre_tau_ns``
      - ns
-     - 5.41994
+     - 5.41993
      - Group delay from the pin to ``pre`` at 1 MHz (``model_ac``)
    * - ``allpass_tau_ns``
      - ns
@@ -164,7 +164,7 @@ are the figures of the model bench's tt run named under Results.
        MHz (``model_ac``)
    * - ``section_tau2_ns2``
      - ns\ :sup:`2`
-     - 2.93645
+     - 2.93641
      - Curvature of each section's low-pass, from the same fit
    * - ``gain_high``
      - 
@@ -177,7 +177,7 @@ are the figures of the model bench's tt run named under Results.
      - Delay of the high range's low-pass, from the same fit
    * - ``high_tau2_ns2``
      - ns\ :sup:`2`
-     - 2.8007
+     - 2.80069
      - Curvature of the high range's low-pass, from the same fit
    * - ``bend_high``
      - 
@@ -203,7 +203,7 @@ are the figures of the model bench's tt run named under Results.
      - Delay of the low range's low-pass, from the same fit
    * - ``low_tau2_ns2``
      - ns\ :sup:`2`
-     - 1.52817
+     - 1.52818
      - Curvature of the low range's low-pass, from the same fit
    * - ``bend_low``
      - 
@@ -224,7 +224,7 @@ are the figures of the model bench's tt run named under Results.
      - ``vbl`` at rest (``model_ac``)
    * - ``sense_ohm``
      - ohm
-     - 204.233
+     - 204.235
      - Transresistance from the pin to the sense load at 1 MHz (``model_ac``)
    * - ``range_threshold_pc``
      - pC
@@ -233,15 +233,15 @@ are the figures of the model bench's tt run named under Results.
        ``late`` (``model_front``)
    * - ``range_hysteresis_pc``
      - pC
-     - 0.684562
+     - 0.684555
      - Comparator hysteresis (``model_disc``) over ``sense_ohm``, as the charge of a 10 ns pulse
    * - ``busy_threshold_pc``
      - pC
-     - 0.2375
+     - 0.214063
      - Least charge that raises ``busy``, bisected with 10 ns pulses (``model_front``)
    * - ``busy_hysteresis_pc``
      - pC
-     - 0.0363638
+     - 0.0363636
      - Comparator hysteresis over the busy load's transresistance at 1 MHz, as the charge of a
        10 ns pulse
    * - ``disc_delay_ns``
@@ -250,11 +250,11 @@ are the figures of the model bench's tt run named under Results.
      - Comparator delay at 10 mV of overdrive (``model_disc``)
    * - ``window_ns``
      - ns
-     - 4.22265
+     - 4.22189
      - Time from ``busy`` to ``late`` for a 12 pC pulse (``model_front``)
    * - ``wake_us``
      - us
-     - 0.233927
+     - 0.233638
      - Time from ``pd`` falling to ``out`` within 4 mV of its final baseline (``model_wake``)
 
 Using the model
@@ -313,7 +313,8 @@ Results
 
 The figures below come from the model bench of the clean-clone sign-off run of commit 010f9d4
 (``.ci/run``), at each corner, with ``fusra_cgbuf`` and ``fusra_disc`` from their extracted
-layout and the other blocks from their schematics. Its tt run gives the defaults above. The
+layout and the other blocks from their schematics. The defaults above come from the model
+bench at tt on commit 1842dd1, after the busy tap was lowered (``signoff sim``, 1.59%). The
 limit is the specification's 3%.
 
 .. list-table::

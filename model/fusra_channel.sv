@@ -15,36 +15,36 @@ module fusra_channel (
     // Every low-pass below is 1 / (1 + s tau + s^2 tau2). The defaults come from the model
     // bench's tt run, listed in the model's documentation.
     real step_ns             = 0.01;
-    real input_tau_ns        = 0.906237;
-    real input_tau2_ns2      = 1.09557;
+    real input_tau_ns        = 0.906238;
+    real input_tau2_ns2      = 1.09551;
     real pre_ohm             = 52.9321;
     real pre_bend            = 0.0238499;
     real pre_bow             = -0.0221701;
-    real pre_tau_ns          = 5.41994;
+    real pre_tau_ns          = 5.41993;
     real allpass_tau_ns      = 1.4889;
     real section_tau_ns      = 2.80618;
-    real section_tau2_ns2    = 2.93645;
+    real section_tau2_ns2    = 2.93641;
     real gain_high           = 10.0682;
     real high_tau_ns         = 3.53545;
-    real high_tau2_ns2       = 2.8007;
+    real high_tau2_ns2       = 2.80069;
     real bend_high           = -0.00118582;
     real full_scale_high_v   = 0.446598;
     real baseline_high_v     = 0.396937;
     real gain_low            = 1;
     real low_tau_ns          = 2.95016;
-    real low_tau2_ns2        = 1.52817;
+    real low_tau2_ns2        = 1.52818;
     real bend_low            = -0.00409324;
     real full_scale_low_v    = 0.455209;
     real baseline_low_v      = 0.201539;
     real vbl_v               = 0.201029;
-    real sense_ohm           = 204.233;
+    real sense_ohm           = 204.235;
     real range_threshold_pc  = 9.375;
-    real range_hysteresis_pc = 0.684562;
-    real busy_threshold_pc   = 0.2375;
-    real busy_hysteresis_pc  = 0.0363638;
+    real range_hysteresis_pc = 0.684555;
+    real busy_threshold_pc   = 0.214063;
+    real busy_hysteresis_pc  = 0.0363636;
     real disc_delay_ns       = 1.7058;
-    real window_ns           = 4.22265;
-    real wake_us             = 0.233927;
+    real window_ns           = 4.22189;
+    real wake_us             = 0.233638;
 
     // The thresholds are charges of the SiPM's 10 ns pulse
     localparam real PULSE_NS = 10.0;
