@@ -27,58 +27,62 @@ powered down between spills.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of
-commit 997b2b6, with `fusra_cgbuf` and `fusra_disc` simulated from their extracted layout and
-every other block from its schematic, at tt, ss_cold and ff_hot. Worst is the worst corner or
-sample, and rows marked missed stand in `signoff/pending` with their reason. The core's own
-configuration, `signoff/fusra_core.toml`, passed whole in the same run (zero DRC errors, LVS
-matched, switch_core met at every corner, its layout fault caught), and both circuit faults of
-`signoff/fusra.toml` were caught. The stretch ENC figure integrates the output noise from
-1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also prints the reading of
-peak minus pre-pulse baseline (about 1.4 times larger). The rows marked with a finding in
-parentheses are the project's own, beside the locked rows.
+commit 1b8a1a8, which took 22 minutes on 8 cores. `fusra_cgbuf` and `fusra_disc` are simulated
+from their extracted layout and every other block from its schematic, at tt, ss_cold and
+ff_hot. The model row compares the behavioural model with that channel, the logic rows run the
+model and the RTL in Icarus, and the slack and routing rows come from the logic placed and
+routed by the stock OpenROAD flow. Worst is the worst corner or sample, and rows marked missed
+stand in `signoff/pending` with their reason. `signoff/fusra.toml` ended SIGNOFF OPEN with its
+three faults caught, and the core's own configuration, `signoff/fusra_core.toml`, ended
+SIGNOFF PASS (zero DRC errors, LVS matched, switch_core met at every corner, its layout fault
+caught). The stretch ENC figure integrates the output noise from 1 kHz to 1 GHz with no
+baseline subtraction, and the `noise` bench also prints the reading of peak minus pre-pulse
+baseline (about 1.4 times larger). The rows marked with a finding in parentheses are the
+project's own, beside the locked rows. The datasheet's figure table gives every row at each
+corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 19.8554 | dB | ff_hot | 19.855 | 20.041 | met, core extracted |
-| Integral nonlinearity, high range, of full scale | at most 2.0 | 0.387458 | % | ss_cold | 0.095442 | 0.38746 | met, core extracted |
-| Integral nonlinearity, low range, of full scale | at most 2.0 | 0.86052 | % | ff_hot | 0.33743 | 0.86052 | met, core extracted |
-| -3 dB bandwidth, high range | at least 15.0 | 15.7196 | MHz | ss_cold | 15.72 | 26.806 | met, core extracted |
-| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8.0, at most 12.0 | 8.558978 | pC | tt, 3sigma of 20 samples | 8.559 | 10.171 | met, core extracted |
-| Range switch point at every corner | at least 6.5, at most 13.5 | 7.85156 | pC | ss_cold | 7.8516 | 12.035 | met, core extracted |
-| Wake-up from power-down release to baseline within 1% of full scale | at most 2.0 | 0.47274 | us | ss_cold | 0.21524 | 0.47274 | met, core extracted |
-| Quiescent supply current | at most 18.0 | 14.0599 | mA | tt | 14.0599 | 14.0599 | met, core extracted |
-| Power-down supply current | at most 10.0 | 3.10748 | uA | ff_hot | 3.10748 | 3.10748 | met, core extracted |
+| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.067 | dB | ff_hot | 20.037 | 20.067 | met, core extracted |
+| Integral nonlinearity, high range, of full scale | at most 2 | 0.42988 | % | ss_cold | 0.057903 | 0.42988 | met, core extracted |
+| Integral nonlinearity, low range, of full scale | at most 2 | 0.71805 | % | ff_hot | 0.3063 | 0.71805 | met, core extracted |
+| -3 dB bandwidth, high range | at least 15 | 16.316 | MHz | ss_cold | 16.316 | 31.277 | met, core extracted |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.3523 | pC | tt, 3sigma of 20 samples | 8.3523 | 10.405 | met, core extracted |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.062 | met, core extracted |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.47254 | us | ss_cold | 0.17514 | 0.47254 | met, core extracted |
+| Quiescent supply current | at most 18 | 14.225 | mA | tt | 14.225 | 14.225 | met, core extracted |
+| Power-down supply current | at most 10 | 3.3409 | uA | ff_hot | 3.3409 | 3.3409 | met, core extracted |
+| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 110.01 | fC | ff_hot | 93.068 | 110.01 | missed, core extracted (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.42988 | % | ss_cold | 0.057903 | 0.42988 | met, core extracted (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 0.71805 | % | ff_hot | 0.3063 | 0.71805 | met, core extracted (stretch) |
 | Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Whole channel, auto-ranging pulse train, every corner | at most 0 | 1 |  | ff_hot | 0 | 1 | missed, core extracted |
-| Range settled before the delayed pulse reaches the gain stage | at least 0.0 | 3.75184 | ns | ff_hot | 3.7518 | 5.7345 | met, core extracted |
-| Phase margin, gain stage at ratio 10 | at least 45.0 | 89.0797 | deg | tt | 89.08 | 90.91 | met, core extracted |
-| Phase margin, gain stage at ratio 1 | at least 45.0 | 59.0911 | deg | ss_cold | 59.091 | 79.49 | met, core extracted |
-| Phase margin, worst all-pass section | at least 45.0 | 90.3736 | deg | ff_hot | 90.374 | 100.4 | met, core extracted |
-| Phase margin, current buffer regulation loop with 100 pF detector | at least 45.0 | 56.9037 | deg | tt | 56.904 | 62.04 | met, core extracted |
+| Whole channel, auto-ranging pulse train, every corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
+| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.6539 | ns | ff_hot | 3.6539 | 5.7113 | met, core extracted |
+| Phase margin, gain stage at ratio 10 | at least 45 | 84.672 | deg | ff_hot | 84.672 | 87.408 | met, core extracted |
+| Phase margin, gain stage at ratio 1 | at least 45 | 61.081 | deg | tt | 61.081 | 63.248 | met, core extracted |
+| Phase margin, worst all-pass section | at least 45 | 90.544 | deg | ff_hot | 90.544 | 100.33 | met, core extracted |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 56.904 | deg | tt | 56.904 | 62.039 | met, core extracted |
 | Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core extracted |
-| Behavioural model against transistors, output peak over 20 charges | at most 3.0 |  | % |  |  |  | not built, pending |
-| Self-checking bench around the behavioural model | at most 0 |  |  |  |  |  | not built, pending |
-| Outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not built, pending |
-| Worst slack, slow corner | at least 0.0 |  | ns |  |  |  | not built, pending |
-| Worst slack, fast corner | at least 0.0 |  | ns |  |  |  | not built, pending |
-| Violations after detailed routing | at most 0 |  |  |  |  |  | not built, pending |
-| Charge gain at pre from 0.3 pC to 100 pC, largest over smallest (B-1) | at most 1.0 | 3.36078 | % | ss_cold | 2.202 | 3.3608 | missed, core extracted |
-| Input impedance at rest (DR-2, DR-8) | at least 4.0, at most 6.0 | 7.31983 | ohm | ss_cold | 3.1687 | 7.3198 | missed, core extracted |
-| Op-amp DC gain in the gain stage's loop (B-3) | at least 60.0 | 36.9222 | dB | ff_hot | 36.922 | 79.549 | missed, core extracted |
-| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250.0 | 342.491 | MHz | ff_hot | 342.49 | 591.28 | met, core extracted |
-| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300.0 | 539.311 | MHz | tt | 539.311 | 539.311 | met, core extracted |
-| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15.0, at most 15.0 | -28.41415 | mV | tt, 3sigma of 20 samples | -28.414 | 25.73 | missed, core extracted |
-| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.330158 | V | ss_cold | 0.33016 | 0.442 | met, core extracted |
-| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.08631254 | V | tt, 3sigma of 20 samples | 0.086313 | 0.66207 | missed, core extracted |
-| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 19.7081 | dB | ff_hot | 19.708 | 20.044 | met, core extracted |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.181 |  | ss_cold | 10.049 | 10.181 | met, core extracted |
-| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.06227 | ns | ff_hot | 1.0623 | 2.3394 | met, core extracted |
+| Behavioural model against transistors, output peak over 20 charges | at most 3 | 2.4184 | % | ss_cold | 1.5853 | 2.4184 | met, model against extracted core |
+| Self-checking bench around the behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met, model and RTL |
+| Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gates |
+| Worst slack, slow corner | at least 0 | 0.047 | ns | tt | 0.047 | 0.047 | met, routed logic |
+| Worst slack, fast corner | at least 0 | 0.1928 | ns | tt | 0.1928 | 0.1928 | met, routed logic |
+| Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
+| Charge gain at pre from 0.3 pC to 100 pC, largest over smallest (B-1) | at most 1 | 3.3608 | % | ss_cold | 2.2012 | 3.3608 | missed, core extracted |
+| Input impedance at rest (DR-2, DR-8) | at least 4, at most 6 | 7.3198 | ohm | ss_cold | 3.1687 | 7.3198 | missed, core extracted |
+| Op-amp DC gain in the gain stage's loop (B-3) | at least 60 | 66.439 | dB | ff_hot | 66.439 | 77.299 | met, core extracted |
+| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333.01 | MHz | ss_cold | 333.01 | 394.37 | met, core extracted |
+| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.69 | MHz | tt | 379.69 | 379.69 | met, core extracted |
+| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | 15.818 | mV | tt, 3sigma of 20 samples | -13.942 | 15.818 | missed, core extracted |
+| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.33126 | V | ss_cold | 0.33126 | 0.5359 | met, core extracted |
+| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.21544 | V | tt, 3sigma of 20 samples | 0.21544 | 0.58197 | missed, core extracted |
+| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.112 | dB | ff_hot | 20.034 | 20.112 | met, core extracted |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.186 |  | ff_hot | 9.8292 | 10.186 | met, core extracted |
+| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.0506 | ns | ff_hot | 1.0506 | 2.3563 | met, core extracted |
 | Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core extracted |
 | Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Equivalent noise charge, high range, estimated from .noise on the schematic (stretch) | at most 15 | 108.32 | fC | ff_hot | 94.797 | 108.32 | missed, core extracted (stretch) |
-| Integral nonlinearity, high range (stretch) | at most 1 | 0.38746 | % | ss_cold | 0.095442 | 0.38746 | met, core extracted (stretch) |
-| Integral nonlinearity, low range (stretch) | at most 1 | 0.86052 | % | ff_hot | 0.33743 | 0.86052 | met, core extracted (stretch) |
-| Range switch point at every corner, core drawn and extracted (fusra_core, switch_core) | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.035 | met, core extracted |
+| Range switch point at every corner, current buffer and discriminator drawn and extracted (fusra_core, switch_core) | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.062 | met, core extracted |
 
 The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
 with the passives at the other extreme) are run outside CI by `make crossings`, and
@@ -89,14 +93,14 @@ with the passives at the other extreme) are run outside CI by `make crossings`, 
 | Pin | Type | Description |
 |---|---|---|
 | in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.65 V. |
-| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, about 0.29 V at tt (the `inl` bench prints both at each corner). |
+| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.29 V to 0.39 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
 | range | digital out | 1 when the pulse is amplified at 0 dB. |
 | pd | digital in | Power-down, active high. It resets the logic and stops its clock. |
 | clk | digital in | 40 MHz clock for the re-arm timer. |
 | force0, force1 | digital in | force[1:0] of 00 or 11 is automatic, 01 holds the high range, 10 holds the low range. |
 | vdd, vss | supply | 1.7 V to 1.9 V, -20 C to 85 C. |
 
-The high-range baseline lies about 0.18 V above the low-range baseline (0.2 V), so that the
+The high-range baseline lies 0.14 V to 0.32 V above the low-range baseline (0.2 V), so that the
 gain stage's output device stays saturated under a preshoot. Every figure of the
 specification that is given "of full scale" divides by the full scale that the output really
 reaches at that corner, because the delay line and the gain stage's bandwidth keep the output
@@ -115,8 +119,8 @@ Results, which runs at tt and ff_hot only.
 |---|---|---|---|
 | Bias unit (uA) | 20.1 | 13.7 | 31.4 |
 | Bias generator (uA) | 184 | 127 | 286 |
-| Channel, idle (mA) | 14.06 | | 22.05 |
-| Channel, power-down (uA) | 0.30 | | 3.11 |
+| Channel, idle (mA) | 14.22 | | 22.28 |
+| Channel, power-down (uA) | 0.30 | | 3.34 |
 
 ## How it works
 
@@ -188,6 +192,17 @@ their extracted layout. The pictures are drawn by `make pictures`.
 |---|---|---|
 | fusra_cgbuf | 37984 | `doc/fusra_cgbuf_layout.png` |
 | fusra_disc | 11653 | `doc/fusra_disc_layout.png` |
+
+## Documents
+
+| Document | What you find there |
+|---|---|
+| `doc/datasheet.rst` | Ports, operating conditions, modes, signal levels, every figure at each corner with its source, the cases outside the guarantee with their rates, the plots and the layout. |
+| `doc/figures.rst` | The datasheet's table of every row at each corner, written by `make datasheet` from a sign-off run. |
+| `doc/model.rst` | The behavioural model's ports, equations and parameters, and its agreement with the transistors. |
+| `doc/design_review.rst` | The review's findings and the bench or run that covers each. |
+| `doc/design_notes.rst` | Each design failure met while the channel was built, with its cause and fix. |
+| `doc/crossings.rst` | The block benches at the crossing corners, written by `make crossings`. |
 
 ## Using the project
 
