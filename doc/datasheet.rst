@@ -93,11 +93,12 @@ and ``range`` until the wake-up time has passed.
 Signal levels
 -------------
 
-Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the
-high-range baseline lies about 0.14 V to 0.32 V above it over the corners, so that the gain
-stage's output device stays saturated under a preshoot. Measure each pulse from the baseline of its own range. The
-full scale is the output at 10 pC in the high range and at 100 pC in the low range, and every
-figure given "of full scale" divides by the full scale that the output reaches at that corner.
+Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the high-
+range baseline lies about 0.14 V to 0.32 V above it over the corners, so that the gain stage's
+output device stays saturated under a preshoot. Measure each pulse from the baseline of its own
+range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range,
+and every figure given "of full scale" divides by the full scale that the output reaches at
+that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
 sign-off run of commit 1b8a1a8, with the core extracted.
@@ -130,13 +131,12 @@ sign-off run of commit 1b8a1a8, with the core extracted.
      - 7.85
      - 12.06
 
-
 Figures
 -------
 
-The table below, Fusra figures, holds every row of the specification and of the project at each
-corner, with its source and its status. It is written by ``scripts/datasheet.tcl`` from the
-sign-off run that it names. The sources are these:
+The table Fusra figures at the end of this datasheet holds every row of the specification and
+of the project at each corner, with its source and its status. It is written by
+``scripts/datasheet.tcl`` from the sign-off run that it names. The sources are these:
 
 - Transistor rows run on the whole channel, with the core (``fusra_cgbuf`` and ``fusra_disc``)
   simulated from its extracted layout and every other block from its schematic.
@@ -148,7 +148,6 @@ sign-off run that it names. The sources are these:
 - The slack and routing rows come from the logic placed and routed by the kit's stock OpenROAD
   flow on sky130hd, timed at its slow and fast Liberty corners with a 5% derate.
 
-.. include:: figures.rst
 
 Cases outside the guarantee
 ---------------------------
@@ -214,3 +213,5 @@ The core is drawn by one Magic Tcl script a cell from the kit's device generator
 .. image:: fusra_cgbuf_layout.png
 
 .. image:: fusra_disc_layout.png
+
+.. include:: figures.rst
