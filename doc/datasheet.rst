@@ -93,12 +93,12 @@ and ``range`` until the wake-up time has passed.
 Signal levels
 -------------
 
-Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the high-
-range baseline lies about 0.14 V to 0.32 V above it over the corners, so that the gain stage's
-output device stays saturated under a preshoot. Measure each pulse from the baseline of its own
-range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range,
-and every figure given "of full scale" divides by the full scale that the output reaches at
-that corner.
+Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the
+high-range baseline lies about 0.14 V to 0.32 V above it over the corners, so that the gain
+stage's output device stays saturated under a preshoot. Measure each pulse from the baseline of
+its own range. The full scale is the output at 10 pC in the high range and at 100 pC in the low
+range, and every figure given "of full scale" divides by the full scale that the output reaches
+at that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
 sign-off run of commit 1b8a1a8, with the core extracted.
