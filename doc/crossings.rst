@@ -5,8 +5,8 @@ This file is written by ``make crossings`` (scripts/crossings.tcl) from one run 
 block bench at the crossing corners of scripts/crossings.toml, with the core simulated from
 its extracted layout and the other blocks from their schematics. Each
 section lists the figures that the bench printed and every row that signoff reported as
-missed. A run that stopped with an error says so. Run on 2026-12-22
-at commit 6d6daa0.
+missed. A run that stopped with an error says so. Run on 2026-12-23
+at commit 1b8a1a8 with uncommitted changes.
 
 bias
 ----
@@ -155,31 +155,31 @@ hit
      - busy_released
      - Status
    * - ss_cold_high_supply
-     - 8.09765
-     - 5.42643
-     - 4.93297
-     - 2.46766
+     - 8.125
+     - 5.12566
+     - 4.92969
+     - 2.38308
      - 1
      - ran
    * - ff_hot_low_supply
      - 11.5429
-     - 4.6416
-     - 3.52205
-     - 1.0426
+     - 4.70667
+     - 3.51967
+     - 0.89238
      - 1
      - ran
    * - ss_cold_passives_low
-     - 12.9922
-     - 4.59752
-     - 3.36684
-     - 0.99228
-     - 0
-     - ran; row busy_release, missed on the schematic: 0 (at least 1) at ss_cold_passives_low
+     - 13.0195
+     - 4.51723
+     - 3.36679
+     - 0.81854
+     - 1
+     - ran
    * - ff_hot_passives_high
      - 7.52343
-     - 5.39346
-     - 5.51633
-     - 2.87778
+     - 5.43719
+     - 5.51754
+     - 2.84936
      - 1
      - ran
 
@@ -353,15 +353,15 @@ ac
      - Status
    * - ss_cold_high_supply
      - 20.0388
-     - 16.912
+     - 16.9119
      - ran
    * - ff_hot_low_supply
      - 20.0828
-     - 30.1866
+     - 30.1865
      - ran
    * - ss_cold_passives_low
      - 20.0456
-     - 29.2168
+     - 29.2167
      - ran
    * - ff_hot_passives_high
      - 20.0508
