@@ -138,7 +138,7 @@ set map [list {$SIGNOFF_HEADER} $::env(SIGNOFF_HEADER) {$SIGNOFF_NETLIST} $::env
 
 # Measure the blocks' responses in the channel
 set ac [simulate model_ac]
-set response [agreement::read_table [file join $folder response.txt]]
+set response [pulse::read_table [file join $folder response.txt]]
 set frequencies [pulse::column $response frequency]
 if {abs([lindex $frequencies 0] - 1e6) > 1} {
     error "model: the response table does not start at 1 MHz"
@@ -196,7 +196,7 @@ foreach side {high low} {
 # Fit the buffer's static curve, in powers of the current over 10 mA
 set vbl [dict get $parameters vbl_v]
 simulate model_buffer [list {$VBL_V} $vbl]
-set buffer_sweep [agreement::read_table [file join $folder buffer_sweep.txt]]
+set buffer_sweep [pulse::read_table [file join $folder buffer_sweep.txt]]
 lassign [agreement::cubic_fit [pulse::column $buffer_sweep swept] [pulse::column $buffer_sweep rise]] \
     linear square cube
 dict set parameters pre_bend [expr {$square / $linear * 10e-3}]

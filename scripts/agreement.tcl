@@ -42,43 +42,6 @@ proc agreement::figure {figures name} {
     return $value
 }
 
-# Read a table that wrdata wrote into a dict of columns, keyed by the header's names
-proc agreement::read_table {path} {
-    if {![file readable $path]} {
-        error "table $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2} {
-        error "table $path has no header of two or more names"
-    }
-    set columns [dict create]
-    foreach name $names {
-        dict set columns $name {}
-    }
-    set row 1
-    foreach line [lrange $lines 1 end] {
-        incr row
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != [llength $names]} {
-            error "table $path line $row has [llength $words] values, expected [llength $names]"
-        }
-        foreach name $names word $words {
-            if {![string is double -strict $word]} {
-                error "table $path line $row holds '$word', which is no number"
-            }
-            dict lappend columns $name $word
-        }
-    }
-    if {$row < 3} {
-        error "table $path holds fewer than two rows"
-    }
-    return $columns
-}
-
 # Give a group delay in ns from the phase in degrees at one low frequency
 # The phase must lag by less than a quarter turn, or the frequency is too high for the
 # first-order reading.

@@ -6,10 +6,11 @@
 
 namespace eval pulse {}
 
-# Read a wrdata file into a dict of columns
-proc pulse::read_waveforms {path} {
+# Read a table that wrdata wrote into a dict of columns, keyed by the header's names
+# kind names the file in errors, and first, when given, is the name the header must start with.
+proc pulse::read_table {path {kind table} {first ""}} {
     if {![file readable $path]} {
-        error "waveform file $path is missing"
+        error "$kind $path is missing"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
@@ -17,8 +18,11 @@ proc pulse::read_waveforms {path} {
 
     # Take the column names from the header
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
-        error "waveform file $path has no header starting with time"
+    if {$first ne "" && ([llength $names] < 2 || [lindex $names 0] ne $first)} {
+        error "$kind $path has no header starting with $first"
+    }
+    if {[llength $names] < 2} {
+        error "$kind $path has no header of two or more names"
     }
     set columns [dict create]
     foreach name $names {
@@ -31,19 +35,24 @@ proc pulse::read_waveforms {path} {
         incr row
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != [llength $names]} {
-            error "waveform file $path line $row has [llength $words] values, expected [llength $names]"
+            error "$kind $path line $row has [llength $words] values, expected [llength $names]"
         }
         foreach name $names word $words {
             if {![string is double -strict $word]} {
-                error "waveform file $path line $row holds '$word', which is no number"
+                error "$kind $path line $row holds '$word', which is no number"
             }
             dict lappend columns $name $word
         }
     }
-    if {[llength [dict get $columns time]] < 2} {
-        error "waveform file $path holds fewer than two points"
+    if {$row < 3} {
+        error "$kind $path holds fewer than two rows"
     }
     return $columns
+}
+
+# Read a wrdata file with time in its first column
+proc pulse::read_waveforms {path} {
+    return [pulse::read_table $path "waveform file" time]
 }
 
 # Return one column, failing on an unknown name

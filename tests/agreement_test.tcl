@@ -61,14 +61,14 @@ expect_error "missing log" "*missing*" {agreement::read_figures $folder/absent.l
 # Read a sweep table, and refuse a garbled one
 puts "reading tables"
 write_file $folder/sweep.txt " i-sweep swept out_rise\n 0 0 0\n 1e-3 1e-3 0.5\n"
-set table [agreement::read_table $folder/sweep.txt]
+set table [pulse::read_table $folder/sweep.txt]
 expect_near "table value" [lindex [pulse::column $table out_rise] 1] 0.5 1e-12
 write_file $folder/garbled.txt " i-sweep swept\n 0 0\n 1e-3 x\n"
-expect_error "garbled table" "*no number*" {agreement::read_table $folder/garbled.txt}
+expect_error "garbled table" "*no number*" {pulse::read_table $folder/garbled.txt}
 write_file $folder/short.txt " i-sweep swept\n 0 0\n 1e-3\n"
-expect_error "short table row" "*expected 2*" {agreement::read_table $folder/short.txt}
+expect_error "short table row" "*expected 2*" {pulse::read_table $folder/short.txt}
 write_file $folder/empty.txt " i-sweep swept\n"
-expect_error "table without rows" "*fewer than two*" {agreement::read_table $folder/empty.txt}
+expect_error "table without rows" "*fewer than two*" {pulse::read_table $folder/empty.txt}
 
 # Read a group delay: a 5 ns pole lags by atan(2 pi 1 MHz 5 ns) at 1 MHz
 puts "reading group delays"
