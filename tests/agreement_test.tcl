@@ -2,45 +2,7 @@
 # Model agreement measurement tests
 
 source [file join [file dirname [info script]] .. scripts agreement.tcl]
-
-set passed 0
-set failed 0
-
-# Compare with a tolerance
-proc expect_near {label got want tolerance} {
-    global passed failed
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        incr passed
-        puts "pass  $label ($got)"
-    } else {
-        incr failed
-        puts "FAIL  $label: got '$got', want $want +/- $tolerance"
-    }
-}
-
-# Expect an error whose text matches a pattern
-proc expect_error {label pattern script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            puts "pass  $label ($message)"
-            return
-        }
-        incr failed
-        puts "FAIL  $label: wrong error '$message'"
-        return
-    }
-    incr failed
-    puts "FAIL  $label: no error"
-}
-
-# Write a file
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 set folder [file join [pwd] build tests agreement]
 file mkdir $folder
@@ -226,5 +188,4 @@ expect_error "unequal counts" "*as many*" {agreement::peak_error_pct {0.1 0.2} {
 expect_error "negative reference" "*not positive*" {agreement::peak_error_pct {-0.1} {0.1}}
 expect_error "garbled peak" "*needs numbers*" {agreement::peak_error_pct {0.1} {abc}}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,57 +2,7 @@
 # Datasheet plot data tests
 
 source [file join [file dirname [info script]] .. scripts plots.tcl]
-
-set passed 0
-set failed 0
-
-# Compare with a tolerance
-proc expect_near {label got want tolerance} {
-    global passed failed
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        incr passed
-        puts "pass  $label ($got)"
-    } else {
-        incr failed
-        puts "FAIL  $label: got '$got', want $want +/- $tolerance"
-    }
-}
-
-# Compare exactly
-proc expect_equal {label got want} {
-    global passed failed
-    if {$got eq $want} {
-        incr passed
-        puts "pass  $label ($got)"
-    } else {
-        incr failed
-        puts "FAIL  $label: got '$got', want '$want'"
-    }
-}
-
-# Expect an error whose text matches a pattern
-proc expect_error {label pattern script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            puts "pass  $label ($message)"
-            return
-        }
-        incr failed
-        puts "FAIL  $label: wrong error '$message'"
-        return
-    }
-    incr failed
-    puts "FAIL  $label: no error"
-}
-
-# Write a text file
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 set folder [file join [pwd] build tests plots]
 file delete -force $folder
@@ -194,5 +144,4 @@ expect_near "pulse found by charge" [plots::find_pulse [list [dict create start_
 expect_error "charge not in the list" "*no automatic 5.0 pC*" {plots::find_pulse $cases 5.0}
 expect_error "missing bench folder" "*missing*" {plots::folder $folder inl tt}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,57 +2,7 @@
 # Pulse measurement tests
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
-
-set passed 0
-set failed 0
-
-# Compare with a tolerance
-proc expect_near {label got want tolerance} {
-    global passed failed
-    if {[string is double -strict $got] && abs($got - $want) <= $tolerance} {
-        incr passed
-        puts "pass  $label ($got)"
-    } else {
-        incr failed
-        puts "FAIL  $label: got '$got', want $want +/- $tolerance"
-    }
-}
-
-# Expect an empty answer
-proc expect_empty {label got} {
-    global passed failed
-    if {$got eq ""} {
-        incr passed
-        puts "pass  $label"
-    } else {
-        incr failed
-        puts "FAIL  $label: got '$got', want nothing"
-    }
-}
-
-# Expect an error whose text matches a pattern
-proc expect_error {label pattern script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        if {[string match $pattern $message]} {
-            incr passed
-            puts "pass  $label ($message)"
-            return
-        }
-        incr failed
-        puts "FAIL  $label: wrong error '$message'"
-        return
-    }
-    incr failed
-    puts "FAIL  $label: no error"
-}
-
-# Write a waveform file in the layout of wrdata
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join [file dirname [info script]] expect.tcl]
 
 set folder [file join [pwd] build tests pulse]
 file mkdir $folder
@@ -160,5 +110,4 @@ expect_error "figure without a value" "*no numeric*" {pulse::report gain ""}
 expect_error "template of one point" "*two or more*" {pulse::subtract_template $times $a {0} {1} 0}
 expect_error "template without values" "*two or more*" {pulse::subtract_template $times $a {0 1e-9} {1} 0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
