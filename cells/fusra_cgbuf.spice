@@ -47,11 +47,13 @@ XMK4 busy_load cascode top_busy vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=1
 XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=40 ad=232 as=232 pd=1600.58 ps=1600.58 $ near threshold, about 0.4 V at tt
 
 * Delay output load
-XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=8.13 $ 1.07 kohm, 0.53 V at 10 mA
-XCP1 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 $ four of 0.7 pF, 2.8 pF for a 3 ns pole
-XCP2 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-XCP4 pre vss sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* The load sets the swing at pre: 100 pC peaks at about 0.77 V at every corner, inside the
+* 0.8 V that the first all-pass section takes at ss_cold with 0.13 V to its pair's limit.
+XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=10.76 $ 1.39 kohm, 0.57 V of pulse at 100 pC
+XCP1 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ four of 0.41 pF, a 3 ns pole with the first section's input
+XCP2 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCP4 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Sense load and coupling
 XRS sense_load sense_foot vss sky130_fd_pr__res_high_po w=2.85 l=7.5 $ 1 kohm, pole under 0.5 ns

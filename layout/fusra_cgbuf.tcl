@@ -292,8 +292,8 @@ proc cap {name x y w l top bottom} {
 }
 puts "fusra_cgbuf: capacitors"
 set x 3.0
-foreach {name size top bottom} {xcs 19.7 sense_load sense xcp1 18.5 pre vss xcp2 18.5 pre vss
-                                xcp3 18.5 pre vss xcp4 18.5 pre vss xcb 15.6 busy_load sense_busy} {
+foreach {name size top bottom} {xcs 19.7 sense_load sense xcp1 14 pre vss xcp2 14 pre vss
+                                xcp3 14 pre vss xcp4 14 pre vss xcb 15.6 busy_load sense_busy} {
     set x [expr {$x + $size / 2 + 1.0}]
     cap $name $x [expr {-2.5 - $size / 2}] $size $size $top $bottom
     set x [expr {$x + $size / 2 + 2.5}]
@@ -363,7 +363,7 @@ proc resistor {name width x y l top bottom} {
 puts "fusra_cgbuf: resistors"
 set x [expr {$nright + 8.0}]
 set rleft [expr {$x - 4.0}]
-foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 8.13 pre vbl
+foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 10.76 pre vbl
                                    xrs 2p85 7.5 sense_load sense_foot xrc 0p69 9.5 sense rest
                                    xrb 0p35 39.24 busy_load busy_foot xrd 0p35 39.24 sense_busy rest} {
     resistor $name $width $x 125.0 $l $top $bottom
