@@ -293,3 +293,77 @@ Model tools
    with "Dsub is negative" in the kit's nfet models, because ``set ngbehavior=hsa`` comes from
    the start-up file that ``signoff`` points ngspice to. The model bench runs inside
    ``signoff``, whose command benches inherit that start-up file.
+
+Wire resistance of the first drawn buffer
+   The first drawing of ``fusra_cgbuf`` was extracted for capacitance only, which hid tens of
+   ohms in its 10 mA paths. The table compares the same layout extracted both ways, from the
+   ``cgbuf`` and ``inl`` benches at tt on commit 6725ed7, before the swing at ``pre`` below
+   was raised.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 18 18
+
+      * - Figure (tt)
+        - Capacitance only
+        - With wire resistance
+      * - Charge gain at ``pre``, 0.3 pC (mV/pC)
+        - 4.976
+        - 4.938
+      * - Charge gain at ``pre``, 100 pC (mV/pC)
+        - 5.049
+        - 3.724
+      * - Charge gain spread, 0.3 pC to 100 pC (%)
+        - 2.20
+        - 32.6
+      * - Static mirror error at 1 mA (%)
+        - -0.29
+        - -7.62
+      * - Static mirror error at 10 mA (%)
+        - -0.13
+        - -12.5
+      * - ``in`` at a static 10 mA (V)
+        - 0.630
+        - 0.201
+      * - ``in`` at 100 pC (V)
+        - 0.608
+        - 0.350
+      * - Regulation output at 100 pC (V)
+        - 1.548
+        - 1.818
+      * - Offset at ``pre`` (mV)
+        - +1.63
+        - -6.65
+      * - Input impedance at rest (ohm)
+        - 4.26
+        - 6.11
+      * - Low-range nonlinearity, of full scale (%)
+        - 0.31
+        - 2.99
+      * - High-range nonlinearity, of full scale (%)
+        - 0.28
+        - 0.45
+      * - Pulse-peak ratio, 5 pC high against 50 pC low
+        - 9.90
+        - 10.35
+
+   The sources of all 31 mirror units shared one metal2 bar 0.5 um wide and about 138 um long,
+   fed at its ends through single vias, with the delay output at the centre where the drop is
+   largest, and the common-gate device's 10 mA left its fingers through single vias onto
+   0.3 um metal3. The regulation amplifier then ran into its rail at 10 mA.
+
+Swing at ``pre``
+   The delay line's noise is fixed by its sections, so the signal that it carries sets the
+   channel's noise charge, and the swing at ``pre`` was settled before the buffer was redrawn.
+   The op-amp's input range at ss_cold (``opamp`` bench, schematic) keeps its DC gain within
+   6 dB of its peak up to 0.9 V, and 100 pC peaked at 0.64 V at ``pre`` at both tt and ss_cold
+   (``inl`` bench, schematic). A pre load of 1.45 times its resistance gave 0.79 V at ss_cold,
+   but the low range's nonlinearity rose to 0.92% at ss_cold and 1.18% at ff_hot, and the
+   high range's bandwidth fell to 15.1 MHz at ss_cold, because the mirror's own capacitance
+   does not scale with the load's capacitors. The load is now 1.3 times its former resistance
+   (1.39 kohm) with four 14 um capacitors, which gives 0.77 V at ``pre`` at every corner, a
+   low-range nonlinearity of 0.68%, 0.68% and 1.09% at tt, ss_cold and ff_hot, and 16.48 MHz at
+   ss_cold, equal to the former load's (``inl`` and ``ac`` benches, schematic). The delay
+   output's ratio and the ``pre`` sink are unchanged, since the quiescent current at ``pre``
+   is. With the core extracted for capacitance, the noise bench at tt reads 80.1 fC against
+   100.5 fC before, and the main bench's settling margin at tt is 4.5 ns.
