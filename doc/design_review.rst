@@ -7,7 +7,9 @@ ideal poles and the kit's model files, with no circuit simulation. The plan was 
 as the fix column says, and no limit was eased. A second review of the plan added the cases
 R2-1 to R2-4, which were taken along with the first transistor-level build. A review of that
 build, from one whole sign-off run and short diagnostic runs on the schematic, added B-1 to
-B-7.
+B-7. A review of the second build, from one whole clean-clone run and runs of the buffer
+extracted with its wire resistance, added C-1 to C-9, and a review of the plan's changes after
+it added P-1 to P-5.
 
 The bench or run column names what covers the finding. A bench that exists prints the figure
 named there at every corner of the sign-off run, and a row named there is one of the project's
@@ -222,3 +224,107 @@ part is not built yet and stands in ``signoff/pending``.
        and prints the lowest peak and narrowest width of ``hit``, with and without ``late``
        (row ``hit_width``).
        ``disc`` runs at every corner.
+   * - C-1
+     - Extracted with its wire resistance, the drawn buffer's charge gain at ``pre`` falls from
+       4.94 mV/pC at 0.3 pC to 3.72 mV/pC at 100 pC, ``in`` falls to 0.20 V at a static 10 mA,
+       and the low range's nonlinearity reaches 2.99% to 3.83% of full scale over the corners.
+       The mirror's sources shared one 0.5 um metal2 bar fed at its ends.
+     - blocking
+     - The buffer's current-carrying wiring is redrawn as a plan: straps over the mirror's
+       sources with a via array at every unit, fed along the array, via arrays and wide metal
+       on the common-gate device, the sinks and the buses, and the delay output split about
+       the centre so that its centroid matches the diode's under a parabolic drop.
+     - ``signoff/fusra_core.toml`` extracts ``fusra_cgbuf`` with its wire resistance and holds
+       ``inl_high_core``, ``inl_low_core`` and ``peak_ratio`` (``inl``) and
+       ``buffer_linearity``, ``buffer_input_impedance`` and ``mirror_error_10ma``
+       (``buffer``). The layout fault ``source_strap_narrow`` brings back the narrow strap.
+   * - C-2
+     - The equivalent noise charge is 93 fC to 110 fC, so the smallest input of 100 fC is read
+       at a signal-to-noise ratio of about one.
+     - major
+     - The swing at ``pre`` is raised first (P-5), which gives 80 fC at tt. The sections'
+       noise, the noise bandwidth and ``vbl`` are taken later, with the noise work.
+     - ``noise`` prints ``enc_fc`` and each section's shares (row ``enc``, stretch). Later:
+       the noise work's own row.
+   * - C-3
+     - Each range's linearity is measured over less than the charges it carries: 0.1 pC to
+       10 pC held high where ff_hot switches at 12.06 pC, and from 10 pC held low where
+       ss_cold switches at 7.85 pC.
+     - major
+     - Later, with the mode-change and overload work: the spans 0.1 pC to 13.5 pC high and
+       6.5 pC to 100 pC low.
+     - Later, ``inl`` printing the span it fitted.
+   * - C-4
+     - A change of ``force[1:0]`` while a pulse is in the delay line changes its gain partway
+       through.
+     - major
+     - Later, with the mode-change work: a new force value takes effect once no pulse is in
+       flight.
+     - Later, the ``logic`` bench changing the force at eight phases across a pulse.
+   * - C-5
+     - No bench drives more than 100 pC.
+     - major
+     - Later, with the overload work: pulses of 300 pC and 1 nC followed by 1 pC and 10 pC.
+     - Later, an ``overload`` bench at every corner.
+   * - C-6
+     - The quiescent sinks whose ratio sets the level at ``pre`` are drawn in separate rows,
+       with no common centroid or dummies.
+     - minor
+     - The three sinks and their reference are one interdigitated array with dummies.
+     - ``baseline`` prints the DC error at ``dly`` under mismatch (row ``delay_dc_error``).
+   * - C-7
+     - The README marks the noise row as extracted while its label says schematic, and DR-9
+       still predicts 26 fC to 40 fC.
+     - minor
+     - Later, with the mode-change and overload work.
+     - Later.
+   * - C-8
+     - The power-down clamp ties ``in`` to ground, so waking recharges about 60 pC into the
+       detector, which sets the low range and delays the baseline.
+     - minor
+     - Later, with the mode-change and overload work: a datasheet line and a wake case with
+       the range held high.
+     - ``wake`` covers the recharge today (row ``wake_up``).
+   * - C-9
+     - In a fresh clone ``make`` stops, because the main bench needs the drawn core's GDS and
+       the ``main`` target does not draw it.
+     - major
+     - Every target that simulates depends on the layout that it names.
+     - ``make`` in a fresh clone with an empty HOME, recorded in the README.
+   * - P-1
+     - A force change that waits for the hold to end never lands in the ``inl`` train, and
+       a force set in power-down would be lost at wake.
+     - major
+     - Later, with the force rule: a change takes effect once ``busy`` has been low for the
+       delay line's length, and the pins load directly in power-down.
+     - Later, the ``logic`` bench's force checks.
+   * - P-2
+     - The buffer bench at 7 minutes a corner, three to five times slower with wire
+       resistance, and the ``inl`` bench at three corners do not fit the CI budget with the
+       two configurations run one after the other.
+     - major
+     - A short large-signal bench of the buffer replaces the slow one, the layout fault aims
+       at the static mirror error, and the two configurations run side by side.
+     - The wall and CPU time of the clean-clone run, in the README (40 minutes and
+       180 CPU-minutes at most).
+   * - P-3
+     - A 30 fC limit on the noise cannot be met within 18 mA.
+     - major
+     - Later, with the noise work, which sets its own row 10% above the figure it reaches.
+       The 15 fC row stays a stretch.
+     - Later.
+   * - P-4
+     - ``vbl`` enters through ``pre``'s load and at the divider's foot, so the high range
+       passes its noise with a gain of about 1.5 at 1 MHz rising to 10 to 19 above 8 MHz.
+     - major
+     - Later, with the noise work: one ``vbl`` node with its noise lowered inside its buffer,
+       and the shares taken per noise generator.
+     - Later.
+   * - P-5
+     - The noise work would reopen the buffer just redrawn, since ``pre``'s load and the
+       1:20 output are in ``fusra_cgbuf``.
+     - major
+     - The swing at ``pre`` is settled before the redraw: a 1.39 kohm load with 1.6 pF puts
+       100 pC at 0.77 V at every corner, inside the first section's input range at ss_cold.
+     - ``inl`` prints ``pre_max_v`` at every corner. The runs are in the design notes, under
+       the swing at ``pre``.
