@@ -19,7 +19,7 @@ XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
 XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 840 uA, most of the mirror quiescent current
 XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ 400 uA, slews the cascode gates
-XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=1 nf=7 ad=9.74 as=9.74 pd=67.78 ps=67.78 $ 62 uA, 1/20 of 1.24 mA, and wider for its lower drain voltage
+XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 65 uA, seven units of the array, 1/17.7 of the in and level-shift sinks for its lower drain voltage
 
 * Busy sink on its own leg
 * busy_load swings by volts, and through the sink's gate-drain capacitance it would move the

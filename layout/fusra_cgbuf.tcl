@@ -1,4 +1,11 @@
 # Fusra input buffer layout
+#
+# Every wire sits at coordinates stated here. The matched PMOS array lies at the bottom with the
+# capacitors to its right, a channel of metal4 tracks (one a net) runs above them, and the other
+# devices stand in one band above the channel, each dropping straight metal3 stubs to its tracks.
+# The 10 mA path has straps of its own: vdd on metal2 to metal5 over the mirror sources, the
+# mirror net on metal2 to metal5 over the diode drains and up to the common-gate device, and in
+# on a metal4 plate over that device. Sheet and via figures: notes/magic-layout.md.
 
 # Start from an empty folder, so no earlier drawing is read back
 file delete -force build/mag
@@ -9,8 +16,8 @@ snap internal
 load fusra_cgbuf -force
 select top cell
 
-set metal3 {}
 set stubs {}
+set reach {}
 
 # Draw one rectangle in um
 proc rect {layer x1 y1 x2 y2} {
@@ -18,38 +25,37 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw a square of a layer centred on a point
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Stack vias from a metal up to metal3 at a point
-proc stack {x y from} {
-    if {$from eq "m1"} {
-        rect metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
-        square via1 $x $y 0.13
-        square metal2 $x $y 0.2
+# Paint metals from one level to another over a rectangle, with via arrays between them
+# Each array stays inside the rectangle by the enclosure its metals need.
+proc stack {from to x1 y1 x2 y2} {
+    for {set m $from} {$m <= $to} {incr m} { rect metal$m $x1 $y1 $x2 $y2 }
+    for {set m $from} {$m < $to} {incr m} {
+        set inset [expr {$m == 4 ? 0.15 : 0.1}]
+        rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     }
-    square metal2 $x $y 0.2
-    square via2 $x $y 0.14
-    square metal3 $x $y 0.21
-    lappend ::metal3 [list [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]]
 }
 
-# Draw a vertical metal3 wire and remember it
-proc wire3 {x y1 y2} {
-    set low [expr {min($y1, $y2)}]
-    set high [expr {max($y1, $y2)}]
-    rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-    lappend ::metal3 [list [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high]
+# Land a stub on a point: a 0.54 um stack between two metals
+proc pad {from to x y} {
+    stack $from $to [expr {$x - 0.27}] [expr {$y - 0.27}] [expr {$x + 0.27}] [expr {$y + 0.27}]
 }
 
-# Drop from metal4 to metal3 at a point
-proc drop {x y} {
-    square via3 $x $y 0.16
-    square metal4 $x $y 0.21
-    square metal3 $x $y 0.21
-    lappend ::metal3 [list [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]]
+# Paint a row of via arrays, one centred on each point, between two metals already drawn
+# Separate arrays keep one node each in the resistance extraction, where one long array would
+# become a single contact and send the current along the lower metal.
+proc tiles {from to centres half y1 y2} {
+    foreach x $centres {
+        for {set m $from} {$m < $to} {incr m} {
+            set inset [expr {$m == 4 ? 0.15 : 0.1}]
+            rect via$m [expr {$x - $half}] [expr {$y1 + $inset}] [expr {$x + $half}] [expr {$y2 - $inset}]
+        }
+    }
+}
+
+# Join a diffusion column's metal1 to the metal2 above it over a span of its height
+proc column {x y1 y2} {
+    rect metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
 }
 
 # Move a generated instance so that its own origin lands on a point
@@ -68,7 +74,7 @@ proc put {name x y} {
     select clear
 }
 
-# Place one generated device, centred on a point
+# Place one generated device on a point
 proc place {name model x y params} {
     set p [sky130::sky130_fd_pr__${model}_defaults]
     dict set p guard 0
@@ -79,74 +85,10 @@ proc place {name model x y params} {
     put $name $x $y
 }
 
-# Record a pin: a net, its metal, the span where a stub may leave and the step along it
-proc pin {net layer x1 x2 y {step 0.05}} {
-    lappend ::stubs [list $net $layer $x1 $x2 $y $step]
-}
-
-# Place a MOSFET and wire its fingers
-# Even diffusion columns form terminal a and odd ones terminal b. Multi-finger devices get a
-# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter. A single
-# finger gets a metal1 arm on each side. The gates are joined by a metal1 bar at the top.
-proc fet {name model x y w l nf gate a b {wire 1}} {
-    set finger [expr {double($w) / $nf}]
-    place $name $model $x $y [list w $finger l $l nf $nf]
-    set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
-    set first [expr {$x - $nf * $pitch / 2.0}]
-    set last [expr {$x + $nf * $pitch / 2.0}]
-    set top [expr {$y + $finger / 2.0}]
-    set bottom [expr {$y - $finger / 2.0}]
-
-    # Join the gates
-    set reach [expr {$nf == 1 ? 2.3 : 0.25 - $pitch / 2}]
-    rect metal1 [expr {$first - $reach}] [expr {$top + 0.17}] [expr {$last + $reach}] [expr {$top + 0.43}]
-    if {$l < 0.2 && $nf > 1} {
-        rect metal1 [expr {$first + $pitch / 2 - 0.25}] [expr {$bottom - 0.43}] [expr {$last - $pitch / 2 + 0.25}] [expr {$bottom - 0.17}]
-        rect metal1 [expr {$first - 0.75}] [expr {$bottom - 0.43}] [expr {$first - 0.45}] [expr {$top + 0.43}]
-        rect metal1 [expr {$first - 0.75}] [expr {$bottom - 0.43}] [expr {$first}] [expr {$bottom - 0.17}]
-        rect metal1 [expr {$first - 0.75}] [expr {$top + 0.17}] [expr {$first}] [expr {$top + 0.43}]
-    }
-    if {$wire} {
-        pin $gate m1 [expr {$first - $reach + 0.2}] [expr {$last + $reach - 0.2}] [expr {$top + 0.3}]
-    }
-
-    # Join the diffusion columns
-    if {$nf == 1} {
-        rect metal1 [expr {$first - 2.5}] [expr {$y - 0.115}] $first [expr {$y + 0.115}]
-        rect metal1 $last [expr {$y - 0.115}] [expr {$last + 2.5}] [expr {$y + 0.115}]
-        if {$wire} {
-            pin $a m1 [expr {$first - 2.3}] [expr {$first - 0.6}] $y
-            pin $b m1 [expr {$last + 0.6}] [expr {$last + 2.3}] $y
-        }
-        return
-    }
-    foreach terminal {a b} offset {0.25 -0.25} start {0 1} {
-        set bar [expr {$y + $offset * $finger}]
-        for {set i $start} {$i <= $nf} {incr i 2} {
-            set column [expr {$first + $i * $pitch}]
-            rect metal1 [expr {$column - 0.16}] [expr {$bar - 0.25}] [expr {$column + 0.16}] [expr {$bar + 0.25}]
-            square via1 $column $bar 0.13
-        }
-        rect metal2 [expr {$first - 0.2}] [expr {$bar - 0.25}] [expr {$last + 0.2}] [expr {$bar + 0.25}]
-
-        # Tie a diode's drain bar to its gate line on metal2
-        if {$terminal eq "a" && $gate ne "" && $gate eq $a} {
-            set link [expr {$first + $pitch / 2}]
-            rect metal1 [expr {$link - 0.2}] [expr {$top + 0.17}] [expr {$link + 0.2}] [expr {$top + 0.43}]
-            square via1 $link [expr {$top + 0.3}] 0.13
-            rect metal2 [expr {$link - 0.2}] $bar [expr {$link + 0.2}] [expr {$top + 0.43}]
-            continue
-        }
-        if {$wire} {
-            # Let a stub leave at a column of its own or halfway between two columns,
-            # where its via clears the column vias
-            if {$pitch < 0.7} {
-                pin [set $terminal] m2 [expr {$first + $start * $pitch}] $last $bar [expr {2 * $pitch}]
-            } else {
-                pin [set $terminal] m2 $first $last $bar [expr {$pitch / 2}]
-            }
-        }
-    }
+# Record a stub: a metal3 wire from a point to its net's track, of a half width
+# The point must already carry metal3. Stubs are drawn once the tracks are known.
+proc stub {net x y {half 0.15}} {
+    lappend ::stubs [list $net $x $y $half]
 }
 
 # Draw a tap ring with its contacts on local interconnect and metal1
@@ -168,7 +110,91 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Place MOSFETs in a row from a left edge, with their wiring
+# Draw a tap stripe across a ring
+proc stripe {kind x1 x2 y1 y2} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    rect $diff $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set mid [expr {($y1 + $y2) / 2.0}]
+    rect $contact [expr {$x1 + 0.6}] [expr {$mid - 0.085}] [expr {$x2 - 0.6}] [expr {$mid + 0.085}]
+    rect viali [expr {$x1 + 0.6}] [expr {$mid - 0.085}] [expr {$x2 - 0.6}] [expr {$mid + 0.085}]
+}
+
+# Tie a ring to its net with a stub from its lower side
+proc tie {net x y} {
+    pad 1 3 $x [expr {$y + 0.3}]
+    stub $net $x [expr {$y + 0.3}]
+}
+
+# Place a MOSFET of the band, wire its fingers and record its stubs
+# Even diffusion columns form terminal a and odd ones terminal b. Multi-finger devices get a
+# metal2 bar for each terminal, a at the upper quarter and b at the lower quarter, and stubs at
+# the first gate, the centre and the last gate. A single finger gets a metal1 arm on each side.
+proc fet {name model x y w l nf gate a b} {
+    set finger [expr {double($w) / $nf}]
+    set wide [expr {$name in $::wide_devices}]
+    set bar_half [expr {$wide ? $finger / 8.0 : 0.25}]
+    place $name $model $x $y [list w $finger l $l nf $nf]
+    set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    set last [expr {$x + $nf * $pitch / 2.0}]
+    set top [expr {$y + $finger / 2.0}]
+    set bottom [expr {$y - $finger / 2.0}]
+
+    # Join the gates
+    set reach [expr {$nf == 1 ? 2.3 : 0.25 - $pitch / 2}]
+    rect metal1 [expr {$first - $reach}] [expr {$top + 0.17}] [expr {$last + $reach}] [expr {$top + 0.43}]
+    if {$l < 0.2 && $nf > 1} {
+        rect metal1 [expr {$first + $pitch / 2 - 0.25}] [expr {$bottom - 0.43}] [expr {$last - $pitch / 2 + 0.25}] [expr {$bottom - 0.17}]
+        rect metal1 [expr {$first - 0.75}] [expr {$bottom - 0.43}] [expr {$first - 0.45}] [expr {$top + 0.43}]
+        rect metal1 [expr {$first - 0.75}] [expr {$bottom - 0.43}] [expr {$first}] [expr {$bottom - 0.17}]
+        rect metal1 [expr {$first - 0.75}] [expr {$top + 0.17}] [expr {$first}] [expr {$top + 0.43}]
+    }
+    set gatex [expr {$nf == 1 ? $x : $first + $pitch / 2}]
+    pad 1 3 $gatex [expr {$top + 0.44}]
+    stub $gate $gatex [expr {$top + 0.44}]
+
+    # Join the diffusion columns
+    if {$nf == 1} {
+        rect metal1 [expr {$first - 2.5}] [expr {$y - 0.115}] $first [expr {$y + 0.115}]
+        rect metal1 $last [expr {$y - 0.115}] [expr {$last + 2.5}] [expr {$y + 0.115}]
+        pad 1 3 [expr {$first - 1.6}] $y
+        stub $a [expr {$first - 1.6}] $y
+        pad 1 3 [expr {$last + 1.6}] $y
+        stub $b [expr {$last + 1.6}] $y
+        return
+    }
+    foreach terminal {a b} offset {0.25 -0.25} start {0 1} stubx [list $x [expr {$last - $pitch / 2}]] {
+        set bar [expr {$y + $offset * $finger}]
+        for {set i $start} {$i <= $nf} {incr i 2} {
+            column [expr {$first + $i * $pitch}] [expr {$bar - $bar_half}] [expr {$bar + $bar_half}]
+        }
+        rect metal2 [expr {$first - 0.2}] [expr {$bar - $bar_half}] [expr {$last + 0.2}] [expr {$bar + $bar_half}]
+
+        # Tie a diode's drain bar to its gate line on metal2
+        if {$terminal eq "a" && $gate eq $a} {
+            set link [expr {$first + 3 * $pitch / 2}]
+            rect metal1 [expr {$link - 0.2}] [expr {$top + 0.17}] [expr {$link + 0.2}] [expr {$top + 0.43}]
+            rect via1 [expr {$link - 0.13}] [expr {$top + 0.17}] [expr {$link + 0.13}] [expr {$top + 0.43}]
+            rect metal2 [expr {$link - 0.2}] $bar [expr {$link + 0.2}] [expr {$top + 0.43}]
+            continue
+        }
+        if {$wide} {
+            stack 2 3 [expr {$stubx - 0.6}] [expr {$bar - $bar_half}] [expr {$stubx + 0.6}] [expr {$bar + $bar_half}]
+            stub [set $terminal] $stubx $bar 0.6
+        } else {
+            pad 2 3 $stubx $bar
+            stub [set $terminal] $stubx $bar
+        }
+    }
+}
+
+# Devices whose bars and stubs carry a milliampere of signal: the sense load's footer
+set wide_devices {xmf1}
+
+# Place MOSFETs of the band in a row from a left edge
 proc row {x y devices} {
     foreach device $devices {
         lassign $device name model w l nf gate a b
@@ -180,132 +206,352 @@ proc row {x y devices} {
     return $x
 }
 
-# Matched PMOS block
-# Units of four 20 um fingers, in the order below, mirrored about the centre unit. D is the
-# diode, P the delay output, S the sense output, B the busy output and X a dummy.
-set half {X D S D D B D D D D B D D S D}
-set order [concat $half P [lreverse $half]]
-set unit 4.3
-set start 8.0
-set mirror_y 15.0
-set cascode_y 40.0
-set drains {D top_diode P top_delay S top_sense B top_busy}
-set outputs {D mirror P pre S sense_load B busy_load}
-set tops {top_diode 26.0 top_delay 26.8 top_sense 27.6 top_busy 28.4}
-set buses {mirror 51.6 pre 52.4 sense_load 53.2 busy_load 54.0}
+# Matched PMOS array
+# Units of two 20 um fingers (source, drain, source), each mirror device under its own
+# cascode. D is the diode, P the delay output, S the sense output, B the busy output and X a
+# dummy. The pattern is mirrored about the centre, which cancels a linear gradient. The two
+# halves of P sit 16.5 units from the centre, where a drop that grows with the square of the
+# distance from the centre averages to its mean over the diode's 40 units (mean square
+# distance 272.25 units squared for both; S and B 301.25). From the centre outwards:
+set inner {D S D B D D D B D S D D D D D D P D D B D S D D D S D B D}
+set order [concat X X [lreverse $inner] $inner X X]
+set unit 2.8
+set x0 20.0
+set mirror_y 14.0
+set cascode_y 44.0
+set units [llength $order]
+set xunit {}
+for {set i 0} {$i < $units} {incr i} { lappend xunit [expr {$x0 + $i * $unit}] }
+set centre [expr {$x0 + ($units - 1) * $unit / 2.0}]
+set afirst [lindex $xunit 2]
+set alast [lindex $xunit end-2]
+set left [expr {$x0 - 2.8}]
+set right [expr {[lindex $xunit end] + 2.8}]
+puts "fusra_cgbuf: matched array of $units units, centre at x [format %.2f $centre]"
+
+# Rows inside the array
+# Fingers run from y 3.82 to 23.82 (mirror) and 33.82 to 53.82 (cascode).
+set vdd_bar {4.3 13.3}
+set top_piece {14.3 23.3}
+set cascode_top {34.3 38.3}
+set mirror_bar {39.0 47.0}
+set outputs {P {pre 47.6 48.1 51.0 52.2} S {sense_load 48.7 49.2 52.8 53.4} B {busy_load 49.8 50.3 54.0 54.6}}
+set top_buses {D {top_diode 25.0 26.2} P {top_delay 26.8 27.4} S {top_sense 28.0 28.6} B {top_busy 29.2 29.8}}
 set names {D 1 P 2 S 3 B 4}
 set count {}
-puts "fusra_cgbuf: matched block of [llength $order] units"
-for {set i 0} {$i < [llength $order]} {incr i} {
+for {set i 0} {$i < $units} {incr i} {
     set kind [lindex $order $i]
-    set x [expr {$start + $i * $unit}]
+    set x [lindex $xunit $i]
     if {$kind eq "X"} {
         set number "dummy$i"
     } else {
         dict incr count $kind
         set number "[dict get $names $kind]_[dict get $count $kind]"
     }
-    fet xmp$number pfet_01v8_lvt $x $mirror_y 80 0.5 4 {} {} {} 0
-    fet xmk$number pfet_01v8_lvt $x $cascode_y 80 0.5 4 {} {} {} 0
+    place xmp$number pfet_01v8_lvt $x $mirror_y {w 20 l 0.5 nf 2}
+    place xmk$number pfet_01v8_lvt $x $cascode_y {w 20 l 0.5 nf 2}
 
-    # Tie a dummy's gate and drain to its source rail
+    # Tie a dummy's gates and columns to the tap stripe and the vdd bar
     if {$kind eq "X"} {
-        foreach y [list $mirror_y $cascode_y] {
-            rect metal2 [expr {$x - 0.15}] [expr {$y - 5.25}] [expr {$x + 0.15}] [expr {$y + 10.5}]
-            rect metal1 [expr {$x - 0.2}] [expr {$y + 10.17}] [expr {$x + 0.2}] [expr {$y + 10.43}]
-            square via1 $x [expr {$y + 10.3}] 0.13
-            square metal2 $x [expr {$y + 10.3}] 0.2
-        }
-        set side [expr {$i == 0 ? $x - 5.0 : $x + 5.0}]
-        rect metal2 [expr {min($x, $side)}] [expr {$cascode_y - 5.25}] [expr {max($x, $side)}] [expr {$cascode_y - 4.75}]
+        rect metal1 [expr {$x - 0.91}] 3.82 [expr {$x + 0.91}] 54.26
+        rect via1 [expr {$x - 0.8}] [expr {[lindex $vdd_bar 0] + 0.1}] [expr {$x + 0.8}] [expr {[lindex $vdd_bar 1] - 0.1}]
         continue
     }
 
-    # Join the mirror drain and the cascode source to their bus
-    set net [dict get $drains $kind]
-    set bus [dict get $tops $net]
-    foreach {stubx from} [list [expr {$x - 1.58}] [expr {$mirror_y + 5.0}] [expr {$x + 0.79}] [expr {$cascode_y - 5.0}]] {
-        stack $stubx $from m2
-        wire3 $stubx $from $bus
-        drop $stubx $bus
+    # Join the mirror sources to the vdd bar and the drain to the cascode sources
+    foreach column [list [expr {$x - 0.79}] [expr {$x + 0.79}]] {
+        column $column {*}$vdd_bar
+        column $column {*}$cascode_top
     }
+    column $x {*}$top_piece
+    rect metal2 [expr {$x - 0.5}] 14.3 [expr {$x + 0.5}] 23.3
+    rect via2 [expr {$x - 0.35}] 14.45 [expr {$x + 0.35}] 23.15
+    rect metal2 [expr {$x - 1.0}] 34.3 [expr {$x + 1.0}] 38.3
+    rect via2 [expr {$x - 0.5}] 34.45 [expr {$x + 0.5}] 38.15
+    rect metal3 [expr {$x - 0.6}] 14.3 [expr {$x + 0.6}] 38.3
 
-    # Join the cascode drain to its output bus
-    set net [dict get $outputs $kind]
-    set bus [dict get $buses $net]
-    set stubx $x
-    stack $stubx [expr {$cascode_y + 5.0}] m2
-    wire3 $stubx [expr {$cascode_y + 5.0}] $bus
-    drop $stubx $bus
+    # Join the unit to its top bus
+    lassign [dict get $top_buses $kind] net low high
+    rect via3 [expr {$x - 0.45}] [expr {$low + 0.1}] [expr {$x + 0.45}] [expr {$high - 0.1}]
+
+    # Join the cascode drain to its output
+    if {$kind eq "D"} {
+        column $x {*}$mirror_bar
+    } else {
+        lassign [dict get $outputs $kind] net low high buslow bushigh
+        column $x $low $high
+        rect metal3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $bushigh
+        rect via2 [expr {$x - 0.2}] [expr {$low + 0.1}] [expr {$x + 0.2}] [expr {$high - 0.1}]
+        rect via3 [expr {$x - 0.2}] [expr {$buslow + 0.1}] [expr {$x + 0.2}] [expr {$bushigh - 0.1}]
+    }
 }
-set first [expr {$start + $unit}]
-set last [expr {$start + ([llength $order] - 2) * $unit}]
-set left [expr {$start - 4.5}]
-set right [expr {$start + ([llength $order] - 1) * $unit + 4.5}]
 
-# Draw the gate lines, the supply bar and the buses
-foreach y [list $mirror_y $cascode_y] {
-    rect metal1 [expr {$first - 1.5}] [expr {$y + 10.17}] [expr {$last + 1.5}] [expr {$y + 10.43}]
+# Draw the vdd strap over the mirror sources, from metal2 to metal5 with a via array at
+# every unit, so every unit sees the same source resistance
+lassign $vdd_bar low high
+foreach m {2 3 4 5} { rect metal$m $left $low $right $high }
+tiles 2 5 $xunit 1.1 $low $high
+foreach side [list $left [expr {$right - 0.6}]] {
+    rect via1 [expr {$side + 0.1}] [expr {$low + 0.1}] [expr {$side + 0.5}] [expr {$high - 0.1}]
 }
-rect metal2 [expr {$left}] [expr {$mirror_y - 5.25}] [expr {$right}] [expr {$mirror_y - 4.75}]
-foreach {net y} [concat $tops $buses] {
-    rect metal4 [expr {$first - 1.8}] [expr {$y - 0.2}] [expr {$last + 1.8}] [expr {$y + 0.2}]
+rect metal5 $left 2.0 $right 24.0
+
+# Draw the mirror strap over the diode drains in the same way
+set sfirst [expr {$afirst - 1.4}]
+set slast [expr {$alast + 1.4}]
+lassign $mirror_bar low high
+foreach m {2 3 4 5} { rect metal$m $sfirst $low $slast $high }
+tiles 2 5 [lrange $xunit 2 end-2] 1.1 $low $high
+
+# Draw the output bars, the output buses and the top buses
+foreach {kind spec} $outputs {
+    lassign $spec net low high buslow bushigh
+    rect metal2 $sfirst $low $slast $high
+    rect metal4 [expr {$afirst - 0.6}] $buslow [expr {$alast + 0.6}] $bushigh
+}
+foreach {kind spec} $top_buses {
+    lassign $spec net low high
+    rect metal4 [expr {$afirst - 0.6}] $low [expr {$alast + 0.6}] $high
 }
 
-# Join the mirror gate line to the mirror bus
-set gatex [expr {$start + 15 * $unit - 0.79}]
-stack $gatex [expr {$mirror_y + 10.3}] m1
-wire3 $gatex [expr {$mirror_y + 10.3}] [dict get $buses mirror]
-drop $gatex [dict get $buses mirror]
+# Draw the mirror gate line on metal1 and metal2, tied at every gap between units
+# Seven metal3 links join it to the mirror strap, at the centre and every eight units.
+rect metal1 [expr {$afirst - 0.7}] 24.17 [expr {$alast + 0.7}] 24.43
+rect metal2 [expr {$afirst - 0.7}] 24.0 [expr {$alast + 0.7}] 24.6
+for {set i 2} {$i < $units - 3} {incr i} {
+    set gap [expr {[lindex $xunit $i] + $unit / 2}]
+    rect metal1 [expr {$gap - 0.2}] 24.0 [expr {$gap + 0.2}] 24.6
+    rect via1 [expr {$gap - 0.13}] 24.1 [expr {$gap + 0.13}] 24.5
+}
+foreach i {6 14 22 30 38 46 54} {
+    set gap [expr {[lindex $xunit $i] + $unit / 2}]
+    rect metal3 [expr {$gap - 0.3}] 24.0 [expr {$gap + 0.3}] 39.5
+    rect via2 [expr {$gap - 0.2}] 24.1 [expr {$gap + 0.2}] 24.5
+}
 
-# Ring the matched block and tie its supply bar to the ring
-# A tap stripe between the rows keeps every P-diffusion within 15 um of a well tap.
+# Draw the cascode gate line and tie it to its track past the last unit
+set cascode_x [expr {$alast + $unit / 2}]
+rect metal1 [expr {$afirst - 0.7}] 54.17 [expr {$cascode_x + 0.2}] 54.43
+pad 1 3 $cascode_x 54.3
+stub cascode $cascode_x 54.3
+
+# Leave each output bus on a stub between the last units
+foreach {kind spec} $outputs {
+    lassign $spec net low high buslow bushigh
+    set i [dict get {P 57 S 58 B 56} $kind]
+    set x [expr {[lindex $xunit $i] + $unit / 2}]
+    set y [expr {($buslow + $bushigh) / 2}]
+    pad 3 4 $x $y
+    stub $net $x $y
+}
+
+# Ring the array with a tap stripe between its rows
 ring n $left 2.0 $right 56.0
-rect nsubdiff $left 28.9 $right 29.5
-rect locali $left 28.9 $right 29.5
-rect nsubdiffcont [expr {$left + 0.6}] 29.115 [expr {$right - 0.6}] 29.285
+stripe n $left $right 29.0 29.6
 rect nwell [expr {$left - 0.3}] 1.7 [expr {$right + 0.3}] 56.3
-foreach x [list [expr {$left + 0.3}] [expr {$right - 0.3}]] {
-    foreach y [list [expr {$mirror_y - 5.0}] [expr {$cascode_y - 5.0}]] {
-        square via1 $x $y 0.13
-        square metal2 $x $y 0.2
-    }
-}
-pin vdd m1 [expr {$left + 10}] [expr {$right - 10}] 55.7
-pin cascode m1 [expr {$first}] [expr {$last}] [expr {$cascode_y + 10.3}]
-foreach {net y} $buses {
-    pin $net m4 [expr {$first}] [expr {$last}] $y
-}
 
-# Capacitors under the matched block
+# Channel tracks, bottom to top: a net, its width
+# The nets of the array and the capacitors come first, so their stubs stay short.
+set channel {pre 1.2 sense_load 1.2 busy_load 0.5 cascode 0.5 sense 0.5 sense_busy 0.5 vss 3.0
+             gate 0.5 sink_bias 0.5 busy_bias 0.5 in_sense 0.5 vbl 1.2 rest 0.5 vbp 0.5 sleep 0.5
+             awake 0.5 load_top 0.5 sense_foot 1.6 busy_foot 0.5 in 1.4 mirror 1.6 vdd 1.6}
+set tracks {}
+set y 58.0
+foreach {net width} $channel {
+    dict set tracks $net [list [expr {$y + $width / 2}] $width]
+    set y [expr {$y + $width + 0.8}]
+}
+puts "fusra_cgbuf: [dict size $tracks] tracks from y 58 to [format %.2f $y]"
+proc track {net} { return [lindex [dict get $::tracks $net] 0] }
+
+# Feed the vdd strap from the vdd track on a metal5 riser left of the array
+set vdd_y [track vdd]
+rect metal5 4.0 2.0 $left 24.0
+rect metal5 4.0 2.0 8.0 [expr {$vdd_y + 0.8}]
+stack 4 5 4.0 [expr {$vdd_y - 0.8}] 8.0 [expr {$vdd_y + 0.8}]
+dict set reach vdd {4.0 8.0}
+
+# Capacitors right of the array
 # A top plate leaves on a metal4 finger that drops to metal3 above the bottom plate, and a
 # bottom plate leaves straight up on its own metal3.
-proc cap {name x y w l top bottom} {
+proc cap {name x y w top bottom} {
     set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set p w $w
-    dict set p l $l
+    dict set p l $w
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$p
     put $name $x $y
-    pin $top "capm4 [expr {$y + $l / 2 - 0.4}]" [expr {$x - $w / 2 + 0.5}] [expr {$x + $w / 2 - 2.0}] [expr {$y + $l / 2 + 2.2}]
-    pin $bottom m3 [expr {$x - $w / 2}] [expr {$x + $w / 2 + 0.6}] [expr {$y + $l / 2 + 0.2}]
+    set edge [expr {$y + $w / 2}]
+    set fx [expr {$x - $w / 2 + 1.0}]
+    rect metal4 [expr {$fx - 0.3}] [expr {$edge - 0.6}] [expr {$fx + 0.3}] [expr {$edge + 2.2}]
+    pad 3 4 $fx [expr {$edge + 2.2}]
+    stub $top $fx [expr {$edge + 2.2}]
+    set bx [expr {$x + $w / 2 + 0.4}]
+    rect metal3 [expr {$bx - 0.15}] [expr {$edge - 0.5}] [expr {$bx + 0.15}] [expr {$edge + 0.5}]
+    stub $bottom $bx $edge
 }
 puts "fusra_cgbuf: capacitors"
-set x 3.0
+set x [expr {$right + 4.0}]
 foreach {name size top bottom} {xcs 19.7 sense_load sense xcp1 14 pre vss xcp2 14 pre vss
                                 xcp3 14 pre vss xcp4 14 pre vss xcb 15.6 busy_load sense_busy} {
     set x [expr {$x + $size / 2 + 1.0}]
-    cap $name $x [expr {-2.5 - $size / 2}] $size $size $top $bottom
+    cap $name $x [expr {50.0 - $size / 2}] $size $top $bottom
     set x [expr {$x + $size / 2 + 2.5}]
 }
 
-# NMOS rows above the channel
-puts "fusra_cgbuf: NMOS rows"
-set end [row 4.0 104.0 {
-    {xmc nfet_01v8_lvt 240 0.15 48 gate in mirror}
+# Band above the channel
+set band 95.5
+
+# Quiescent sinks and their reference, one interdigitated array
+# Units of one 5 um finger in 7 rows of 19, with a dummy at each row end. The pattern is
+# point-symmetric about the centre unit, which is the pre sink's, and each sink's pairs are
+# spread evenly over the distance from the centre. Each row carries a metal2 bar a drain net,
+# joined at both ends by metal3 straps that drop to the tracks, and a vss bar under a metal3
+# plate with via arrays along every row.
+puts "fusra_cgbuf: sink array"
+set srows 7
+set scols 19
+set spitch 2.4
+set sx0 8.0
+set sy0 100.0
+set srow_pitch 8.0
+set quota {xmq3 42 xmq4 20 xmq5 3 xmq2 1}
+set drain {xmq2 sink_bias xmq3 in xmq4 cascode xmq5 pre}
+set sbars {sink_bias {1.75 2.25} cascode {0.95 1.45} pre {0.15 0.65} in {-0.65 -0.15}}
+set straps {in {6.0 58.0} pre {5.0 59.0} cascode {4.0 60.0} sink_bias {3.0 61.0}}
+set cells {}
+set half [expr {($srows * $scols - 1) / 2}]
+for {set k 0} {$k < $half} {incr k} {
+    set r [expr {$k / $scols}]
+    set c [expr {$k % $scols}]
+    set dx [expr {($c - ($scols - 1) / 2) * $spitch}]
+    set dy [expr {($r - ($srows - 1) / 2) * $srow_pitch}]
+    lappend cells [list $k [expr {$dx * $dx + $dy * $dy}]]
+}
+set cells [lsort -real -index 1 $cells]
+set share {}
+foreach {device n} $quota { dict set share $device 0.0 }
+set owner {}
+dict set owner $half xmq5
+foreach cell $cells {
+    foreach {device n} $quota { dict set share $device [expr {[dict get $share $device] + double($n) / $half}] }
+    set pick ""
+    foreach {device n} $quota {
+        if {$pick eq "" || [dict get $share $device] > [dict get $share $pick]} { set pick $device }
+    }
+    dict set share $pick [expr {[dict get $share $pick] - 1.0}]
+    set k [lindex $cell 0]
+    dict set owner $k $pick
+    dict set owner [expr {$srows * $scols - 1 - $k}] $pick
+}
+set sxlast [expr {$sx0 + ($scols + 1) * $spitch}]
+set scount {}
+for {set r 0} {$r < $srows} {incr r} {
+    set yr [expr {$sy0 + $r * $srow_pitch}]
+    for {set c 0} {$c <= $scols + 1} {incr c} {
+        set x [expr {$sx0 + $c * $spitch}]
+        if {$c == 0 || $c == $scols + 1} {
+            place xmqdummy${r}_$c nfet_01v8 $x $yr {w 5 l 1 nf 1}
+            rect metal1 [expr {$x - 0.76}] [expr {$yr - 2.655}] [expr {$x + 0.76}] [expr {$yr + 2.735}]
+            rect via1 [expr {$x - 0.66}] [expr {$yr - 2.45}] [expr {$x + 0.66}] [expr {$yr - 1.05}]
+            continue
+        }
+        set device [dict get $owner [expr {$r * $scols + $c - 1}]]
+        dict incr scount $device
+        place ${device}_[dict get $scount $device] nfet_01v8 $x $yr {w 5 l 1 nf 1}
+        column [expr {$x - 0.645}] [expr {$yr - 2.55}] [expr {$yr - 0.95}]
+        lassign [dict get $sbars [dict get $drain $device]] low high
+        column [expr {$x + 0.645}] [expr {$yr + $low}] [expr {$yr + $high}]
+    }
+
+    # Draw the row's bars, its gate line and the gate line's tie to the sink_bias bar
+    rect metal2 [expr {$sx0 - 1.2}] [expr {$yr - 2.55}] [expr {$sxlast + 1.2}] [expr {$yr - 0.95}]
+    set centres {}
+    for {set c 0} {$c <= $scols + 1} {incr c} { lappend centres [expr {$sx0 + $c * $spitch}] }
+    tiles 2 3 $centres 0.9 [expr {$yr - 2.55}] [expr {$yr - 0.95}]
+    foreach {net bar} $sbars {
+        lassign $bar low high
+        rect metal2 2.75 [expr {$yr + $low}] 61.25 [expr {$yr + $high}]
+        foreach sx [dict get $straps $net] {
+            rect via2 [expr {$sx - 0.15}] [expr {$yr + $low + 0.1}] [expr {$sx + 0.15}] [expr {$yr + $high - 0.1}]
+        }
+    }
+    set g1 [expr {$sx0 + $spitch - 1.47}]
+    rect metal1 $g1 [expr {$yr + 2.62}] [expr {$sx0 + $scols * $spitch + 0.6}] [expr {$yr + 2.88}]
+    rect metal1 $g1 [expr {$yr + 1.75}] [expr {$g1 + 0.54}] [expr {$yr + 2.88}]
+    rect via1 [expr {$g1 + 0.1}] [expr {$yr + 1.85}] [expr {$g1 + 0.44}] [expr {$yr + 2.15}]
+    if {$r < $srows - 1} {
+        stripe p 1.8 62.8 [expr {$yr + 3.4}] [expr {$yr + 4.0}]
+    }
+}
+set stop [expr {$sy0 + ($srows - 1) * $srow_pitch}]
+foreach {net pair} $straps {
+    foreach sx $pair {
+        rect metal3 [expr {$sx - 0.25}] [expr {$stop + 0.2}] [expr {$sx + 0.25}] [expr {$stop + 2.3}]
+        stub $net $sx [expr {$stop + 2.3}] 0.25
+    }
+}
+ring p 1.8 96.0 62.8 [expr {$stop + 4.0}]
+rect metal3 6.9 [expr {$sy0 - 2.6}] 57.1 [expr {$stop - 0.9}]
+stack 1 3 20.0 96.0 40.0 96.6
+rect metal3 20.0 [expr {[track vss] - 1.0}] 40.0 [expr {$sy0 - 2.0}]
+stack 3 4 20.0 [expr {[track vss] - 0.9}] 40.0 [expr {[track vss] + 0.9}]
+dict set reach vss {20.0 40.0}
+puts "fusra_cgbuf: sink units $scount"
+
+# Common-gate device over the array's centre
+# Drain bar (mirror) in the lower half and source bar (in) in the upper half, each with a via1
+# array on every column and via arrays up to metal4. The mirror strap comes up on metal5 from
+# the array and lands on the drain bar through via4; in leaves on a metal4 plate above.
+puts "fusra_cgbuf: common-gate device"
+set cg_y 101.0
+set cg_first [expr {$centre - 24 * 0.48}]
+set cg_last [expr {$centre + 24 * 0.48}]
+place xmc nfet_01v8_lvt $centre $cg_y {w 5 l 0.15 nf 48}
+set top [expr {$cg_y + 2.5}]
+set bottom [expr {$cg_y - 2.5}]
+rect metal1 [expr {$cg_first - 0.01}] [expr {$top + 0.17}] [expr {$cg_last + 0.01}] [expr {$top + 0.43}]
+rect metal1 [expr {$cg_first - 0.01}] [expr {$bottom - 0.43}] [expr {$cg_last + 0.01}] [expr {$bottom - 0.17}]
+rect metal1 [expr {$cg_first - 0.75}] [expr {$bottom - 0.43}] [expr {$cg_first - 0.45}] [expr {$top + 0.43}]
+rect metal1 [expr {$cg_first - 0.75}] [expr {$bottom - 0.43}] $cg_first [expr {$bottom - 0.17}]
+rect metal1 [expr {$cg_first - 0.75}] [expr {$top + 0.17}] $cg_first [expr {$top + 0.43}]
+for {set i 0} {$i <= 48} {incr i} {
+    set x [expr {$cg_first + $i * 0.48}]
+    if {$i % 2 == 0} {
+        column $x [expr {$cg_y + 0.3}] [expr {$cg_y + 2.3}]
+    } else {
+        column $x [expr {$cg_y - 2.3}] [expr {$cg_y - 0.3}]
+    }
+}
+set cg_tiles {}
+for {set k 0} {$k < 10} {incr k} { lappend cg_tiles [expr {$cg_first + 0.72 + 2.4 * $k}] }
+foreach {low high} [list [expr {$cg_y - 2.3}] [expr {$cg_y - 0.3}] [expr {$cg_y + 0.3}] [expr {$cg_y + 2.3}]] {
+    foreach m {2 3 4} { rect metal$m [expr {$cg_first - 0.3}] $low [expr {$cg_last + 0.3}] $high }
+    tiles 2 4 $cg_tiles 0.9 $low $high
+}
+tiles 4 5 $cg_tiles 0.9 [expr {$cg_y - 2.3}] [expr {$cg_y - 0.3}]
+rect metal5 [expr {$cg_first - 0.3}] [lindex $mirror_bar 0] [expr {$cg_last + 0.3}] [expr {$cg_y - 0.3}]
+rect metal4 [expr {$cg_first - 0.3}] [expr {$cg_y + 0.3}] [expr {$cg_last + 0.3}] [expr {$cg_y + 12.0}]
+set mirror_track [track mirror]
+rect metal4 [expr {$cg_first - 0.3}] [expr {$mirror_track - 0.8}] [expr {$cg_last + 0.3}] [expr {$mirror_track + 0.8}]
+tiles 4 5 $cg_tiles 0.9 [expr {$mirror_track - 0.8}] [expr {$mirror_track + 0.8}]
+dict set reach mirror [list [expr {$cg_first - 0.3}] [expr {$cg_last + 0.3}]]
+
+# Leave in to its track past the gate's side bar, and the gate below its lower bar
+rect metal3 [expr {$cg_first - 3.0}] [expr {$cg_y + 0.3}] [expr {$cg_first - 0.3}] [expr {$cg_y + 2.3}]
+stub in [expr {$cg_first - 2.5}] [expr {$cg_y + 1.3}]
+set gatex [expr {$cg_first + 2.16}]
+rect metal1 [expr {$gatex - 0.27}] [expr {$bottom - 1.27}] [expr {$gatex + 0.27}] [expr {$bottom - 0.17}]
+pad 1 3 $gatex [expr {$bottom - 1.0}]
+stub gate $gatex [expr {$bottom - 1.0}]
+ring p [expr {$cg_first - 4.0}] 96.0 [expr {$cg_last + 1.6}] 106.0
+tie vss [expr {$cg_first - 3.6}] 96.0
+
+# Other NMOS devices
+puts "fusra_cgbuf: NMOS row"
+set nleft [expr {$cg_last + 4.0}]
+set end [row [expr {$nleft + 2.0}] 101.0 {
     {xma nfet_01v8_lvt 32 0.5 8 in_sense vss gate}
-    {xmq2 nfet_01v8 10 1 2 sink_bias sink_bias vss}
-    {xmq5 nfet_01v8 33.6 1 7 sink_bias vss pre}
     {xmq8 nfet_01v8 2 1 1 busy_bias vss busy_bias}
     {xmq6 nfet_01v8 23.6 1 4 busy_bias vss busy_load}
     {xmd1 nfet_01v8 2 0.15 1 sleep vss in}
@@ -314,38 +560,40 @@ set end [row 4.0 104.0 {
     {xmd6 nfet_01v8 1 0.15 1 sleep vss busy_bias}
     {xmf1 nfet_01v8 54 0.15 9 awake vss sense_foot}
     {xmf2 nfet_01v8 2 0.15 1 awake vss busy_foot}
-    {xmq4 nfet_01v8 200 1 40 sink_bias vss cascode}
 }]
-row 4.0 113.0 {
-    {xmq3a nfet_01v8 210 1 42 sink_bias vss in}
-    {xmq3b nfet_01v8 210 1 42 sink_bias vss in}
-}
 set nright [expr {$end - 0.5}]
-ring p 1.5 99.5 $nright 118.0
-pin vss m1 10.0 [expr {$nright - 10.0}] 117.7
+ring p $nleft $band $nright 107.0
+tie vss [expr {$nleft + 0.6}] $band
 
 # Other PMOS devices
-puts "fusra_cgbuf: PMOS devices"
-row 4.0 126.0 {
+puts "fusra_cgbuf: PMOS row"
+set pleft [expr {$nright + 3.0}]
+set end [row [expr {$pleft + 2.0}] 101.5 {
     {xmb pfet_01v8_lvt 32 1 8 vbp vdd gate}
     {xmq1 pfet_01v8_lvt 4 1 1 vbp vdd sink_bias}
     {xmq7 pfet_01v8_lvt 4 1 1 vbp vdd busy_bias}
     {xms1 pfet_01v8 2 0.15 1 sleep vdd load_top}
     {xmd3 pfet_01v8 2 0.15 1 awake vdd mirror}
     {xmd4 pfet_01v8 1 0.15 1 awake vdd cascode}
-}
-ring n 1.5 121.0 60.0 131.5
-rect nwell 1.2 120.7 60.3 131.8
-pin vdd m1 10.0 50.0 131.2
+}]
+set pright [expr {$end - 0.5}]
+ring n $pleft $band $pright 107.5
+rect nwell [expr {$pleft - 0.3}] [expr {$band - 0.3}] [expr {$pright + 0.3}] 107.8
+tie vdd [expr {$pleft + 0.6}] $band
 
 # Level shift in its own well, tied to the mirror gate
-row 80.0 133.0 {{xml1 pfet_01v8_lvt 800 0.35 40 cascode mirror cascode}}
-ring n 78.0 121.5 109.0 145.0
-rect nwell 77.7 121.2 109.3 145.3
-pin mirror m1 85.0 100.0 144.7
+puts "fusra_cgbuf: level shift"
+set lleft [expr {$pright + 3.0}]
+set end [row [expr {$lleft + 2.0}] 108.5 {{xml1 pfet_01v8_lvt 800 0.35 40 cascode mirror cascode}}]
+set lright [expr {$end - 0.5}]
+ring n $lleft $band $lright 121.0
+rect nwell [expr {$lleft - 0.3}] [expr {$band - 0.3}] [expr {$lright + 0.3}] 121.3
+tie mirror [expr {$lleft + 0.6}] $band
 
 # Resistors
-# The upper terminal steps right on metal2 before it drops, so its stub clears the lower one.
+# Each head gets a via stack over its width. The upper head steps right on metal3 before it
+# drops, so its stub clears the lower head. The pre and sense resistors' stubs are wide,
+# since their loads' currents pass them.
 proc resistor {name width x y l top bottom} {
     set p [sky130::sky130_fd_pr__res_high_po_${width}_defaults]
     dict set p l $l
@@ -353,110 +601,93 @@ proc resistor {name width x y l top bottom} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_$width $name {*}$p
     put $name $x $y
+    set half [expr {max(0.27, [dict get $p w] / 2.0 - 0.05)}]
     set upper [expr {$y + $l / 2 + 1.08}]
-    square metal1 $x $upper 0.2
-    square via1 $x $upper 0.13
-    rect metal2 [expr {$x - 0.2}] [expr {$upper - 0.2}] [expr {$x + 2.2}] [expr {$upper + 0.2}]
-    pin $top m2 [expr {$x + 2.0}] [expr {$x + 2.0}] $upper
-    pin $bottom m1 $x $x [expr {$y - $l / 2 - 1.08}]
+    set lower [expr {$y - $l / 2 - 1.08}]
+    set wide [expr {$top in {pre sense_load} ? 0.6 : 0.15}]
+    stack 1 3 [expr {$x - $half}] [expr {$upper - 0.5}] [expr {$x + $half}] [expr {$upper + 0.5}]
+    stack 1 3 [expr {$x - $half}] [expr {$lower - 0.5}] [expr {$x + $half}] [expr {$lower + 0.5}]
+    set drop [expr {$x + $half + 0.6 + 2 * $wide}]
+    rect metal3 $x [expr {$upper - 0.5}] [expr {$drop + $wide}] [expr {$upper + 0.5}]
+    stub $top $drop $upper $wide
+    stub $bottom $x $lower $wide
 }
 puts "fusra_cgbuf: resistors"
-set x [expr {$nright + 8.0}]
-set rleft [expr {$x - 4.0}]
-foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrp 2p85 10.76 pre vbl
-                                   xrs 2p85 7.5 sense_load sense_foot xrc 0p69 9.5 sense rest
-                                   xrb 0p35 39.24 busy_load busy_foot xrd 0p35 39.24 sense_busy rest} {
-    resistor $name $width $x 125.0 $l $top $bottom
-    set x [expr {$x + 6.0}]
+set rleft [expr {$lright + 3.0}]
+set x [expr {$rleft + 4.0}]
+foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrs 2p85 7.5 sense_load sense_foot
+                                   xrc 0p69 9.5 sense rest xrb 0p35 39.24 busy_load busy_foot
+                                   xrd 0p35 39.24 sense_busy rest xrp 2p85 10.76 pre vbl} {
+    resistor $name $width $x 119.0 $l $top $bottom
+    set x [expr {$x + 7.0}]
 }
-ring p $rleft 100.0 [expr {$x - 1.0}] 150.0
-pin vss m1 [expr {$rleft + 3.0}] [expr {$x - 4.0}] 100.3
+set rright [expr {$x - 1.0}]
+ring p $rleft $band $rright 142.0
+tie vss [expr {$rleft + 0.6}] $band
 
-# Channel tracks, one a net
-# Every pin climbs or drops on a straight metal3 stub to its net's metal4 track. The channel
-# runs between the matched block with the capacitors below it and the other devices above.
-set heavy {vdd vss in mirror}
-set nets {vdd mirror cascode pre sense_load busy_load in gate vss sink_bias busy_bias
-          in_sense sense sense_busy vbl rest vbp sleep awake load_top
-          sense_foot busy_foot}
-set tracks {}
-for {set k 0} {$k < [llength $nets]} {incr k} {
-    dict set tracks [lindex $nets $k] [expr {58.0 + 2.0 * $k}]
+# Check that no two stubs of different nets meet
+# Each stub is a vertical metal3 wire with a 0.54 um pad at each end and 0.3 um of spacing.
+puts "fusra_cgbuf: [llength $stubs] stubs"
+set spans {}
+foreach s $stubs {
+    lassign $s net x y half
+    set t [track $net]
+    lappend spans [list $net $x [expr {min($y, $t)}] [expr {max($y, $t)}] [expr {max($half, 0.27)}]]
 }
-
-# Tell whether a vertical stub at x from y1 to y2 keeps its spacing to every metal3 shape
-proc free {x y1 y2} {
-    set x1 [expr {$x - 0.51}]
-    set x2 [expr {$x + 0.51}]
-    set low [expr {min($y1, $y2) - 0.51}]
-    set high [expr {max($y1, $y2) + 0.51}]
-    foreach shape $::metal3 {
-        lassign $shape a b c d
-        if {$a < $x2 && $c > $x1 && $b < $high && $d > $low} { return 0 }
-    }
-    return 1
-}
-
-# Order the pins with the least choice first
-proc choice {one other} {
-    set a [expr {[lindex $one 3] - [lindex $one 2]}]
-    set b [expr {[lindex $other 3] - [lindex $other 2]}]
-    return [expr {$a < $b ? -1 : ($a > $b ? 1 : 0)}]
-}
-set stubs [lsort -command choice $stubs]
-
-# Route every pin to its track
-puts "fusra_cgbuf: routing [llength $stubs] pins"
-set reach {}
-set missed 0
-foreach stub $stubs {
-    lassign $stub net layer x1 x2 y step
-    set track [dict get $tracks $net]
-    set found ""
-    for {set x $x1} {$x <= $x2 + 0.001} {set x [expr {$x + $step}]} {
-        if {[free $x $y $track]} { set found $x; break }
-    }
-    if {$found eq ""} {
-        puts "fusra_cgbuf: no room for a stub of $net at $x1 to $x2, y $y"
-        incr missed
-        continue
-    }
-    set x $found
-    switch -glob -- $layer {
-        m1 { stack $x $y m1 }
-        m2 { stack $x $y m2 }
-        m4 { drop $x $y }
-        capm4* {
-            set edge [lindex $layer 1]
-            rect metal4 [expr {$x - 0.3}] $edge [expr {$x + 0.3}] $y
-            drop $x $y
+set clashes 0
+for {set i 0} {$i < [llength $spans]} {incr i} {
+    lassign [lindex $spans $i] n1 x1 a1 b1 h1
+    for {set j [expr {$i + 1}]} {$j < [llength $spans]} {incr j} {
+        lassign [lindex $spans $j] n2 x2 a2 b2 h2
+        if {$n1 eq $n2} { continue }
+        if {abs($x1 - $x2) < $h1 + $h2 + 0.3 && $a1 < $b2 + 0.6 && $a2 < $b1 + 0.6} {
+            puts "fusra_cgbuf: stub of $n1 at x $x1 meets stub of $n2 at x $x2"
+            incr clashes
         }
     }
-    wire3 $x $y $track
-    drop $x $track
-    if {[dict exists $reach $net]} {
-        lassign [dict get $reach $net] low high
-        dict set reach $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set reach $net [list $x $x]
-    }
-}
-foreach net $nets {
-    if {![dict exists $reach $net]} { continue }
-    lassign [dict get $reach $net] low high
-    set y [dict get $tracks $net]
-    set width [expr {$net in $heavy ? 0.6 : 0.25}]
-    rect metal4 [expr {$low - 0.3}] [expr {$y - $width}] [expr {$high + 0.3}] [expr {$y + $width}]
 }
 
-# Label the ports on their tracks
+# Draw the stubs and the tracks
+foreach s $stubs {
+    lassign $s net x y half
+    set t [track $net]
+    rect metal3 [expr {$x - $half}] [expr {min($y, $t)}] [expr {$x + $half}] [expr {max($y, $t)}]
+    pad 3 4 $x $t
+    if {$half > 0.27} {
+        stack 3 4 [expr {$x - $half}] [expr {$t - 0.27}] [expr {$x + $half}] [expr {$t + 0.27}]
+    }
+    if {[dict exists $reach $net]} {
+        lassign [dict get $reach $net] low high
+        dict set reach $net [list [expr {min($low, $x - $half)}] [expr {max($high, $x + $half)}]]
+    } else {
+        dict set reach $net [list [expr {$x - $half}] [expr {$x + $half}]]
+    }
+}
+foreach {net width} $channel {
+    lassign [dict get $reach $net] low high
+    set t [track $net]
+    rect metal4 [expr {$low - 0.3}] [expr {$t - $width / 2}] [expr {$high + 0.3}] [expr {$t + $width / 2}]
+}
+
+# Label the ports
+# in sits on the plate over the common-gate device, vdd at the centre of the strap over the
+# mirror sources, pre and vbl at the pre resistor's stubs, the others at their tracks' left ends.
+proc label_at {net layer x y} {
+    box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
+    label $net c $layer
+}
 set ports {in in_sense pre sense sense_busy vbl rest vbp sleep awake vdd vss}
 set index 1
 foreach net $ports {
-    lassign [dict get $reach $net] low high
-    set y [dict get $tracks $net]
-    box ${low}um [expr {$y - 0.2}]um [expr {$low + 0.4}]um [expr {$y + 0.2}]um
-    label $net c metal4
+    switch -- $net {
+        in { label_at in metal4 $centre [expr {$cg_y + 8.0}] }
+        vdd { label_at vdd metal5 $centre 13.0 }
+        pre - vbl {
+            foreach s $stubs { if {[lindex $s 0] eq $net && [lindex $s 3] > 0.5} { set px [lindex $s 1] } }
+            label_at $net metal4 $px [track $net]
+        }
+        default { label_at $net metal4 [expr {[lindex [dict get $reach $net] 0] + 0.2}] [track $net] }
+    }
     port make $index
     incr index
 }
@@ -471,9 +702,9 @@ puts "fusra_cgbuf: [drc list count total] Magic DRC errors"
 writeall force
 gds write ../gds/fusra_cgbuf.gds
 
-# Fail the run if a pin stayed open
-if {$missed > 0} {
-    puts "fusra_cgbuf: $missed pins left unrouted"
+# Fail the run if two stubs meet
+if {$clashes > 0} {
+    puts "fusra_cgbuf: $clashes stubs meet"
     exit 1
 }
 quit -noprompt
