@@ -611,6 +611,7 @@ proc resistor {name width x y l top bottom} {
     rect metal3 $x [expr {$upper - 0.5}] [expr {$drop + $wide}] [expr {$upper + 0.5}]
     stub $top $drop $upper $wide
     stub $bottom $x $lower $wide
+    dict set ::heads $name [list $x $upper $lower]
 }
 puts "fusra_cgbuf: resistors"
 set rleft [expr {$lright + 3.0}]
@@ -671,7 +672,8 @@ foreach {net width} $channel {
 
 # Label the ports
 # in sits on the plate over the common-gate device, vdd at the centre of the strap over the
-# mirror sources, pre and vbl at the pre resistor's stubs, the others at their tracks' left ends.
+# mirror sources, pre and vbl on the pre resistor's heads, where the load's voltage is defined,
+# and the others at their tracks' left ends.
 proc label_at {net layer x y} {
     box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
     label $net c $layer
@@ -683,8 +685,8 @@ foreach net $ports {
         in { label_at in metal4 $centre [expr {$cg_y + 8.0}] }
         vdd { label_at vdd metal5 $centre 13.0 }
         pre - vbl {
-            foreach s $stubs { if {[lindex $s 0] eq $net && [lindex $s 3] > 0.5} { set px [lindex $s 1] } }
-            label_at $net metal4 $px [track $net]
+            lassign [dict get $heads xrp] hx upper lower
+            label_at $net metal3 $hx [expr {$net eq "pre" ? $upper : $lower}]
         }
         default { label_at $net metal4 [expr {[lindex [dict get $reach $net] 0] + 0.2}] [track $net] }
     }
