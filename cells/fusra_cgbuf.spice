@@ -49,7 +49,7 @@ XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=4
 * Delay output load
 * The load sets the swing at pre: 100 pC peaks at about 0.77 V at every corner, inside the
 * 0.8 V that the first all-pass section takes at ss_cold with 0.13 V to its pair's limit.
-XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=10.76 $ 1.39 kohm, 0.57 V of pulse at 100 pC
+XRP pre vbl vss sky130_fd_pr__res_high_po w=5.73 l=22.88 $ 1.37 kohm, 0.57 V of pulse at 100 pC; wide, so its heads add 0.4%
 XCP1 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ four of 0.41 pF, a 3 ns pole with the first section's input
 XCP2 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14

@@ -618,7 +618,7 @@ set rleft [expr {$lright + 3.0}]
 set x [expr {$rleft + 4.0}]
 foreach {name width l top bottom} {xrl 0p69 16 gate load_top xrs 2p85 7.5 sense_load sense_foot
                                    xrc 0p69 9.5 sense rest xrb 0p35 39.24 busy_load busy_foot
-                                   xrd 0p35 39.24 sense_busy rest xrp 2p85 10.76 pre vbl} {
+                                   xrd 0p35 39.24 sense_busy rest xrp 5p73 22.88 pre vbl} {
     resistor $name $width $x 119.0 $l $top $bottom
     set x [expr {$x + 7.0}]
 }
