@@ -19,7 +19,7 @@ XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
 XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 840 uA, most of the mirror quiescent current
 XMQ4 cascode sink_bias vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=58 as=58 pd=400.58 ps=400.58 $ 400 uA, slews the cascode gates
-XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=33.6 l=1 nf=7 ad=9.74 as=9.74 pd=67.78 ps=67.78 $ 62 uA, 1/20 of 1.24 mA, and wider for its lower drain voltage
+XMQ5 pre sink_bias vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 65 uA, seven units of the array, 1/17.7 of the in and level-shift sinks for its lower drain voltage
 
 * Busy sink on its own leg
 * busy_load swings by volts, and through the sink's gate-drain capacitance it would move the
@@ -49,7 +49,7 @@ XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=4
 * Delay output load
 * The load sets the swing at pre: 100 pC peaks at about 0.77 V at every corner, inside the
 * 0.8 V that the first all-pass section takes at ss_cold with 0.13 V to its pair's limit.
-XRP pre vbl vss sky130_fd_pr__res_high_po w=2.85 l=10.76 $ 1.39 kohm, 0.57 V of pulse at 100 pC
+XRP pre vbl vss sky130_fd_pr__res_high_po w=5.73 l=22.88 $ 1.37 kohm, 0.57 V of pulse at 100 pC; wide, so its heads add 0.4%
 XCP1 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ four of 0.41 pF, a 3 ns pole with the first section's input
 XCP2 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCP3 pre vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
