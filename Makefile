@@ -7,9 +7,10 @@ CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/re
 .PHONY: all main cases logic cosim netlist flow layout pictures plots datasheet crossings check-measure check-logic test clean
 
 # Run the main bench at tt
+# Every target that simulates draws the layout that its configuration names.
 all: main
 
-main: cases cosim
+main: cases cosim layout
 	signoff sim $(CONFIG) main --corner tt
 
 # Write the pulse trains
