@@ -78,14 +78,12 @@ check-measure:
 check-logic: netlist
 	tclsh benches/logic.tcl
 
-# Build everything, sign off each configuration whole and print the open items
-# The logic bench runs inside signoff, so check-logic is left out here.
+# Build everything, sign off the configurations side by side and print the open items
+# Each run's log is printed whole when it ends. The logic bench runs inside signoff, so
+# check-logic is left out here.
 test: cases logic layout check-measure
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    echo "test: signoff run $$config"; \
-	    signoff run $$config || status=$$?; \
-	done; \
+	tclsh scripts/signoff_all.tcl $(CONFIGS) || status=$$?; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
