@@ -46,15 +46,25 @@ let half_supply = v(vdd)/2
 set half = $&half_supply
 
 * Bisect the charge between 2 pC and 30 pC in a fixed number of steps
+* Each run stops at 45 ns, about 17 ns after late rises at tt. A hit after late is refused
+* anyway, so a run that sees late rise decides as a longer one would; a run that does not
+* leaves the switch point unprinted.
 set low = 2e-12
 set high = 30e-12
+set window_open = 0
 repeat 10
   let charge = ($low+$high)/2
   let top = charge/10n
   set charge = $&charge
   set top = $&top
   alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 60n 0 50p
+  tran 20p 45n 0 50p
+
+  * Check that the window closed within the run
+  if vecmax(v(late)) < 0.9
+    set window_open = 1
+    echo "switch: late did not rise within the run at $charge C"
+  end
 
   * Count the pulse as setting the range only if hit rises before late refuses it
   let accepted = 0
@@ -77,6 +87,10 @@ repeat 10
   let hit_peak = vecmax(v(hit))
   echo "switch: $&charge_pc pC, hit peak $&hit_peak V, accepted $&accepted"
 end
-let switch_pc = $high*1e12
-echo "switch_pc = $&switch_pc"
+if $window_open = 0
+  let switch_pc = $high*1e12
+  echo "switch_pc = $&switch_pc"
+else
+  echo "switch: no switch point, since the window stayed open in a run"
+end
 .endc
