@@ -49,6 +49,8 @@ let gate_v = v(xdut.gate)
 let mirror_v = v(xdut.mirror)
 let pre_offset_mv = (v(pre)-v(vbl))*1e3
 let idd_ma = -i(Vbuf)*1e3
+let value = i(Vvbl)
+set out_0 = "$&value"
 echo "in_v = $&in_v"
 echo "gate_v = $&gate_v"
 echo "mirror_v = $&mirror_v"
@@ -64,12 +66,8 @@ echo "zin_ohm = $&zin_ohm"
 * Static mirror error from the current into vbl
 * Each point is its own operating point, which takes a fifth of the CPU of a sweep in 1 mA
 * steps: every sweep point falls back to gmin stepping. A figure outlives its analysis only
-* as a variable, so each is kept with set.
+* as a variable, so each is kept with set, and the point at 0 is the first operating point.
 echo "buffer: static points to 10 mA"
-alter Isig dc = 0
-op
-let value = i(Vvbl)
-set out_0 = "$&value"
 alter Isig dc = 1m
 op
 let value = i(Vvbl)
