@@ -12,10 +12,11 @@
 .options klu
 
 * Supply and SiPM
-* One 10 pC pulse at 3.6 us, once the output has settled, gives the full scale that the
-* settling band is 1% of.
+* One 10 pC pulse at 2.6 us, once the output has settled, gives the full scale that the
+* settling band is 1% of. A wake-up of up to 2.2 us is still measured, and a longer one stops
+* the measurement, so the 2 us row fails either way.
 Vdd vdd 0 {vdd}
-Isignal det 0 pwl(0 0 3.6u 0 3.601u 1m 3.61u 1m 3.611u 0)
+Isignal det 0 pwl(0 0 2.6u 0 2.601u 1m 2.61u 1m 2.611u 0)
 xsipm in det 0 sipm
 
 * Release power-down at 100 ns
@@ -26,7 +27,7 @@ Rclk clk_source clk 50
 
 * Hold the high range for the full-scale pulse
 * The channel wakes in automatic mode, so a false decision during wake-up still counts.
-Vforce0 force0_source 0 pwl(0 0 3.3u 0 3.3002u {vdd})
+Vforce0 force0_source 0 pwl(0 0 2.3u 0 2.3002u {vdd})
 Rforce0 force0_source force0 50
 Rforce1 force1 0 50
 
@@ -37,7 +38,7 @@ Cadc out 0 2p
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.vbl)
-tran 0.2n 3.8u
+tran 0.2n 2.8u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -7,7 +7,7 @@
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
 
 set release 100e-9
-set pulse_start 3.6e-6
+set pulse_start 2.6e-6
 puts "wake: reading waveforms"
 set waves [pulse::read_waveforms [file join $::env(SIGNOFF_DIR) wake.txt]]
 set times [pulse::column $waves time]
