@@ -7,9 +7,10 @@ CASES := build/cases/main_train.spice build/cases/inl_train.spice build/cases/re
 .PHONY: all main cases logic cosim netlist flow layout pictures plots datasheet crossings check-measure check-logic test clean
 
 # Run the main bench at tt
+# Every target that simulates draws the layout that its configuration names.
 all: main
 
-main: cases cosim
+main: cases cosim layout
 	signoff sim $(CONFIG) main --corner tt
 
 # Write the pulse trains
@@ -77,14 +78,12 @@ check-measure:
 check-logic: netlist
 	tclsh benches/logic.tcl
 
-# Build everything, sign off each configuration whole and print the open items
-# The logic bench runs inside signoff, so check-logic is left out here.
+# Build everything, sign off the configurations side by side and print the open items
+# Each run's log is printed whole when it ends. The logic bench runs inside signoff, so
+# check-logic is left out here.
 test: cases logic layout check-measure
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    echo "test: signoff run $$config"; \
-	    signoff run $$config || status=$$?; \
-	done; \
+	tclsh scripts/signoff_all.tcl $(CONFIGS) || status=$$?; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
