@@ -79,11 +79,26 @@ check-logic: netlist
 	tclsh benches/logic.tcl
 
 # Build everything, sign off the configurations side by side and print the open items
-# Each run's log is printed whole when it ends. The logic bench runs inside signoff, so
-# check-logic is left out here.
+# Each run writes its own log, and each log is printed whole once both runs have ended. A run
+# that leaves no status counts as failed. The logic bench runs inside signoff, so check-logic
+# is left out here.
 test: cases logic layout check-measure
-	@status=0; \
-	tclsh scripts/signoff_all.tcl $(CONFIGS) || status=$$?; \
+	@mkdir -p build/test; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/test/$$name.status; \
+	    echo "test: signoff run $$config started, output into build/test/$$name.log"; \
+	    { signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; } & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    code=$$(cat build/test/$$name.status 2>/dev/null || echo missing); \
+	    echo "test: signoff run $$config ended with status $$code, its log follows"; \
+	    cat build/test/$$name.log; \
+	    [ "$$code" = 0 ] || status=1; \
+	done; \
 	echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -33,13 +33,18 @@ Xdelay1 pre delay1 vbn vbp sleep awake vdd 0 fusra_allpass
 Cdelay1 delay1 0 20f
 Cpre pre 0 30f
 
+* Output hold for the mirror's own ratio
+* Rhold is open except in the held points, where it ties pre to Vhold.
+Rhold pre hold 1g
+Vhold hold 0 dc 0
+
 * Comparator input loads
 Csense sense 0 80f
 Cbusy sense_busy 0 80f
 
 .control
 set num_threads=1
-save v(in) v(pre) v(vbl) v(delay1) v(xdut.mirror) v(xdut.gate) i(Vvbl) i(Vprobe) i(Vbuf)
+save v(in) v(pre) v(vbl) v(delay1) v(xdut.mirror) v(xdut.gate) i(Vvbl) i(Vprobe) i(Vbuf) i(Vhold)
 
 * Operating point
 echo "buffer: operating point"
@@ -63,7 +68,9 @@ ac lin 1 1meg 1meg
 let zin_ohm = mag(v(in)/i(Vprobe))
 echo "zin_ohm = $&zin_ohm"
 
-* Static mirror error from the current into vbl
+* Static error of the pre load from the current into vbl
+* The pre sink's output conductance takes part of each step from the load, so this reads
+* below the mirror's own ratio.
 * Each point is its own operating point, which takes a fifth of the CPU of a sweep in 1 mA
 * steps: every sweep point falls back to gmin stepping. A figure outlives its analysis only
 * as a variable, so each is kept with set, and the point at 0 is the first operating point.
@@ -95,23 +102,43 @@ let out_0 = $out_0
 let out_1m = $out_1m
 let out_5m = $out_5m
 let out_10m = $out_10m
-let mirror_error_1ma_pct = (20*(out_1m-out_0)/1m-1)*100
-let mirror_error_5ma_pct = (20*(out_5m-out_0)/5m-1)*100
-let mirror_error_10ma_pct = (20*(out_10m-out_0)/10m-1)*100
+let load_error_1ma_pct = (20*(out_1m-out_0)/1m-1)*100
+let load_error_5ma_pct = (20*(out_5m-out_0)/5m-1)*100
+let load_error_10ma_pct = (20*(out_10m-out_0)/10m-1)*100
 let in_10ma_v = $in_10m
 let mirror_10ma_v = $mirror_10m
 let gate_10ma_v = $gate_10m
 let pre_10ma_v = $pre_10m
 * Check that the all-pass section follows pre, so no current of it reaches vbl
 let allpass_10ma_mv = ($delay1_10m - $pre_10m)*1e3
-echo "mirror_error_1ma_pct = $&mirror_error_1ma_pct"
-echo "mirror_error_5ma_pct = $&mirror_error_5ma_pct"
-echo "mirror_error_10ma_pct = $&mirror_error_10ma_pct"
+echo "load_error_1ma_pct = $&load_error_1ma_pct"
+echo "load_error_5ma_pct = $&load_error_5ma_pct"
+echo "load_error_10ma_pct = $&load_error_10ma_pct"
 echo "in_10ma_v = $&in_10ma_v"
 echo "mirror_10ma_v = $&mirror_10ma_v"
 echo "gate_10ma_v = $&gate_10ma_v"
 echo "pre_10ma_v = $&pre_10ma_v"
 echo "allpass_10ma_mv = $&allpass_10ma_mv"
+
+* Static mirror error with pre held where 10 mA puts it
+* Both points see the same pre, so the load and the sink take the same current in each, and
+* the step in the hold's current is the delay output's own step.
+echo "buffer: mirror ratio with pre held at $pre_10m V"
+alter Vhold dc = $pre_10m
+alter Rhold = 1m
+op
+let value = i(Vhold)
+set held_0 = "$&value"
+alter Isig dc = 10m
+op
+let value = i(Vhold)
+set held_10m = "$&value"
+alter Isig dc = 0
+alter Rhold = 1g
+let held_0 = $held_0
+let held_10m = $held_10m
+let mirror_error_10ma_pct = (20*(held_10m-held_0)/10m-1)*100
+echo "mirror_error_10ma_pct = $&mirror_error_10ma_pct"
 
 * Pulses
 * Each baseline is the average of pre over 15 ns ending 5 ns ahead of its pulse.
