@@ -367,3 +367,125 @@ Swing at ``pre``
    output's ratio and the ``pre`` sink are unchanged, since the quiescent current at ``pre``
    is. With the core extracted for capacitance, the noise bench at tt reads 80.1 fC against
    100.5 fC before, and the main bench's settling margin at tt is 4.5 ns.
+
+Redrawn buffer wiring
+   Every wire of ``fusra_cgbuf`` that carries the pulse's current is now drawn at coordinates
+   that the layout script states. The mirror's sources sit under a strap of metal2 to metal5
+   with a via array at every unit and a metal5 plate over the array, with the ``vdd`` pin at
+   its centre. The diode's drains have a strap of their own, which climbs on a 23.6 um metal5
+   riser to the common-gate device, and that device has a via array on every column up to a
+   metal4 plate that carries the ``in`` pin. Every unit is two 20 um fingers, so the delay
+   output is two units, placed 16.5 units either side of the centre, where the mean square
+   distance from the centre equals the diode's (272.25 units squared). A drop that peaks at
+   the centre then averages the same over both, and a linear gradient cancels by symmetry.
+   The table gives the drop at a static 10 mA at tt, from an operating point of the buffer
+   extracted with its wire resistance. The wire figure runs to the metal beside each device's
+   diffusion contacts, and the terminal figure includes the kit's own contacts, which are
+   the same in every unit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 16 16 16
+
+      * - Net, from its pin or reference
+        - Drop in wires
+        - Resistance
+        - Drop to terminals
+      * - ``vdd`` to the mirror's 116 source columns (13.7 mA)
+        - 0.32 mV
+        - 0.023 ohm
+        - 27.9 mV
+      * - ``top_diode``, mirror drains to cascode sources
+        - 0.77 mV
+        - 0.077 ohm
+        -
+      * - ``mirror``, diode drains to the common-gate drains
+        - 2.0 mV
+        - 0.20 ohm
+        - 13.1 mV
+      * - ``in``, pin to the common-gate sources
+        - 0.56 mV
+        - 0.056 ohm
+        - 18.7 mV
+      * - ``vss``, pin to the sense footer (1.42 mA)
+        - 10.2 mV
+        - 7.2 ohm
+        - 15.2 mV
+      * - ``pre``, pin to the delay output's drains (0.49 mA)
+        - 11.2 mV
+        - 23 ohm
+        - 17.5 mV
+
+   The ``mirror`` net sits at the 0.2 ohm budget. ``vss`` is over it, mostly from the sense
+   footer's return along its track, and ``pre``'s drop lies on the current-source side, where
+   it does not change the gain. With the redrawn layout the ``cgbuf`` bench at tt gave a charge
+   gain at 100 pC of 6.572 mV/pC with the wire resistance against 6.560 mV/pC with capacitance
+   only (0.18% apart, against 4.900 and 6.624 for the first drawing), and ``in`` at a static
+   10 mA of 0.631 V against 0.630 V.
+
+Via arrays lumped by the extraction
+   The first redraw drew one via array along the whole vdd strap. Magic's resistance
+   extraction took it as one contact, so the current ran along the metal2 under it, the units'
+   currents spread by 1.1% either way and the delay output's step fell 0.57% against the
+   diode's. The strap now has one via array for each unit, and the units agree within 0.08%.
+
+Resistance in series with the pre load
+   With the ``pre`` and ``vbl`` labels on their tracks, the stubs and the resistor's heads put
+   19 ohm in series with the 1.37 kohm load, so the charge gain ran 1.1% high with the wire
+   resistance. The labels now sit on the resistor's heads, and the resistor is 5.73 um wide
+   (22.88 um long, the same value), which leaves 5.7 ohm, 0.18% of the load.
+
+Quiescent sinks as one array
+   The in sink, the level-shift sink, the ``pre`` sink and their reference are one
+   point-symmetric array of seven rows of 5 um units at L = 1 um, with a dummy at each row end,
+   the ``pre`` sink at the centre and each sink's units spread evenly over their distance from
+   it. With equal fingers the ``pre`` sink is seven units (35 um in place of 33.6 um), since six
+   would move ``pre`` by about 9 mV. The offset at ``pre`` reads -1.54 mV with capacitance only
+   and -1.73 mV with the wire resistance (``cgbuf`` bench, tt).
+
+Output conductance of the pre sink
+   The ``pre`` sink works with 0.2 V across it, at the edge of saturation (0.12 V of
+   saturation voltage at tt and 0.17 V at ff_hot), so it conducts 28 uS at tt and 70 uS at
+   ff_hot (an operating point of the buffer's schematic), against the 1.37 kohm load. As ``pre``
+   rises, the sink takes a growing part of each step, and the current into the load at a static
+   10 mA reads 1.23% under a twentieth of the input at tt and 2.04% under it at ss_cold
+   (``buffer`` bench, wire resistance). A run of the schematic with the sink's current copied
+   into ``pre`` by an ideal source, as a diagnosis only, gave a charge-gain spread of 0.67%
+   from 1 pC to 100 pC against 1.60%, so the sink is the larger part of the buffer's remaining
+   nonlinearity at tt. Attempts on the schematic at tt that did not close it: every sink at
+   twice and four times its width (load error -1.05% and -1.23% at 10 mA, spread 1.24% and
+   1.13%), and at twice and four times its length (-0.79% and -0.52%, but -1.87% and -1.27% at
+   1 mA and a spread of 1.85% and 4.68%), because a longer device in this kit has a lower
+   threshold and the same saturation voltage. A cascode does not fit in the 0.2 V at ``pre``.
+   Closing it needs a higher rest level at ``pre`` or a cancellation ahead of the delay
+   output's cascode, and neither is drawn.
+
+Mirror error at the output level it reaches
+   The mirror's own error is now taken with ``pre`` held by the bench at the level that 10 mA
+   gives, so the load and the sink take the same current at both points and the hold sees the
+   delay output's step alone. With the wire resistance it reads +0.13% at tt, -0.98% at
+   ss_cold and +2.17% at ff_hot (``buffer`` bench), where the diode's cascode and the delay
+   output's cascode sit at other drain voltages (see the offset at ``pre`` above). The current
+   into the load is printed beside it as ``load_error_10ma_pct``.
+
+Layout fault too weak against a matched strap
+   The layout fault first narrowed the source strap to one 0.5 um metal2 bar fed from the
+   metal5 plate at its ends through via arrays. It moved the mirror error at 10 mA by only
+   -1.0%, because the split delay output averages a drop that peaks at the centre as the diode
+   does. Fed through single via2 and via3 cuts at its ends, as the first drawing fed its bar,
+   it moves the figure from +0.13% to -1.16% at tt. The row misses at ff_hot without the
+   fault, so the fault stays in ``signoff/pending`` until the mirror error is met.
+
+Short buffer bench
+   The ``buffer`` bench replaces the slow ``cgbuf`` bench of the channel's configuration and
+   runs in the core's configuration with the wire resistance, in 60 s to 77 s a corner. A DC
+   sweep in 1 mA steps fell back to gmin stepping at every point (32 s with the wire
+   resistance), so it takes separate operating points at 0, 1, 5 and 10 mA. ngspice drops the
+   vectors of one analysis when the next opens its plot, so each point is kept with ``set``.
+   A one-point AC run gives scalars, so the impedance is read without an index.
+
+Switch-point runs longer than needed
+   Each step of the switch point's bisection ran 60 ns, while the decision window closes by
+   29 ns at every corner. The runs now stop at 45 ns, and a run in which ``late`` never rises
+   prints no switch point, so its row fails. This saves about 5 CPU-minutes of a sign-off run
+   with the same decisions and figures at tt and ss_cold.
