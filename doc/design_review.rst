@@ -69,7 +69,7 @@ part is not built yet and stands in ``signoff/pending``.
      - A sink from the input stage's bias leg removes the quiescent current at ``pre``, the
        SiPM model leaks through 1 Mohm, input pairs of at least 36 um2, and every peak is
        measured from the baseline of its own range.
-     - ``main`` prints both baselines and the step between them. ``cgbuf`` prints the DC
+     - ``main`` prints both baselines and the step between them. ``buffer`` prints the DC
        error at ``pre``. ``baseline`` prints the DC error at ``dly`` under mismatch (row
        ``delay_dc_error``).
    * - DR-6
@@ -168,8 +168,9 @@ part is not built yet and stands in ``signoff/pending``.
      - A 1600 um mirror diode with 1.24 mA at rest, a level shift of 800 um at L = 0.35 with a
        400 uA sink, and every mirror well at ``vdd``, so ``in`` stays at 0.60 V or more at
        100 pC. The charge gain still varies by about 2%, which stays open.
-     - ``cgbuf`` prints ``in``, the mirror gate and the regulation output at 100 pC, and the
-       charge gain at ``pre`` from 0.3 pC to 100 pC (row ``buffer_linearity``, at most 1%).
+     - ``buffer``, in the core's configuration with the wire resistance, prints ``in``, the
+       mirror gate and the regulation output at 100 pC, and the charge gain at ``pre`` from
+       1 pC to 100 pC (row ``buffer_linearity``, at most 1%).
    * - B-2
      - The linearity figures divided by 0.4 V, while the output reaches 0.26 V to 0.35 V at
        the top of each range, so every printed figure was 1.2 to 1.6 times too small.
@@ -237,7 +238,8 @@ part is not built yet and stands in ``signoff/pending``.
      - ``signoff/fusra_core.toml`` extracts ``fusra_cgbuf`` with its wire resistance and holds
        ``inl_high_core``, ``inl_low_core`` and ``peak_ratio`` (``inl``) and
        ``buffer_linearity``, ``buffer_input_impedance`` and ``mirror_error_10ma``
-       (``buffer``). The layout fault ``source_strap_narrow`` brings back the narrow strap.
+       (``buffer``). The layout fault ``source_strap_narrow`` brings back the narrow strap fed
+       at its ends through single cuts.
    * - C-2
      - The equivalent noise charge is 93 fC to 110 fC, so the smallest input of 100 fC is read
        at a signal-to-noise ratio of about one.
