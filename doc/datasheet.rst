@@ -94,14 +94,14 @@ Signal levels
 -------------
 
 Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the
-high-range baseline lies about 0.14 V to 0.32 V above it over the corners, so that the gain
+high-range baseline lies about 0.12 V to 0.29 V above it over the corners, so that the gain
 stage's output device stays saturated under a preshoot. Measure each pulse from the baseline of
 its own range. The full scale is the output at 10 pC in the high range and at 100 pC in the low
 range, and every figure given "of full scale" divides by the full scale that the output reaches
 at that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
-sign-off run of commit 1b8a1a8, with the core extracted.
+sign-off run of commit dfc85f7, with the core extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -111,25 +111,29 @@ sign-off run of commit 1b8a1a8, with the core extracted.
      - ss_cold
      - ff_hot
    * - High-range full scale (V)
-     - 0.335
-     - 0.291
-     - 0.389
-   * - Low-range full scale (V)
-     - 0.340
-     - 0.298
+     - 0.427
      - 0.374
+     - 0.488
+   * - Low-range full scale (V)
+     - 0.426
+     - 0.373
+     - 0.466
+   * - Peak at ``pre`` at 100 pC (V)
+     - 0.754
+     - 0.753
+     - 0.751
    * - High-range baseline (V)
-     - 0.397
-     - 0.331
-     - 0.536
+     - 0.365
+     - 0.307
+     - 0.508
    * - Low-range baseline (V)
-     - 0.202
-     - 0.190
-     - 0.217
+     - 0.198
+     - 0.188
+     - 0.215
    * - Switch point (pC)
-     - 9.33
-     - 7.85
-     - 12.06
+     - 9.49
+     - 7.96
+     - 12.20
 
 Figures
 -------
@@ -139,7 +143,12 @@ of the project at each corner, with its source and its status. It is written by
 ``scripts/datasheet.tcl`` from the sign-off run that it names. The sources are these:
 
 - Transistor rows run on the whole channel, with the core (``fusra_cgbuf`` and ``fusra_disc``)
-  simulated from its extracted layout and every other block from its schematic.
+  simulated from its layout extracted for capacitance only and every other block from its
+  schematic.
+- The core's own configuration extracts ``fusra_cgbuf`` with its wire resistance and holds
+  there the switch point, the specification's two linearity rows (``inl_high_core`` and
+  ``inl_low_core``) and the buffer's rows. Those rows are given in the table Core with its wire
+  resistance, since the figure table is written from the whole channel's run.
 - The noise figure is an estimate from ``.noise`` and is a stretch row, expected unmet.
 - The model row compares the behavioural model, with its parameters measured afresh from block
   runs at that corner, against the same transistors.
@@ -198,7 +207,9 @@ The plots are drawn by ``make plots`` from the sign-off run named in Fusra figur
 Layout
 ------
 
-The core is drawn by one Magic Tcl script a cell from the kit's device generators.
+The core is drawn by one Magic Tcl script a cell from the kit's device generators. The
+buffer's wires that carry the pulse's current are sized for their resistance, within 0.2 ohm
+from a pin to the devices on its 10 mA nets.
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +217,71 @@ The core is drawn by one Magic Tcl script a cell from the kit's device generator
    * - Cell
      - Area (um2)
    * - fusra_cgbuf
-     - 37984
+     - 51190
    * - fusra_disc
      - 11653
 
 .. image:: fusra_cgbuf_layout.png
 
 .. image:: fusra_disc_layout.png
+
+Core with its wire resistance
+-----------------------------
+
+These rows come from the core's configuration in the same run, with ``fusra_cgbuf`` extracted
+with its wire resistance and ``fusra_disc`` for capacitance only. The rows marked missed stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - Range switch point (pC)
+     - 6.5 to 13.5
+     - 9.05
+     - 7.66
+     - 11.5
+     - met
+   * - High-range nonlinearity, of full scale (%)
+     - at most 2
+     - 0.595
+     - 0.72
+     - 0.0676
+     - met
+   * - Low-range nonlinearity, of full scale (%)
+     - at most 2
+     - 0.706
+     - 0.761
+     - 1.06
+     - met
+   * - Pulse-peak ratio, 5 pC high against 50 pC low
+     - 9.7 to 10.3
+     - 10.033
+     - 10.030
+     - 10.184
+     - met
+   * - Charge gain spread at pre, 1 pC to 100 pC (%)
+     - at most 1
+     - 2.33
+     - 4.97
+     - 1.52
+     - missed
+   * - Input impedance at rest (ohm)
+     - 4 to 6
+     - 3.98
+     - 7.22
+     - 2.92
+     - missed
+   * - Static mirror error at 10 mA (%)
+     - -1 to 1
+     - 0.126
+     - -0.98
+     - 2.17
+     - missed
 
 .. include:: figures.rst

@@ -489,3 +489,24 @@ Switch-point runs longer than needed
    29 ns at every corner. The runs now stop at 45 ns, and a run in which ``late`` never rises
    prints no switch point, so its row fails. This saves about 5 CPU-minutes of a sign-off run
    with the same decisions and figures at tt and ss_cold.
+
+Small pulses lifted by the busy output's couplings
+   With the redrawn buffer the channel's main train misses at two corners (3 errors at
+   ss_cold and 1 at ff_hot in the clean-clone run of dfc85f7), where the same train on the
+   buffer's schematic gives none at ss_cold. The drawn buffer's charge gain at ``pre`` is
+   5.60 mV/pC at 1 pC, 5.48 mV/pC at 10 pC and 5.55 mV/pC at 100 pC at tt, against 5.58, 5.58
+   and 5.66 on its schematic (``buffer`` bench, capacitance only), and 5.82, 5.59 and 5.64 at
+   ss_cold against 5.79, 5.67 and 5.78. The extracted netlist with every capacitor removed
+   gives the schematic's figures, and with only the capacitors that touch ``busy_load``
+   removed the 1 pC gain falls to 5.46 mV/pC, level with 10 pC (diagnostic runs of the
+   extracted netlist in place of the schematic, tt). ``busy_load`` swings by about a volt
+   already at 1 pC, into its 40 kohm load, and clips from there on, so what its couplings
+   inject into the mirror and ``pre`` (about 35 fF to ``top_busy``, 35 fF to ``sense_load``,
+   28 fF to ``cascode``, 15 fF to ``mirror`` and 10 fF to ``pre``) lifts small pulses and not
+   large ones. Lumped copies of the largest capacitances added to the schematic did not
+   reproduce it, and neither did moving the ``pre`` sink's row bar beside ``vss`` (which cut
+   the coupling from ``cascode`` to ``pre`` from 64 fF to 17 fF) or spacing the ``busy_load``
+   track from its neighbours, so those two changes were not kept. The fix is a busy output
+   drawn apart from the mirror with a shield, or a busy load that swings less, and it is not
+   built yet. The behavioural model takes the buffer's small-signal gain, so its low-range
+   peaks also run 4.2% over the channel's at tt and its agreement row misses.

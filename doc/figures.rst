@@ -2,7 +2,7 @@ Fusra figures
 =============
 
 Written by scripts/datasheet.tcl from the sign-off run of signoff/fusra.toml on commit
-1b8a1a8, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
+dfc85f7, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
 of their samples at tt. The logic and flow rows run at no process corner and give their one
 figure under tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn layout,
 with every other block from its schematic.
@@ -29,31 +29,31 @@ with every other block from its schematic.
    * - Integral nonlinearity, high range, of full scale
      - at most 2.0
      - %
-     - 0.2786
-     - 0.4299
-     - 0.0579
+     - 0.5332
+     - 0.6714
+     - 0.108
      - extracted core
      - met
    * - Integral nonlinearity, low range, of full scale
      - at most 2.0
      - %
-     - 0.3063
-     - 0.3689
-     - 0.718
+     - 0.6444
+     - 0.7179
+     - 1.033
      - extracted core
      - met
    * - -3 dB bandwidth, high range
      - at least 15.0
      - MHz
-     - 22.09
-     - 16.32
-     - 31.28
+     - 22.56
+     - 16.36
+     - 32.02
      - extracted core
      - met
    * - Range switch point under mismatch, mean +/- 3 sigma, typical corner
      - at least 8.0, at most 12.0
      - pC
-     - 8.352 to 10.41
+     - 8.319 to 10.76
      - 
      - 
      - schematic
@@ -61,23 +61,23 @@ with every other block from its schematic.
    * - Range switch point at every corner
      - at least 6.5, at most 13.5
      - pC
-     - 9.328
-     - 7.852
-     - 12.06
+     - 9.492
+     - 7.961
+     - 12.2
      - schematic
      - met
    * - Wake-up from power-down release to baseline within 1% of full scale
      - at most 2.0
      - us
-     - 0.2355
-     - 0.4725
-     - 0.1751
+     - 0.2301
+     - 0.4709
+     - 0.2047
      - extracted core
      - met
    * - Quiescent supply current
      - at most 18.0
      - mA
-     - 14.22
+     - 14.23
      - 
      - 
      - extracted core
@@ -93,25 +93,25 @@ with every other block from its schematic.
    * - Equivalent noise charge, high range, estimated from .noise on the schematic (stretch)
      - at most 15.0
      - fC
-     - 100.5
-     - 93.07
-     - 110
+     - 78.7
+     - 72.87
+     - 87.3
      - extracted core
      - missed (stretch)
    * - Integral nonlinearity, high range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.2786
-     - 0.4299
-     - 0.0579
+     - 0.5332
+     - 0.6714
+     - 0.108
      - extracted core
      - not in the run
    * - Integral nonlinearity, low range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.3063
-     - 0.3689
-     - 0.718
+     - 0.6444
+     - 0.7179
+     - 1.033
      - extracted core
      - not in the run
    * - Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants
@@ -126,16 +126,16 @@ with every other block from its schematic.
      - at most 0
      - 
      - 0
-     - 0
-     - 0
+     - 3
+     - 1
      - extracted core
-     - met
+     - missed
    * - Range settled before the delayed pulse reaches the gain stage
      - at least 0.0
      - ns
-     - 4.592
-     - 5.711
-     - 3.654
+     - 4.394
+     - 5.667
+     - 3.547
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 10
@@ -165,9 +165,9 @@ with every other block from its schematic.
    * - Phase margin, current buffer regulation loop with 100 pF detector
      - at least 45.0
      - deg
-     - 56.9
-     - 62.04
-     - 61.37
+     - 59.01
+     - 63.5
+     - 63.52
      - extracted core
      - met
    * - Bias current after a supply ramp over its forced-start value
@@ -181,11 +181,11 @@ with every other block from its schematic.
    * - Behavioural model against transistors, output peak over 20 charges
      - at most 3.0
      - %
-     - 1.585
-     - 2.418
-     - 1.72
+     - 4.478
+     - 4.962
+     - 0.9097
      - model and extracted core
-     - met
+     - missed
    * - Self-checking bench around the behavioural model
      - at most 0
      - 
@@ -226,22 +226,6 @@ with every other block from its schematic.
      - 
      - routed logic
      - met
-   * - Charge gain at pre from 0.3 pC to 100 pC, largest over smallest (B-1)
-     - at most 1.0
-     - %
-     - 2.201
-     - 3.361
-     - 2.209
-     - extracted core
-     - missed
-   * - Input impedance at rest (DR-2, DR-8)
-     - at least 4.0, at most 6.0
-     - ohm
-     - 4.262
-     - 7.32
-     - 3.169
-     - extracted core
-     - missed
    * - Op-amp DC gain in the gain stage's loop (B-3)
      - at least 60.0
      - dB
@@ -269,7 +253,7 @@ with every other block from its schematic.
    * - DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5)
      - at least -15.0, at most 15.0
      - mV
-     - -13.94 to 15.82
+     - -19.61 to 16.64
      - 
      - 
      - extracted core
@@ -277,15 +261,15 @@ with every other block from its schematic.
    * - High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.3969
-     - 0.3313
-     - 0.5359
+     - 0.3648
+     - 0.3066
+     - 0.5078
      - extracted core
      - met
    * - High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.2154 to 0.582
+     - 0.2111 to 0.5455
      - 
      - 
      - extracted core
@@ -301,17 +285,17 @@ with every other block from its schematic.
    * - Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6)
      - at least 9.7, at most 10.3
      - 
-     - 9.901
-     - 9.829
-     - 10.19
+     - 10.07
+     - 10.03
+     - 10.23
      - extracted core
      - met
    * - Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7)
      - at least 0.62
      - ns
-     - 1.734
-     - 2.356
-     - 1.051
+     - 1.768
+     - 2.363
+     - 1.045
      - schematic
      - met
    * - Busy falls after a 0.3 pC and a 10 pC pulse (R2-2)

@@ -366,6 +366,17 @@ At tt the model's high-range peaks lie within 0.9% of the transistors' and its l
 0.8% to 1.6% over them, the most at 15 pC, where the output is still recovering from the gain
 switch when the pulse arrives (see the design notes).
 
+The buffer has since been redrawn for its wire resistance, and its ``pre`` load raised to
+1.37 kohm. In the clean-clone run of commit dfc85f7 the model bench gave 4.48% at tt, 4.96% at
+ss_cold and 0.91% at ff_hot, so the agreement row misses and stands in ``signoff/pending``.
+At tt the model's low-range peaks lie 4.0% to 4.5% over the transistors' from 15 pC to
+100 pC, and its high-range peaks 0.8% to 2.4% over them. The model takes the buffer's
+small-signal gain, while the drawn buffer's charge gain from 10 pC up lies about 2% under its
+gain at 1 pC (see the design notes). The defaults above still come from commit 1842dd1,
+before the new load, so the model at its defaults gives about 1.3 times less signal at ``pre``
+than the channel does now. The model bench measures every parameter afresh at each corner,
+so its agreement figures do not use the defaults.
+
 A circuit fault
 ---------------
 

@@ -27,84 +27,95 @@ powered down between spills.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of
-commit 1b8a1a8, which took 22 minutes on 8 cores. `fusra_cgbuf` and `fusra_disc` are simulated
-from their extracted layout and every other block from its schematic, at tt, ss_cold and
-ff_hot. The model row compares the behavioural model with that channel, the logic rows run the
-model and the RTL in Icarus, and the slack and routing rows come from the logic placed and
-routed by the stock OpenROAD flow. Worst is the worst corner or sample, and rows marked missed
-stand in `signoff/pending` with their reason. `signoff/fusra.toml` ended SIGNOFF OPEN with its
-three faults caught, and the core's own configuration, `signoff/fusra_core.toml`, ended
-SIGNOFF PASS (zero DRC errors, LVS matched, switch_core met at every corner, its layout fault
-caught). The stretch ENC figure integrates the output noise from 1 kHz to 1 GHz with no
-baseline subtraction, and the `noise` bench also prints the reading of peak minus pre-pulse
-baseline (about 1.4 times larger). The rows marked with a finding in parentheses are the
-project's own, beside the locked rows. The datasheet's figure table gives every row at each
-corner.
+commit dfc85f7 with an empty HOME, which took 21.5 minutes of wall time and 149.7 CPU-minutes
+(148.4 user and 1.2 system) on 8 cores, against a budget of 40 minutes and 180 CPU-minutes.
+Both configurations run side by side, at tt, ss_cold and ff_hot. `signoff/fusra.toml`
+simulates `fusra_cgbuf` and `fusra_disc` from their layout extracted for capacitance only and
+every other block from its schematic, and `signoff/fusra_core.toml` extracts `fusra_cgbuf`
+with its wire resistance, and the Status column says which. The model row compares the
+behavioural model with that channel, the logic rows run the model and the RTL in Icarus, and
+the slack and routing rows come from the logic placed and routed by the stock OpenROAD flow.
+Worst is the worst corner or sample, and rows marked missed stand in `signoff/pending` with
+their reason. `signoff/fusra.toml` ended SIGNOFF OPEN with its three faults caught. The core's
+configuration ended SIGNOFF OPEN with zero DRC errors, LVS matched, `mirror_finger_open`
+caught, and `source_strap_narrow` pending, since the row it aims at misses without it. Two
+rows that the last release met, `main_corners` and `model_agreement`, miss on the redrawn
+buffer, and the design notes give what was found and tried. The stretch ENC figure integrates the
+output noise from 1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also
+prints the reading of peak minus pre-pulse baseline (about 1.4 times larger). The rows marked
+with a finding in parentheses are the project's own, beside the locked rows. The datasheet's
+figure table gives every row of the channel at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.067 | dB | ff_hot | 20.037 | 20.067 | met, core extracted |
-| Integral nonlinearity, high range, of full scale | at most 2 | 0.42988 | % | ss_cold | 0.057903 | 0.42988 | met, core extracted |
-| Integral nonlinearity, low range, of full scale | at most 2 | 0.71805 | % | ff_hot | 0.3063 | 0.71805 | met, core extracted |
-| -3 dB bandwidth, high range | at least 15 | 16.316 | MHz | ss_cold | 16.316 | 31.277 | met, core extracted |
-| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.3523 | pC | tt, 3sigma of 20 samples | 8.3523 | 10.405 | met, core extracted |
-| Range switch point at every corner | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.062 | met, core extracted |
-| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.47254 | us | ss_cold | 0.17514 | 0.47254 | met, core extracted |
-| Quiescent supply current | at most 18 | 14.225 | mA | tt | 14.225 | 14.225 | met, core extracted |
-| Power-down supply current | at most 10 | 3.3409 | uA | ff_hot | 3.3409 | 3.3409 | met, core extracted |
-| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 110.01 | fC | ff_hot | 93.068 | 110.01 | missed, core extracted (stretch) |
-| Integral nonlinearity, high range (stretch) | at most 1 | 0.42988 | % | ss_cold | 0.057903 | 0.42988 | met, core extracted (stretch) |
-| Integral nonlinearity, low range (stretch) | at most 1 | 0.71805 | % | ff_hot | 0.3063 | 0.71805 | met, core extracted (stretch) |
-| Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Whole channel, auto-ranging pulse train, every corner | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.6539 | ns | ff_hot | 3.6539 | 5.7113 | met, core extracted |
-| Phase margin, gain stage at ratio 10 | at least 45 | 84.672 | deg | ff_hot | 84.672 | 87.408 | met, core extracted |
-| Phase margin, gain stage at ratio 1 | at least 45 | 61.081 | deg | tt | 61.081 | 63.248 | met, core extracted |
-| Phase margin, worst all-pass section | at least 45 | 90.544 | deg | ff_hot | 90.544 | 100.33 | met, core extracted |
-| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 56.904 | deg | tt | 56.904 | 62.039 | met, core extracted |
-| Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core extracted |
-| Behavioural model against transistors, output peak over 20 charges | at most 3 | 2.4184 | % | ss_cold | 1.5853 | 2.4184 | met, model against extracted core |
+| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.07 | dB | ff_hot | 20.038 | 20.07 | met, core capacitance only |
+| Integral nonlinearity, high range, of full scale | at most 2 | 0.67135 | % | ss_cold | 0.10802 | 0.67135 | met, core capacitance only |
+| Integral nonlinearity, low range, of full scale | at most 2 | 1.0334 | % | ff_hot | 0.64438 | 1.0334 | met, core capacitance only |
+| -3 dB bandwidth, high range | at least 15 | 16.364 | MHz | ss_cold | 16.364 | 32.025 | met, core capacitance only |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.3187 | pC | tt, 3sigma of 20 samples | 8.3187 | 10.764 | met, core capacitance only |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 12.199 | pC | ff_hot | 7.9609 | 12.199 | met, core capacitance only |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.47094 | us | ss_cold | 0.20474 | 0.47094 | met, core capacitance only |
+| Quiescent supply current | at most 18 | 14.23 | mA | tt | 14.23 | 14.23 | met, core capacitance only |
+| Power-down supply current | at most 10 | 3.341 | uA | ff_hot | 3.341 | 3.341 | met, core capacitance only |
+| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 87.304 | fC | ff_hot | 72.873 | 87.304 | missed, core capacitance only (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.67135 | % | ss_cold | 0.10802 | 0.67135 | met, core capacitance only (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 1.0334 | % | ff_hot | 0.64438 | 1.0334 | missed, core capacitance only (stretch) |
+| Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
+| Whole channel, auto-ranging pulse train, every corner | at most 0 | 3 |  | ss_cold | 0 | 3 | missed, core capacitance only |
+| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.5469 | ns | ff_hot | 3.5469 | 5.6666 | met, core capacitance only |
+| Phase margin, gain stage at ratio 10 | at least 45 | 84.669 | deg | ff_hot | 84.669 | 87.407 | met, core capacitance only |
+| Phase margin, gain stage at ratio 1 | at least 45 | 61.082 | deg | tt | 61.082 | 63.249 | met, core capacitance only |
+| Phase margin, worst all-pass section | at least 45 | 90.536 | deg | ff_hot | 90.536 | 100.33 | met, core capacitance only |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 59.014 | deg | tt | 59.014 | 63.519 | met, core capacitance only |
+| Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core capacitance only |
+| Behavioural model against transistors, output peak over 20 charges | at most 3 | 4.9615 | % | ss_cold | 0.90975 | 4.9615 | missed, model against the channel, core capacitance only |
 | Self-checking bench around the behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met, model and RTL |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gates |
 | Worst slack, slow corner | at least 0 | 0.047 | ns | tt | 0.047 | 0.047 | met, routed logic |
 | Worst slack, fast corner | at least 0 | 0.1928 | ns | tt | 0.1928 | 0.1928 | met, routed logic |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
-| Charge gain at pre from 0.3 pC to 100 pC, largest over smallest (B-1) | at most 1 | 3.3608 | % | ss_cold | 2.2012 | 3.3608 | missed, core extracted |
-| Input impedance at rest (DR-2, DR-8) | at least 4, at most 6 | 7.3198 | ohm | ss_cold | 3.1687 | 7.3198 | missed, core extracted |
-| Op-amp DC gain in the gain stage's loop (B-3) | at least 60 | 66.439 | dB | ff_hot | 66.439 | 77.299 | met, core extracted |
-| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333.01 | MHz | ss_cold | 333.01 | 394.37 | met, core extracted |
-| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.69 | MHz | tt | 379.69 | 379.69 | met, core extracted |
-| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | 15.818 | mV | tt, 3sigma of 20 samples | -13.942 | 15.818 | missed, core extracted |
-| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.33126 | V | ss_cold | 0.33126 | 0.5359 | met, core extracted |
-| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.21544 | V | tt, 3sigma of 20 samples | 0.21544 | 0.58197 | missed, core extracted |
-| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.112 | dB | ff_hot | 20.034 | 20.112 | met, core extracted |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.186 |  | ff_hot | 9.8292 | 10.186 | met, core extracted |
-| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.0506 | ns | ff_hot | 1.0506 | 2.3563 | met, core extracted |
-| Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core extracted |
-| Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core extracted |
-| Range switch point at every corner, current buffer and discriminator drawn and extracted (fusra_core, switch_core) | at least 6.5, at most 13.5 | 7.8516 | pC | ss_cold | 7.8516 | 12.062 | met, core extracted |
+| Op-amp DC gain in the gain stage's loop (B-3) | at least 60 | 66.439 | dB | ff_hot | 66.439 | 77.299 | met, core capacitance only |
+| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333.01 | MHz | ss_cold | 333.01 | 394.36 | met, core capacitance only |
+| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.69 | MHz | tt | 379.69 | 379.69 | met, core capacitance only |
+| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | -19.608 | mV | tt, 3sigma of 20 samples | -19.608 | 16.643 | missed, core capacitance only |
+| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.30657 | V | ss_cold | 0.30657 | 0.50778 | met, core capacitance only |
+| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.2111 | V | tt, 3sigma of 20 samples | 0.2111 | 0.54547 | missed, core capacitance only |
+| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.112 | dB | ff_hot | 20.034 | 20.112 | met, core capacitance only |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.229 |  | ff_hot | 10.026 | 10.229 | met, core capacitance only |
+| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.0451 | ns | ff_hot | 1.0451 | 2.3634 | met, core capacitance only |
+| Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core capacitance only |
+| Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
+| Range switch point at every corner, current buffer and discriminator drawn and extracted (core configuration) | at least 6.5, at most 13.5 | 7.6601 | pC | ss_cold | 7.6601 | 11.516 | met, core with wire resistance |
+| Integral nonlinearity, high range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.71985 | % | ss_cold | 0.067587 | 0.71985 | met, core with wire resistance |
+| Integral nonlinearity, low range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 1.0564 | % | ff_hot | 0.70622 | 1.0564 | met, core with wire resistance |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low, with the core's wire resistance (DR-6, C-1) (core configuration) | at least 9.7, at most 10.3 | 10.184 |  | ff_hot | 10.03 | 10.184 | met, core with wire resistance |
+| Charge gain at pre from 1 pC to 100 pC, largest over smallest, with the buffer's wire resistance (B-1, C-1) (core configuration) | at most 1 | 4.9746 | % | ss_cold | 1.517 | 4.9746 | missed, core with wire resistance |
+| Input impedance at rest, with the buffer's wire resistance (DR-2, DR-8, C-1) (core configuration) | at least 4, at most 6 | 7.2199 | ohm | ss_cold | 2.9192 | 7.2199 | missed, core with wire resistance |
+| Static mirror error of the delay output at 10 mA, at the output level that 10 mA gives, with the buffer's wire resistance (C-1) (core configuration) | at least -1, at most 1 | 2.1688 | % | ff_hot | -0.98017 | 2.1688 | missed, core with wire resistance |
 
 The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
 with the passives at the other extreme) are run outside CI by `make crossings`, and
-`doc/crossings.rst` records that run, misses included.
+`doc/crossings.rst` records that run, misses included. It was run on commit 1b8a1a8, before
+the buffer was redrawn and the swing at `pre` raised, and has not been rerun since, which
+`signoff/pending` says too.
 
 ## Ports
 
 | Pin | Type | Description |
 |---|---|---|
 | in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.65 V. |
-| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.29 V to 0.39 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
+| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.37 V to 0.49 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
 | range | digital out | 1 when the pulse is amplified at 0 dB. |
 | pd | digital in | Power-down, active high. It resets the logic and stops its clock. |
 | clk | digital in | 40 MHz clock for the re-arm timer. |
 | force0, force1 | digital in | force[1:0] of 00 or 11 is automatic, 01 holds the high range, 10 holds the low range. |
 | vdd, vss | supply | 1.7 V to 1.9 V, -20 C to 85 C. |
 
-The high-range baseline lies 0.14 V to 0.32 V above the low-range baseline (0.2 V), so that the
+The high-range baseline lies 0.12 V to 0.29 V above the low-range baseline (0.2 V), so that the
 gain stage's output device stays saturated under a preshoot. Every figure of the
 specification that is given "of full scale" divides by the full scale that the output really
-reaches at that corner, because the delay line and the gain stage's bandwidth keep the output
-under the 0.4 V of the plan.
+reaches at that corner, which lies above or below the 0.4 V of the plan as the corner's
+resistors and bandwidth move it.
 
 ## Bias and supply currents
 
@@ -119,7 +130,7 @@ Results, which runs at tt and ff_hot only.
 |---|---|---|---|
 | Bias unit (uA) | 20.1 | 13.7 | 31.4 |
 | Bias generator (uA) | 184 | 127 | 286 |
-| Channel, idle (mA) | 14.22 | | 22.28 |
+| Channel, idle (mA) | 14.23 | | 22.29 |
 | Channel, power-down (uA) | 0.30 | | 3.34 |
 
 ## How it works
@@ -127,7 +138,9 @@ Results, which runs at tt and ff_hot only.
 The detector draws its current out of `in`. An NMOS regulated common-gate stage holds `in`
 near 0.65 V and passes the current to a cascoded pfet_01v8_lvt mirror whose diode carries
 1.24 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives the
-`pre` load, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns pole. A sink from
+`pre` load of 1.37 kohm, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns pole,
+so that 100 pC peaks at about 0.77 V at `pre`, inside the first all-pass section's input range
+at ss_cold. A sink from
 the input stage's bias leg removes the quiescent current at `pre`, so the DC level at `dly`
 stays at `vbl`. A 1:5 output drives the sense load, AC-coupled into the range comparator, and
 a second 1:5 output with a 40 kohm load drives the busy comparator, so a pulse of 0.3 pC
@@ -182,15 +195,26 @@ when it does not raise `busy`, can meet the re-arm partway through.
 ## Layout
 
 The core, `fusra_cgbuf` and `fusra_disc`, is drawn by one Magic Tcl script each under
-`layout/`, from the kit's device generators. The buffer's mirror is a common centroid of 29
-four-finger units with a dummy at each end inside one ring, and each comparator pair is
-interdigitated with dummies inside its own ring. `make layout` writes the GDS into
-`build/gds/`, and every transistor row of both configurations simulates these two cells from
-their extracted layout. The pictures are drawn by `make pictures`.
+`layout/`, from the kit's device generators. Every wire of the buffer that carries the pulse's
+current is drawn at coordinates that the script states. The mirror is one row of two-finger
+units inside one ring: 40 diode units, 8 sense and 8 busy units, and the delay output's two
+units 16.5 units either side of the centre, where a drop that peaks at the centre averages as
+it does over the diode. A strap of metal2 to metal5 with a via array at every unit feeds the
+mirror's sources along the array, a second strap takes the diode's drains up to the
+common-gate device, and that device carries `in` on a metal4 plate with via arrays on every
+column. The quiescent sinks and their reference are one interdigitated array of 5 um units with
+dummies. Each comparator pair is interdigitated with dummies inside its own ring. `make layout`
+writes the GDS into `build/gds/`, and the pictures are drawn by `make pictures`.
+
+`signoff/fusra.toml` simulates both cells from their layout extracted for capacitance only,
+which keeps the whole channel's runs fast. `signoff/fusra_core.toml` extracts `fusra_cgbuf`
+with its wire resistance (`fusra_disc`, which carries microamperes, stays capacitance only)
+and holds there the switch point, the specification's two linearity rows and the buffer's own
+rows. The design notes give each heavy net's resistance and its drop at 10 mA.
 
 | Cell | Area (um2) | Picture |
 |---|---|---|
-| fusra_cgbuf | 37984 | `doc/fusra_cgbuf_layout.png` |
+| fusra_cgbuf | 51190 | `doc/fusra_cgbuf_layout.png` |
 | fusra_disc | 11653 | `doc/fusra_disc_layout.png` |
 
 ## Documents
@@ -215,18 +239,18 @@ check that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic library for d_cosim and runs the main bench at tt, printing its figures. |
-| `make test` | Builds everything from source, draws the core, runs the project's own tests, runs `signoff run` whole on `signoff/fusra.toml` and `signoff/fusra_core.toml`, and prints `signoff/pending`. |
+| `make` | Builds the logic library for d_cosim, draws the core and runs the main bench at tt, printing its figures. |
+| `make test` | Builds everything from source, draws the core, runs the project's own tests, runs `signoff run` whole on `signoff/fusra.toml` and `signoff/fusra_core.toml` side by side (each into its own log under `build/test/`, printed when both have ended), and prints `signoff/pending`. |
 | `make layout` | Draws the core's GDS into `build/gds/` with Magic. |
 | `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
 | `make plots` | Draws the datasheet plots `doc/plot_*.png` with gnuplot from the last sign-off run of `signoff/fusra.toml`, or from the run's spec folder given as `SPEC_DIR=...`. It needs gnuplot and runs no simulation. |
 | `make datasheet` | Writes `doc/figures.rst`, the datasheet's table of every row at each corner, from the same run as `make plots`. |
-| `make crossings` | Runs each block bench at the crossing corners, outside CI, and writes `doc/crossings.rst`. |
+| `make crossings` | Runs each block bench at the crossing corners, outside CI, with the buffer's bench in the core's configuration and its wire resistance, and writes `doc/crossings.rst`. |
 | `make check-measure` | Tests the pulse measurements of the benches and the figures of the datasheet plots on inputs with known answers. |
 | `make check-logic` | Runs the logic bench outside signoff, the model's self-checking bench and the reset test on the RTL and on the synthesised netlist. `make test` leaves it out, since signoff runs the same bench. |
 | `make flow` | Places and routes the logic with the stock OpenROAD flow in `build/flow/` and prints its worst slack at the slow and fast Liberty corners and the router's violations. |
 
-`.ci/run` installs what is missing and runs `make test`.
+`.ci/run` installs what is missing and runs `make test` under `time`, so its log ends with the run's wall, user and system time.
 
 ## Layout of the repository
 
