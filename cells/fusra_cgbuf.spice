@@ -13,8 +13,9 @@ XRL gate load_top vss sky130_fd_pr__res_high_po w=0.69 l=16 $ 7.7 kohm, sets the
 XMS1 load_top sleep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Quiescent sinks and their bias legs
-* The sinks run at low overdrive, so the one at pre stays saturated at 0.2 V. The pre sink is
-* one twentieth of the in and level-shift sinks together, as the mirror ratio is.
+* The pre sink carries one twentieth of the in and level-shift sinks' current together, as the
+* mirror ratio is, which takes 1/17.7 of their width at its lower drain voltage. At 0.2 V it
+* sits at the edge of saturation, so its output conductance loads pre (see the design notes).
 XMQ1 sink_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 20 uA
 XMQ2 sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference copy
 XMQ3 in sink_bias vss vss sky130_fd_pr__nfet_01v8 w=420 l=1 nf=84 ad=121.8 as=121.8 pd=840.58 ps=840.58 $ 840 uA, most of the mirror quiescent current
