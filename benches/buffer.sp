@@ -18,12 +18,17 @@ Xbias pd vbn vbp sleep awake vdd 0 fusra_bias
 Vvbl vbl 0 0.2
 Vrest rest 0 1.1
 
-* Detector with pulses of 1, 10 and 100 pC, 80 ns apart from 40 ns
-* The largest pulse comes last, so no pulse follows it, and settle_mv checks that each
-* baseline has settled.
+* Detector with pulses of 0.1, 0.3, 1, 10 and 100 pC, 80 ns apart from 40 ns
+* The largest pulse comes last, so no pulse follows it. The quiet run sets scale to zero and
+* repeats the same analysis, and each pulse is read as the difference of the two runs, which
+* cancels the solver's own wander of a few hundred microvolts at a 0.2 V node.
+.param scale=1
 Xsipm pad det 0 sipm
-Isig det 0 dc 0 pwl(0 0 40n 0 41n 100u 50n 100u 51n 0 120n 0 121n 1m 130n 1m 131n 0
-+ 200n 0 201n 10m 210n 10m 211n 0)
+Isig det 0 dc 0 pwl(0 0 40n 0 41n {10u*scale} 50n {10u*scale} 51n 0
++ 120n 0 121n {30u*scale} 130n {30u*scale} 131n 0
++ 200n 0 201n {100u*scale} 210n {100u*scale} 211n 0
++ 280n 0 281n {1m*scale} 290n {1m*scale} 291n 0
++ 360n 0 361n {10m*scale} 370n {10m*scale} 371n 0)
 Iz 0 pad dc 0 ac 1
 Vprobe pad in 0
 Xdut in in pre sense sense_busy vbl rest vbp sleep awake vddbuf 0 fusra_cgbuf
@@ -42,9 +47,18 @@ Vhold hold 0 dc 0
 Csense sense 0 80f
 Cbusy sense_busy 0 80f
 
+* Threshold reference for the saturation margins
+* A unit of the mirror's device type at the diode's density, with no body bias. Its threshold
+* stands in for every PMOS of the mirror, which errs on the safe side for the cascodes, whose
+* body bias raises their own threshold.
+Xreplica replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Ireplica replica 0 15u
+
 .control
 set num_threads=1
-save v(in) v(pre) v(vbl) v(delay1) v(xdut.mirror) v(xdut.gate) i(Vvbl) i(Vprobe) i(Vbuf) i(Vhold)
+save v(in) v(pre) v(vbl) v(delay1) v(xdut.mirror) v(xdut.gate) v(xdut.busy_load) v(xdut.sense_load)
++ v(xdut.top_delay) v(xdut.top_sense) v(xdut.top_busy) v(xdut.delay_cascode) v(xdut.side_cascode)
++ i(Vvbl) i(Vprobe) i(Vbuf) i(Vhold)
 
 * Operating point
 echo "buffer: operating point"
@@ -54,13 +68,20 @@ let gate_v = v(xdut.gate)
 let mirror_v = v(xdut.mirror)
 let pre_offset_mv = (v(pre)-v(vbl))*1e3
 let idd_ma = -i(Vbuf)*1e3
+let busy_rest_v = v(xdut.busy_load)
+let sense_rest_v = v(xdut.sense_load)
 let value = i(Vvbl)
 set out_0 = "$&value"
+let value = abs(@m.xreplica.msky130_fd_pr__pfet_01v8_lvt[vth])
+set threshold = "$&value"
 echo "in_v = $&in_v"
 echo "gate_v = $&gate_v"
 echo "mirror_v = $&mirror_v"
 echo "pre_offset_mv = $&pre_offset_mv"
 echo "idd_ma = $&idd_ma"
+echo "busy_rest_v = $&busy_rest_v"
+echo "sense_rest_v = $&sense_rest_v"
+echo "threshold_v = $threshold"
 
 * Input impedance at 1 MHz
 echo "buffer: input impedance"
@@ -114,6 +135,7 @@ let allpass_10ma_mv = ($delay1_10m - $pre_10m)*1e3
 echo "load_error_1ma_pct = $&load_error_1ma_pct"
 echo "load_error_5ma_pct = $&load_error_5ma_pct"
 echo "load_error_10ma_pct = $&load_error_10ma_pct"
+set load_error = "$&load_error_10ma_pct"
 echo "in_10ma_v = $&in_10ma_v"
 echo "mirror_10ma_v = $&mirror_10ma_v"
 echo "gate_10ma_v = $&gate_10ma_v"
@@ -122,7 +144,8 @@ echo "allpass_10ma_mv = $&allpass_10ma_mv"
 
 * Static mirror error with pre held where 10 mA puts it
 * Both points see the same pre, so the load and the sink take the same current in each, and
-* the step in the hold's current is the delay output's own step.
+* the step in the hold's current is the delay output's own step. The load error less this is
+* the share of the pre sink.
 echo "buffer: mirror ratio with pre held at $pre_10m V"
 alter Vhold dc = $pre_10m
 alter Rhold = 1m
@@ -138,49 +161,106 @@ alter Rhold = 1g
 let held_0 = $held_0
 let held_10m = $held_10m
 let mirror_error_10ma_pct = (20*(held_10m-held_0)/10m-1)*100
+let sink_share_10ma_pct = $load_error - mirror_error_10ma_pct
 echo "mirror_error_10ma_pct = $&mirror_error_10ma_pct"
+echo "sink_share_10ma_pct = $&sink_share_10ma_pct"
 
-* Pulses
-* Each baseline is the average of pre over 15 ns ending 5 ns ahead of its pulse.
-echo "buffer: pulses of 1, 10 and 100 pC"
-tran 0.05n 240n 0 0.2n
-meas tran base_1pc avg v(pre) from=20n to=35n
-meas tran top_1pc max v(pre) from=40n to=80n
-meas tran base_10pc avg v(pre) from=100n to=115n
-meas tran top_10pc max v(pre) from=120n to=160n
-meas tran base_100pc avg v(pre) from=180n to=195n
-meas tran top_100pc max v(pre) from=200n to=240n
-let gain_1pc = (top_1pc-base_1pc)*1e3/1
-let gain_10pc = (top_10pc-base_10pc)*1e3/10
-let gain_100pc = (top_100pc-base_100pc)*1e3/100
+* Pulses, and the same run without them
+echo "buffer: pulses of 0.1, 0.3, 1, 10 and 100 pC"
+tran 0.05n 440n 0 0.1n
+linearize v(pre) v(xdut.busy_load) v(xdut.mirror) v(xdut.top_delay) v(xdut.top_sense)
++ v(xdut.top_busy) v(xdut.delay_cascode) v(xdut.side_cascode) v(xdut.sense_load) v(in) v(xdut.gate)
+set pulsed = $curplot
+echo "buffer: the same run without pulses"
+alterparam scale = 0
+reset
+tran 0.05n 440n 0 0.1n
+linearize v(pre) v(xdut.busy_load)
+set quiet = $curplot
+setplot $pulsed
+let pulse_pre = v(pre) - {$quiet}.v(pre)
+let pulse_busy = v(xdut.busy_load) - {$quiet}.v(xdut.busy_load)
+
+* Charge gain at pre of each pulse
+meas tran top_0p1pc max pulse_pre from=40n to=110n
+meas tran top_1pc max pulse_pre from=200n to=270n
+meas tran top_10pc max pulse_pre from=280n to=350n
+meas tran top_100pc max pulse_pre from=360n to=440n
+let gain_0p1pc = top_0p1pc*1e3/0.1
+let gain_1pc = top_1pc*1e3
+let gain_10pc = top_10pc*1e3/10
+let gain_100pc = top_100pc*1e3/100
+echo "gain_0p1pc = $&gain_0p1pc"
 echo "gain_1pc = $&gain_1pc"
 echo "gain_10pc = $&gain_10pc"
 echo "gain_100pc = $&gain_100pc"
 
-* Spread of the charge gain, largest over smallest
+* Spread of the charge gain from 1 pC to 100 pC, largest over smallest
 let gains = vector(3)
 let gains[0] = gain_1pc
 let gains[1] = gain_10pc
 let gains[2] = gain_100pc
 let charge_gain_spread_pct = (vecmax(gains)/vecmin(gains)-1)*100
+let gain_1pc_from_10pc_pct = (gain_1pc/gain_10pc-1)*100
+let gain_0p1pc_from_10pc_pct = (gain_0p1pc/gain_10pc-1)*100
 echo "charge_gain_spread_pct = $&charge_gain_spread_pct"
+echo "gain_1pc_from_10pc_pct = $&gain_1pc_from_10pc_pct"
+echo "gain_0p1pc_from_10pc_pct = $&gain_0p1pc_from_10pc_pct"
 
-* Check that each pulse starts from rest
-* The baselines ahead of the later pulses lie within this of the first.
-let steps = vector(2)
-let steps[0] = abs(base_10pc-base_1pc)
-let steps[1] = abs(base_100pc-base_1pc)
-let settle_mv = vecmax(steps)*1e3
+* Check that each pulse returns to rest before the next
+meas tran tail_mv max pulse_pre from=350n to=359n
+let settle_mv = abs(tail_mv)*1e3
 echo "settle_mv = $&settle_mv"
 
+* Busy output's excursion at 0.3 pC
+meas tran busy_top max pulse_busy from=120n to=190n
+let busy_excursion_0p3pc_mv = busy_top*1e3
+echo "busy_excursion_0p3pc_mv = $&busy_excursion_0p3pc_mv"
+
+* Least saturation margin of each mirror output over the 100 pC pulse
+* A mirror device is saturated while its drain lies under its gate by less than its threshold,
+* and a cascode while its output lies less than a threshold over its gate.
+let threshold = $threshold
+let margin = v(xdut.mirror) + threshold - v(xdut.top_delay)
+meas tran delay_mirror_margin min margin from=355n to=440n
+let margin = v(xdut.delay_cascode) + threshold - v(pre)
+meas tran delay_cascode_margin min margin from=355n to=440n
+let margin = v(xdut.mirror) + threshold - v(xdut.top_sense)
+meas tran sense_mirror_margin min margin from=355n to=440n
+let margin = v(xdut.side_cascode) + threshold - v(xdut.sense_load)
+meas tran sense_cascode_margin min margin from=355n to=440n
+let margin = v(xdut.mirror) + threshold - v(xdut.top_busy)
+meas tran busy_mirror_margin min margin from=355n to=440n
+let margin = v(xdut.side_cascode) + threshold - v(xdut.busy_load)
+meas tran busy_cascode_margin min margin from=355n to=440n
+let margins = vector(2)
+let margins[0] = delay_mirror_margin
+let margins[1] = delay_cascode_margin
+let delay_margin_mv = vecmin(margins)*1e3
+let margins[0] = sense_mirror_margin
+let margins[1] = sense_cascode_margin
+let sense_margin_mv = vecmin(margins)*1e3
+let margins[0] = busy_mirror_margin
+let margins[1] = busy_cascode_margin
+let busy_margin_mv = vecmin(margins)*1e3
+echo "delay_margin_mv = $&delay_margin_mv"
+echo "sense_margin_mv = $&sense_margin_mv"
+echo "busy_margin_mv = $&busy_margin_mv"
+let side_mirror_margins = vector(2)
+let side_mirror_margins[0] = sense_mirror_margin
+let side_mirror_margins[1] = busy_mirror_margin
+let side_mirror_margin_mv = vecmin(side_mirror_margins)*1e3
+echo "side_mirror_margin_mv = $&side_mirror_margin_mv"
+
 * Buffer nodes at 100 pC
-meas tran in_100pc min v(in) from=200n to=220n
-meas tran mirror_100pc min v(xdut.mirror) from=200n to=220n
-meas tran gate_100pc max v(xdut.gate) from=200n to=220n
+meas tran in_100pc min v(in) from=360n to=380n
+meas tran mirror_100pc min v(xdut.mirror) from=360n to=380n
+meas tran gate_100pc max v(xdut.gate) from=360n to=380n
+meas tran pre_top max v(pre) from=360n to=440n
 let in_100pc_v = in_100pc
 let mirror_100pc_v = mirror_100pc
 let gate_100pc_v = gate_100pc
-let pre_max_v = top_100pc
+let pre_max_v = pre_top
 echo "in_100pc_v = $&in_100pc_v"
 echo "mirror_100pc_v = $&mirror_100pc_v"
 echo "gate_100pc_v = $&gate_100pc_v"

@@ -510,3 +510,117 @@ Small pulses lifted by the busy output's couplings
    drawn apart from the mirror with a shield, or a busy load that swings less, and it is not
    built yet. The behavioural model takes the buffer's small-signal gain, so its low-range
    peaks also run 4.2% over the channel's at tt and its agreement row misses.
+
+Buffer readings before the side-output repair
+   The ``buffer`` bench now reads each pulse against a second run without pulses, which
+   cancels the solver's own wander at a 0.2 V node, adds pulses of 0.1 pC and 0.3 pC, and
+   prints each mirror output's least saturation margin over the 100 pC pulse, the busy
+   output's rest level and its excursion at 0.3 pC, and the ``pre`` sink's share at 10 mA
+   (the load error less the mirror error). Before any repair it was run at tt on the landed
+   buffer (commit 0a2dd4a) extracted with its wire resistance, with the cascode gate standing
+   in for the gates that the repair adds. The 1 pC pulse read 2.4% over the 10 pC pulse.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 18
+
+      * - Figure (tt, wire resistance, commit 0a2dd4a)
+        - Value
+      * - Charge gain at ``pre``, 0.1, 1, 10 and 100 pC (mV/pC)
+        - 5.609, 5.609, 5.480, 5.553
+      * - Charge gain spread, 1 pC to 100 pC (%)
+        - 2.36
+      * - Static mirror error at 10 mA (%)
+        - +0.13
+      * - Share of the ``pre`` sink at 10 mA (%)
+        - -1.35
+      * - Busy output at rest (V), its excursion at 0.3 pC (mV)
+        - 0.66, 71.4
+      * - Least saturation margin over 100 pC, delay, sense and busy outputs (mV)
+        - -430, -501, -718
+      * - Input impedance at rest (ohm)
+        - 3.98
+
+   The margin of a mirror device is its gate voltage plus its threshold less its drain
+   voltage, and that of a cascode its gate voltage plus its threshold less its output, with
+   the threshold of an unbiased unit of the mirror's device, which errs on the safe side for
+   the cascodes.
+
+Side outputs on the shared cascode
+   The sense and busy outputs shared the cascode gate with the diode and the delay output, and
+   both clipped (the busy output from about 1 pC, the sense output from about 60 pC), so their
+   devices entered triode on the nodes that carry the signal. They now take a gate of their
+   own, ``side_cascode``, set by a unit current through a kit resistor and buffered by a
+   follower, at about 0.34 V at ss_cold, 0.45 V at tt and 0.57 V at ff_hot, and a clamp on each
+   output with that gate returns the excess to ``vss``. Three failures were met on the way, on
+   the schematic.
+
+   * With the side outputs' mirror devices at a larger drain voltage than the diode's, the lvt
+     devices' output conductance lets each carry 20% to 55% more than a fifth of the diode's
+     current at rest. A sense sink of 320 uA, sized for that, sat in its triode region at
+     rest and took most of a small signal, so the switch point rose to 15.9, 15.0 and
+     17.8 pC at tt, ss_cold and ff_hot. An 80 uA sink leaves the output at 0.17 V to 0.39 V
+     and the switch point at 9.6, 8.7 and 11.3 pC, with ``vth`` unchanged.
+   * A busy sink at ``busy_load`` with the trim device beside it put 45 uS on a 40 kohm
+     output and halved the busy output's gain (9 mV against 17 mV at 0.1 pC). The bulk of the
+     busy output's quiescent current is now taken at ``top_busy``, ahead of the cascode, and
+     the trim device alone holds the rest level through a 1 Mohm, 3.2 pF filter. The rest
+     level is 0.41 V to 0.51 V and a 0.3 pC pulse moves the output by 55 mV to 66 mV.
+   * A clamp with its gate at ``side_cascode`` keeps the mirror devices of both side outputs
+     near saturation at 100 pC, but at ff_hot, where the lvt threshold is about 0.2 V, the
+     sense clamp already takes 0.23% of its output at the ff_hot switch point and 2.6% at
+     1.5 times it. A clamp gate 0.1 V to 0.3 V lower holds the outputs lower at 100 pC but
+     takes 1.7% to 21% at 1.5 times the ff_hot switch point, and a clamp in a well of its own
+     starts even earlier there. Both were run at the three corners and not kept.
+
+Delay output's cascode at another drain voltage
+   The delay output's cascode works at up to 1.3 V and the diode's at about 0.2 V, and their
+   drain-induced threshold shift put ``top_delay`` 22 mV to 31 mV under ``top_diode`` at
+   rest, which moved the mirror ratio by 1.8% at tt and 6.7% at ff_hot, where the mirror
+   devices sit near triode. An active cascode now holds ``top_delay`` at ``top_diode``'s
+   level. Three versions were run on the schematic at the three corners with 0.3 pF on
+   ``top_delay``.
+
+   * A single-stage amplifier driving the cascode gate directly ran into its output range at
+     ff_hot and left a systematic offset of 14 mV to 40 mV, set by the output's distance from
+     its mirror's diode.
+   * A two-stage amplifier with a current-source load held the static ratio within 0.2%, but
+     its output had to slew the gate by 0.3 V at each 100 pC edge, and the 100 pC pulse read
+     3.4% to 12% under the 10 pC pulse.
+   * The kept version gives the delay cascode a level shift of its own from the mirror gate,
+     like the shared one, so the gate follows each pulse, and a two-stage loop trims the level
+     shift's current. The static ratio error is 0.22% at tt, 0.23% at ss_cold and 0.69% at
+     ff_hot. The loop cannot be broken at a single node, since the level shift draws its
+     current from the mirror gate, so its stability was judged on the closed loop: the
+     response from ``in`` to ``pre`` has no peaking at any corner, and after a 100 pC pulse
+     ``top_delay`` returns to ``top_diode`` with one overshoot of 16 mV at tt and 25 mV at
+     ff_hot and no ringing.
+
+   A narrower level shift for the shared cascode (120 um in place of 800 um) lowers
+   ``top_diode``, so the diode's own mirror device keeps its drain voltage at rest at ff_hot,
+   which also shrinks the side outputs' excess current there from 55% to 30%.
+
+The ``pre`` sink at the edge of triode
+   With the side outputs and the mirror ratio repaired, small pulses read 0.6% (tt) to 1.4%
+   (ff_hot) under the 10 pC pulse. The ``pre`` sink is the cause: with its current copied into
+   ``pre`` by an ideal source held at 0.2 V, as a diagnosis only, the 1 pC pulse read 0.07%
+   under the 10 pC pulse at tt and 0.34% over it at ff_hot. At 0.2 V the sink sits at the edge
+   of saturation, where its conductance is largest for a small swing, and a few millivolts of
+   rest level move the figure: with ``pre`` resting 4 mV lower (the level-shift sink at
+   360 uA) the 1 pC pulse read 0.76% under at tt. Three ways were run at the three corners on
+   the schematic and none was kept.
+
+   * Cancelling most of the quiescent current at ``top_delay``, ahead of the now regulated
+     cascode, with a cascoded sink of five to eight units and the rest at ``pre``: the
+     cascode's rest current fell to 16 uA or less, small pulses read 2% to 4% under the
+     10 pC pulse and the load error at 1 mA reached -3.9% to -5.5%.
+   * A 40% larger diode quiescent current: with the ``pre`` sink left as it was, ``pre``
+     rested 40 mV higher, small pulses read within 0.2% of the 10 pC pulse, and the 100 pC
+     pulse read 0.9% (tt) and 2.7% (ff_hot) under it against the first section's input range.
+     With the sink rescaled to nine units, ``pre`` rested at 0.2 V again and small pulses read
+     0.5% to 1.9% under.
+   * Raising the rest level at ``pre`` for the whole delay line is the remaining way. It needs
+     ``vbl`` raised with it, since any DC error at ``dly`` is multiplied by ten in the high
+     range, and it costs the same amount of swing at ``pre`` under the first section's
+     0.8 V limit at ss_cold (40 mV is 7% of the swing). It is left to the noise work, which
+     takes the first section's input stage.
