@@ -21,7 +21,8 @@ set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " 
 set shown {
     bias {unit_n_ua idd_ua ipd_ua}
     startup {bias_ratio}
-    buffer {zin_ohm charge_gain_spread_pct mirror_error_10ma_pct gain_100pc in_100pc_v}
+    buffer {zin_ohm charge_gain_spread_pct gain_1pc_from_10pc_pct mirror_error_10ma_pct sink_share_10ma_pct
+        delay_margin_mv side_mirror_margin_mv busy_rest_v busy_excursion_0p3pc_mv}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
     hit {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
     opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
