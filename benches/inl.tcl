@@ -3,7 +3,8 @@
 # Reads the waveforms of benches/inl.sp and the pulse list that made them. Each peak is taken
 # from the baseline just ahead of its pulse, and the nonlinearity is the largest deviation from
 # the least-squares line through peak against charge, over the range's real full scale: the
-# fitted output at 10 pC in the high range and at 100 pC in the low range.
+# fitted output at 10 pC in the high range and at 100 pC in the low range. Each range's
+# compression is its gain per charge at full scale against that at a tenth of full scale.
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]
 
@@ -58,6 +59,8 @@ foreach {side top} {high 10.0 low 100.0} {
 pulse::report inl_high_pct [pulse::nonlinearity_pct $charges(high) $peaks(high) $full_scale(high)]
 pulse::report inl_low_pct [pulse::nonlinearity_pct $charges(low) $peaks(low) $full_scale(low)]
 pulse::report peak_ratio [expr {$per_charge(high) / $per_charge(low)}]
+pulse::report compression_high_pct [pulse::compression_pct $charges(high) $peaks(high) 1.0 10.0]
+pulse::report compression_low_pct [pulse::compression_pct $charges(low) $peaks(low) 10.0 100.0]
 pulse::report full_scale_high_v $full_scale(high)
 pulse::report full_scale_low_v $full_scale(low)
 pulse::report pre_max_v $pre_top

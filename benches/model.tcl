@@ -193,22 +193,100 @@ foreach side {high low} {
     dict set parameters ${side}_tau2_ns2 $tau2
 }
 
-# Fit the buffer's static curve, in powers of the current over 10 mA
-set vbl [dict get $parameters vbl_v]
-simulate model_buffer [list {$VBL_V} $vbl]
-set buffer_sweep [pulse::read_table [file join $folder buffer_sweep.txt]]
-lassign [agreement::cubic_fit [pulse::column $buffer_sweep swept] [pulse::column $buffer_sweep rise]] \
-    linear square cube
-dict set parameters pre_bend [expr {$square / $linear * 10e-3}]
-dict set parameters pre_bow [expr {$cube / $linear * 1e-4}]
+# Run the buffer on pulses from 0.1 pC to 100 pC, 80 ns apart from 40 ns
+# The model's linear front end runs beside it on the same pulses.
+set buffer_charges {0.1 0.2 0.5 1 2 5 10 20 50 100}
+set points {0 0}
+set starts {}
+foreach charge $buffer_charges {
+    set start [expr {40 + 80 * [llength $starts]}]
+    set top [expr {$charge * 1e-12 / 10e-9}]
+    lappend points ${start}n 0 [expr {$start + 1}]n $top [expr {$start + 10}]n $top [expr {$start + 11}]n 0
+    lappend starts [expr {$start * 1e-9}]
+}
+set stop [expr {40 + 80 * [llength $starts]}]
+simulate model_buffer [list {$BUFFER_PULSES} $points {$BUFFER_STOP_NS} ${stop}n \
+    {$PRE_OHM} [column_at $response front_mag 0] {$INPUT_TAU_NS} [dict get $parameters input_tau_ns] \
+    {$INPUT_TAU2_NS2} [dict get $parameters input_tau2_ns2] {$PRE_TAU_NS} [dict get $parameters pre_tau_ns]]
 
-# Measure each range's bend with pulses at a tenth of full scale and at full scale
-# The full scale at dly is the flat top of a 10 pC or a 100 pC pulse.
-set full_high [expr {[dict get $parameters pre_ohm] * 1e-3}]
-set gain [simulate model_gain [list {$VBL_V} $vbl {$HIGH_FULL_V} $full_high {$LOW_FULL_V} [expr {10 * $full_high}]]]
+# Fit the buffer's charge gain over that of the model's linear front end
+# The gain is a polynomial in the flat-top current over 10 mA. pre is read alone, not against
+# vbl, since the delay line carries pre's own level.
+set buffer_waves [pulse::read_waveforms [file join $folder buffer_pulses.txt]]
+set buffer_times [pulse::column $buffer_waves time]
+set buffer_pre [pulse::column $buffer_waves v(pre)]
+set heights [agreement::pulse_heights $buffer_times $buffer_pre $starts 70e-9]
+set linear_heights [agreement::pulse_heights $buffer_times [pulse::column $buffer_waves v(linear)] $starts 70e-9]
+set levels {}
+set relative {}
+foreach charge $buffer_charges height $heights linear $linear_heights {
+    if {$height <= 0 || $linear <= 0} {
+        error "model: the buffer or its linear model gives no positive pulse at $charge pC"
+    }
+    puts [format "model: buffer at %6.1f pC, charge gain %.4f mV/pC, %.4f of the linear front end's" \
+        $charge [expr {$height / $charge * 1e3}] [expr {$height / $linear}]]
+    lappend levels [expr {$charge / 100.0}]
+    lappend relative [expr {$height / $linear}]
+}
+lassign [agreement::polynomial_fit $levels $relative 2] gain bend bow
+dict set parameters pre_gain $gain
+dict set parameters pre_bend $bend
+dict set parameters pre_bow $bow
+
+# Copy the buffer's pulses 250 ns apart for the delay line
+# Each copy runs from 20 ns ahead of its pulse to 78 ns after it, short of the next pulse.
+set spacing 250e-9
+lassign [agreement::spread_pulses $buffer_times $buffer_pre $starts 20e-9 78e-9 $spacing 40e-9] \
+    spread_times spread_values
+set channel [open [file join $folder buffer_pre.txt] w]
+foreach t $spread_times v $spread_values {
+    puts $channel [format "%.9e %.9e" $t $v]
+}
+close $channel
+set delay_starts {}
+foreach charge $buffer_charges {
+    lappend delay_starts [expr {40e-9 + $spacing * [llength $delay_starts]}]
+}
+
+# Run the delay line and the gain stage on them
+# The high range takes the pulses up to its full scale of 10 pC, the low range all of them.
+set high_count [expr {[lsearch -real $buffer_charges 10] + 1}]
+if {$high_count < 3} {
+    error "model: the buffer's pulses hold no 10 pC pulse for the high range's full scale"
+}
+set high_stop [expr {round(($spacing * $high_count + 40e-9) * 1e9)}]
+set low_stop [expr {round(($spacing * [llength $buffer_charges] + 40e-9) * 1e9)}]
+simulate model_delay [list {$VBL_V} [dict get $parameters vbl_v] {$HIGH_STOP_NS} ${high_stop}n \
+    {$LOW_STOP_NS} ${low_stop}n]
+
+# Measure each node's pulses in both runs
 foreach side {high low} {
-    dict set parameters bend_$side [agreement::figure $gain pulse_bend_$side]
-    dict set parameters full_scale_${side}_v [agreement::figure $gain pulse_full_scale_${side}_v]
+    set waves [pulse::read_waveforms [file join $folder delay_$side.txt]]
+    set side_starts [expr {$side eq "high" ? [lrange $delay_starts 0 [expr {$high_count - 1}]] : $delay_starts}]
+    foreach node {pre delay1 delay2 dly out} {
+        set peaks(${side}_$node) [agreement::pulse_heights [pulse::column $waves time] \
+            [pulse::column $waves $node] $side_starts 100e-9]
+    }
+}
+foreach charge $buffer_charges pre $peaks(low_pre) delay1 $peaks(low_delay1) delay2 $peaks(low_delay2) \
+        dly $peaks(low_dly) out $peaks(low_out) {
+    puts [format "model: delay line at %6.1f pC, peaks %.5f %.5f %.5f %.5f V, low range out %.5f V" \
+        $charge $pre $delay1 $delay2 $dly $out]
+}
+
+# Fit the compression of each section, from the low range's run, and of each range
+set section 0
+foreach {input output} {pre delay1 delay1 delay2 delay2 dly} {
+    incr section
+    lassign [agreement::compression $peaks(low_$input) $peaks(low_$output)] gain bend bow
+    dict set parameters section${section}_bend $bend
+    dict set parameters section${section}_bow $bow
+    set section_gain($section) $gain
+}
+foreach side {high low} {
+    lassign [agreement::compression $peaks(${side}_dly) $peaks(${side}_out)] gain bend bow
+    dict set parameters ${side}_bend $bend
+    dict set parameters ${side}_bow $bow
 }
 
 # Measure the thresholds and the window on the front end
@@ -257,6 +335,9 @@ dict for {name value} $parameters {
     pulse::report $name $value
 }
 pulse::report delay_ns $delay_ns
+foreach section {1 2 3} {
+    pulse::report section${section}_peak_gain $section_gain($section)
+}
 
 # Run the pulse train on the transistors
 set pulses [pulse::read_cases $pulse_list]
@@ -292,8 +373,17 @@ dict for {name value} $parameters {
 if {[catch {exec vvp -n [file join $folder model.vvp] {*}$plusargs > [file join $folder model_vvp.log] 2>@1} message]} {
     error "model: vvp failed: $message, see [file join $folder model_vvp.log]"
 }
-if {![string match "*model_tb: wrote*" [slurp [file join $folder model_vvp.log]]]} {
+set model_log [slurp [file join $folder model_vvp.log]]
+if {![string match "*model_tb: wrote*" $model_log]} {
     error "model: the model run did not reach its end, see [file join $folder model_vvp.log]"
+}
+
+# Check that the model took every parameter
+# A plusarg that the model does not know is passed over in silence.
+dict for {name value} $parameters {
+    if {![regexp -line "^fusra_channel: took $name = " $model_log]} {
+        error "model: the model did not take parameter $name, see [file join $folder model_vvp.log]"
+    }
 }
 
 # Measure every pulse in both

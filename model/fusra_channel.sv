@@ -12,39 +12,43 @@ module fusra_channel (
 );
 
     // Parameters, each overridden by a +name=value plusarg at time zero
-    // Every low-pass below is 1 / (1 + s tau + s^2 tau2). The defaults come from the model
-    // bench's tt run, listed in the model's documentation.
+    // Every low-pass below is 1 / (1 + s tau + s^2 tau2), and every bend and bow is a term of
+    // a block's gain in its own signal. The defaults come from the model bench's tt run, listed
+    // in the model's documentation.
     real step_ns             = 0.01;
-    real input_tau_ns        = 0.906238;
-    real input_tau2_ns2      = 1.09551;
-    real pre_ohm             = 52.9321;
-    real pre_bend            = 0.0238499;
-    real pre_bow             = -0.0221701;
-    real pre_tau_ns          = 5.41993;
-    real allpass_tau_ns      = 1.4889;
-    real section_tau_ns      = 2.80618;
-    real section_tau2_ns2    = 2.93641;
-    real gain_high           = 10.0682;
-    real high_tau_ns         = 3.53545;
-    real high_tau2_ns2       = 2.80069;
-    real bend_high           = -0.00118582;
-    real full_scale_high_v   = 0.446598;
-    real baseline_high_v     = 0.396937;
+    real input_tau_ns        = 0.94305;
+    real input_tau2_ns2      = 1.10842;
+    real pre_ohm             = 67.1029;
+    real pre_gain            = 0.98259;
+    real pre_bend            = -0.038842;
+    real pre_bow             = 0.0340604;
+    real pre_tau_ns          = 5.01769;
+    real allpass_tau_ns      = 1.48867;
+    real section_tau_ns      = 2.80782;
+    real section_tau2_ns2    = 2.9422;
+    real section_bend [3]    = '{-0.150606, -0.00436038, 0.0285473};
+    real section_bow [3]     = '{0.190623, -0.0260693, -0.0645486};
+    real gain_high           = 10.0671;
+    real high_tau_ns         = 3.54187;
+    real high_tau2_ns2       = 2.81365;
+    real high_bend           = 0.0108834;
+    real high_bow            = 0.00322475;
+    real baseline_high_v     = 0.364814;
     real gain_low            = 1;
-    real low_tau_ns          = 2.95016;
-    real low_tau2_ns2        = 1.52818;
-    real bend_low            = -0.00409324;
-    real full_scale_low_v    = 0.455209;
-    real baseline_low_v      = 0.201539;
+    real low_tau_ns          = 2.95005;
+    real low_tau2_ns2        = 1.52996;
+    real low_bend            = 0.0305322;
+    real low_bow             = -0.056469;
+    real baseline_low_v      = 0.198346;
     real vbl_v               = 0.201029;
-    real sense_ohm           = 204.235;
-    real range_threshold_pc  = 9.375;
-    real range_hysteresis_pc = 0.684555;
+    real sense_ohm           = 204.249;
+    real range_threshold_pc  = 9.5;
+    real range_hysteresis_pc = 0.684509;
     real busy_threshold_pc   = 0.214063;
-    real busy_hysteresis_pc  = 0.0363636;
+    real busy_hysteresis_pc  = 0.0363722;
     real disc_delay_ns       = 1.7058;
-    real window_ns           = 4.22189;
-    real wake_us             = 0.233638;
+    real window_ns           = 4.22628;
+    real wake_us             = 0.230229;
 
     // The thresholds are charges of the SiPM's 10 ns pulse
     localparam real PULSE_NS = 10.0;
@@ -103,10 +107,13 @@ module fusra_channel (
         .range      (range)
     );
 
-    // Take one parameter from the command line
+    // Take one parameter from the command line, and say so
     task automatic take(input string name, inout real value);
         real given;
-        if ($value$plusargs({name, "=%f"}, given)) value = given;
+        if ($value$plusargs({name, "=%f"}, given)) begin
+            value = given;
+            $display("fusra_channel: took %s = %g", name, value);
+        end
     endtask
 
     // Discretise a low-pass stage with the bilinear transform
@@ -150,9 +157,9 @@ module fusra_channel (
         return y;
     endfunction
 
-    // Bend a range's output by the fraction its gain has changed at full scale
-    function automatic real bent(input real linear, input real bend, input real full_scale);
-        return linear * (1.0 + bend * linear / full_scale);
+    // Compress a block's linear output y into y (1 + bend y + bow y^2)
+    function automatic real compressed(input real linear, input real bend, input real bow);
+        return linear * (1.0 + bend * linear + bow * linear * linear);
     endfunction
 
     // Read the parameters and design the stages
@@ -161,23 +168,28 @@ module fusra_channel (
         take("input_tau_ns", input_tau_ns);
         take("input_tau2_ns2", input_tau2_ns2);
         take("pre_ohm", pre_ohm);
+        take("pre_gain", pre_gain);
         take("pre_bend", pre_bend);
         take("pre_bow", pre_bow);
         take("pre_tau_ns", pre_tau_ns);
         take("allpass_tau_ns", allpass_tau_ns);
         take("section_tau_ns", section_tau_ns);
         take("section_tau2_ns2", section_tau2_ns2);
+        for (int i = 0; i < 3; i++) begin
+            take($sformatf("section%0d_bend", i + 1), section_bend[i]);
+            take($sformatf("section%0d_bow", i + 1), section_bow[i]);
+        end
         take("gain_high", gain_high);
         take("high_tau_ns", high_tau_ns);
         take("high_tau2_ns2", high_tau2_ns2);
-        take("bend_high", bend_high);
-        take("full_scale_high_v", full_scale_high_v);
+        take("high_bend", high_bend);
+        take("high_bow", high_bow);
         take("baseline_high_v", baseline_high_v);
         take("gain_low", gain_low);
         take("low_tau_ns", low_tau_ns);
         take("low_tau2_ns2", low_tau2_ns2);
-        take("bend_low", bend_low);
-        take("full_scale_low_v", full_scale_low_v);
+        take("low_bend", low_bend);
+        take("low_bow", low_bow);
         take("baseline_low_v", baseline_low_v);
         take("vbl_v", vbl_v);
         take("sense_ohm", sense_ohm);
@@ -281,21 +293,22 @@ module fusra_channel (
             else if (sense < threshold * (1.0 - busy_hysteresis_pc / busy_threshold_pc))
                 busy_decision = 1'b0;
 
-            // Shape pre with the buffer's curve and pole
-            // The curve is in powers of the current over 10 mA, the top of the low range.
+            // Shape pre with the buffer's charge gain and pole
+            // The gain is a polynomial in the current over 10 mA, the top of the low range.
             stage = current / 10e-3;
-            stage = pass(PRE, pre_ohm * current * (1.0 + pre_bend * stage + pre_bow * stage * stage));
+            stage = pass(PRE, pre_ohm * current * (pre_gain + pre_bend * stage + pre_bow * stage * stage));
             pre   = vbl_v + stage;
 
-            // Delay through three all-pass sections, each with its own low-pass
+            // Delay through three all-pass sections, each with its own low-pass and compression
             for (int i = 0; i < 3; i++) begin
                 stage = pass(SECTION + i, 2.0 * pass(ALLPASS + i, stage) - stage);
+                stage = compressed(stage, section_bend[i], section_bow[i]);
             end
             dly = vbl_v + stage;
 
             // Amplify in both ranges and give the one that the logic holds
-            high_signal = bent(pass(HIGH, gain_high * stage), bend_high, full_scale_high_v);
-            low_signal  = bent(pass(LOW, gain_low * stage), bend_low, full_scale_low_v);
+            high_signal = compressed(pass(HIGH, gain_high * stage), high_bend, high_bow);
+            low_signal  = compressed(pass(LOW, gain_low * stage), low_bend, low_bow);
             out = (range === 1'b1) ? baseline_low_v + low_signal : baseline_high_v + high_signal;
         end
 

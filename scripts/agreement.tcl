@@ -184,6 +184,131 @@ proc agreement::cubic_fit {xs ys} {
     return [agreement::least_squares $rows $ys]
 }
 
+# Fit y = c0 + c1 x + ... + cn x^n by least squares, returning {c0 c1 ... cn}
+proc agreement::polynomial_fit {xs ys order} {
+    if {![string is integer -strict $order] || $order < 0} {
+        error "a polynomial fit needs an order of 0 or more, got '$order'"
+    }
+    if {[llength $xs] != [llength $ys] || [llength $xs] < $order + 1} {
+        error "a polynomial fit of order $order needs [expr {$order + 1}] or more pairs, got [llength $xs] and [llength $ys] values"
+    }
+    set rows {}
+    foreach x $xs {
+        if {![string is double -strict $x]} {
+            error "a polynomial fit needs numbers, got '$x'"
+        }
+        set row {}
+        for {set power 0} {$power <= $order} {incr power} {
+            lappend row [expr {pow($x, $power)}]
+        }
+        lappend rows $row
+    }
+    return [agreement::least_squares $rows $ys]
+}
+
+# Give a block's compression from its peaks at the input and the output, returning
+# {gain bend bow}
+# The peak gain, out / in, is fitted as gain + b in + c in^2. With y = gain in, the block's
+# linear output, its output is then y (1 + bend y + bow y^2), so bend = b / gain^2 and
+# bow = c / gain^3, in 1/V and 1/V^2 for peaks in V.
+proc agreement::compression {inputs outputs} {
+    if {[llength $inputs] < 3 || [llength $inputs] != [llength $outputs]} {
+        error "a compression fit needs three or more pairs of peaks, got [llength $inputs] and [llength $outputs] values"
+    }
+    set gains {}
+    foreach input $inputs output $outputs {
+        if {![string is double -strict $input] || ![string is double -strict $output]} {
+            error "a compression fit needs numbers, got '$input' and '$output'"
+        }
+        if {$input <= 0 || $output <= 0} {
+            error "a compression fit needs positive peaks, got $input and $output"
+        }
+        lappend gains [expr {double($output) / $input}]
+    }
+    lassign [agreement::polynomial_fit $inputs $gains 2] gain linear square
+    if {$gain <= 0} {
+        error "a compression fit gives no positive gain ($gain)"
+    }
+    return [list $gain [expr {$linear / ($gain * $gain)}] [expr {$square / ($gain * $gain * $gain)}]]
+}
+
+# Measure each pulse of a train as its peak over the mean of the 15 ns that end 2 ns ahead of
+# its start, searching the peak from its start for length seconds
+# Returns the heights in the order of the starts.
+proc agreement::pulse_heights {times values starts length} {
+    if {[llength $times] != [llength $values]} {
+        error "pulse heights need a value for each time"
+    }
+    if {![string is double -strict $length] || $length <= 0} {
+        error "pulse heights need a positive search length, got '$length'"
+    }
+    set heights {}
+    foreach start $starts {
+        if {![string is double -strict $start]} {
+            error "pulse heights need numeric starts, got '$start'"
+        }
+        set samples {}
+        for {set k 0} {$k <= 30} {incr k} {
+            lappend samples [pulse::value_at $times $values [expr {$start - 17e-9 + $k * 0.5e-9}]]
+        }
+        set peak [lindex [pulse::extreme max $times $values $start [expr {$start + $length}]] 1]
+        lappend heights [expr {$peak - [pulse::mean $samples]}]
+    }
+    return $heights
+}
+
+# Copy each pulse of a train onto a new time line, the pulses spacing seconds apart from first,
+# returning {times values}
+# Each copy runs from before ahead of its start to after past it, shifted so that it begins at
+# the rest level, the value at the first time of the train. A copy then returns to rest in a
+# straight line over the next 100 ns, and the waveform stays at rest until the next copy.
+proc agreement::spread_pulses {times values starts before after spacing first} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "spreading pulses needs two or more times with a value each"
+    }
+    foreach value [list $before $after $spacing $first] {
+        if {![string is double -strict $value] || $value < 0} {
+            error "spreading pulses needs times of zero or more, got '$value'"
+        }
+    }
+    if {$spacing < $before + $after + 100e-9} {
+        error "pulses $spacing s apart leave no rest between copies of [expr {$before + $after}] s"
+    }
+    if {$first < $before} {
+        error "the first copy would begin before zero"
+    }
+    set rest [lindex $values 0]
+    set new_times [list 0.0]
+    set new_values [list $rest]
+    set count [llength $times]
+    set place $first
+    foreach start $starts {
+        if {![string is double -strict $start]} {
+            error "spreading pulses needs numeric starts, got '$start'"
+        }
+        set begin [expr {$start - $before}]
+        set end [expr {$start + $after}]
+        set shift [expr {[pulse::value_at $times $values $begin] - $rest}]
+        set end_value [pulse::value_at $times $values $end]
+
+        # Copy the pulse from its beginning to its end
+        lappend new_times [expr {$place - $before}]
+        lappend new_values $rest
+        for {set i [expr {[pulse::index_before $times $begin] + 1}]} {$i < $count && [lindex $times $i] < $end} {incr i} {
+            lappend new_times [expr {[lindex $times $i] - $start + $place}]
+            lappend new_values [expr {[lindex $values $i] - $shift}]
+        }
+        lappend new_times [expr {$place + $after}]
+        lappend new_values [expr {$end_value - $shift}]
+
+        # Return to rest
+        lappend new_times [expr {$place + $after + 100e-9}]
+        lappend new_values $rest
+        set place [expr {$place + $spacing}]
+    }
+    return [list $new_times $new_values]
+}
+
 # Give the power spectrum of a trapezoid pulse at a frequency, 1 at zero frequency
 # The pulse is width_s at half height with edges of edge_s, as the SiPM's.
 proc agreement::pulse_weight {frequency_hz width_s edge_s} {

@@ -192,6 +192,36 @@ proc pulse::nonlinearity_pct {xs ys full_scale} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
+# Give the change of gain per charge from a small charge to a large one, in percent
+# Each charge must be in the list once with its peak, and the result is negative when the gain
+# falls at the large charge.
+proc pulse::compression_pct {charges peaks small large} {
+    if {[llength $charges] != [llength $peaks]} {
+        error "compression needs a peak for each charge, got [llength $charges] charges and [llength $peaks] peaks"
+    }
+    foreach value [concat $charges $peaks [list $small $large]] {
+        if {![string is double -strict $value]} {
+            error "compression needs numbers, got '$value'"
+        }
+    }
+    if {$small <= 0 || $large <= $small} {
+        error "compression needs a positive small charge under the large one, got $small and $large"
+    }
+    foreach charge [list $small $large] {
+        set found [lsearch -all -real $charges $charge]
+        if {[llength $found] != 1} {
+            error "compression needs one pulse of $charge pC, found [llength $found]"
+        }
+        set peak [lindex $peaks [lindex $found 0]]
+        if {$peak <= 0} {
+            error "the $charge pC pulse has no positive peak ($peak)"
+        }
+        lappend gains [expr {$peak / $charge}]
+    }
+    lassign $gains small_gain large_gain
+    return [expr {100.0 * ($large_gain / $small_gain - 1)}]
+}
+
 # Return the mean of a list
 proc pulse::mean {values} {
     if {[llength $values] == 0} {

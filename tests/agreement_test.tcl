@@ -149,6 +149,116 @@ expect_near "cubic in reverse order" [expr {$c / $a}] -0.026 1e-9
 expect_error "cubic of two points" "*three or more*" {agreement::cubic_fit {1 2} {1 2}}
 expect_error "garbled cubic" "*needs numbers*" {agreement::cubic_fit {1 2 y} {1 2 3}}
 
+# Fit a known polynomial, y = 1.02 - 0.05 x + 0.03 x^2, in both orders
+puts "fitting polynomials"
+set xs {0.001 0.002 0.005 0.01 0.02 0.05 0.1 0.2 0.5 1.0}
+set ys {}
+foreach x $xs {
+    lappend ys [expr {1.02 - 0.05 * $x + 0.03 * $x * $x}]
+}
+lassign [agreement::polynomial_fit $xs $ys 2] c0 c1 c2
+expect_near "polynomial constant" $c0 1.02 1e-9
+expect_near "polynomial linear term, its sign kept" $c1 -0.05 1e-9
+expect_near "polynomial square term" $c2 0.03 1e-9
+lassign [agreement::polynomial_fit [lreverse $xs] [lreverse $ys] 2] c0 c1 c2
+expect_near "polynomial in reverse order" $c1 -0.05 1e-9
+lassign [agreement::polynomial_fit {1 2 3} {2 4 6} 1] c0 c1
+expect_near "line through the origin" $c0 0.0 1e-9
+expect_error "polynomial of too few points" "*3 or more pairs*" {agreement::polynomial_fit {1 2} {1 2} 2}
+expect_error "polynomial of a negative order" "*order of 0 or more*" {agreement::polynomial_fit {1 2} {1 2} -1}
+expect_error "garbled polynomial" "*needs numbers*" {agreement::polynomial_fit {1 x 3} {1 2 3} 2}
+
+# Recover a block's compression from its peaks
+# The block has a linear gain of 0.95 and gives y (1 - 0.04 y - 0.02 y^2) for y = 0.95 in.
+puts "fitting compression"
+set inputs {0.001 0.005 0.02 0.05 0.1 0.2 0.3 0.4 0.5 0.6}
+set outputs {}
+foreach input $inputs {
+    set y [expr {0.95 * $input}]
+    lappend outputs [expr {$y * (1 - 0.04 * $y - 0.02 * $y * $y)}]
+}
+lassign [agreement::compression $inputs $outputs] gain bend bow
+expect_near "compression, linear gain" $gain 0.95 1e-9
+expect_near "compression, bend" $bend -0.04 1e-9
+expect_near "compression, bow" $bow -0.02 1e-9
+lassign [agreement::compression [lreverse $inputs] [lreverse $outputs]] gain bend bow
+expect_near "compression in reverse order" $bow -0.02 1e-9
+set expanding {}
+foreach input $inputs {
+    set y [expr {10.0 * $input}]
+    lappend expanding [expr {$y * (1 + 0.01 * $y)}]
+}
+lassign [agreement::compression $inputs $expanding] gain bend bow
+expect_near "gain that rises with the level" $bend 0.01 1e-9
+expect_near "gain that rises, no bow" $bow 0.0 1e-9
+expect_error "compression of two peaks" "*three or more*" {agreement::compression {0.1 0.2} {0.1 0.2}}
+expect_error "compression of a negative peak" "*positive peaks*" {agreement::compression {0.1 0.2 0.3} {0.1 -0.2 0.3}}
+expect_error "garbled compression" "*needs numbers*" {agreement::compression {0.1 0.2 0.3} {0.1 abc 0.3}}
+expect_error "compression with a peak missing" "*three or more*" {agreement::compression {0.1 0.2 0.3} {0.1 0.2}}
+
+# Measure a train of pulses on a sloping baseline
+# The baseline is 0.2 V rising 1 mV each 100 ns, and the pulses of 5 mV and 50 mV start at
+# 40 ns and 120 ns and peak 8 ns later.
+puts "measuring pulse heights"
+set times {}
+set values {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 0.1e-9}]
+    set v [expr {0.2 + 1e-3 * $t / 100e-9}]
+    foreach start {40e-9 120e-9} height {0.005 0.05} {
+        set age [expr {$t - $start}]
+        if {$age > 0 && $age < 16e-9} {
+            set v [expr {$v + $height * sin(acos(-1) * $age / 16e-9)}]
+        }
+    }
+    lappend times $t
+    lappend values $v
+}
+lassign [agreement::pulse_heights $times $values {40e-9 120e-9} 60e-9] small large
+expect_near "small pulse over its baseline" $small [expr {0.005 + 1e-3 * 17.5e-9 / 100e-9}] 1e-6
+expect_near "large pulse over its baseline" $large [expr {0.05 + 1e-3 * 17.5e-9 / 100e-9}] 1e-6
+lassign [agreement::pulse_heights $times $values {120e-9 40e-9} 60e-9] large small
+expect_near "pulses taken in reverse order" $small [expr {0.005 + 1e-3 * 17.5e-9 / 100e-9}] 1e-6
+expect_error "pulse too early for its baseline" "*outside*" {agreement::pulse_heights $times $values {10e-9} 60e-9}
+expect_error "garbled start" "*numeric starts*" {agreement::pulse_heights $times $values {40e-9 abc} 60e-9}
+expect_error "no search length" "*positive search length*" {agreement::pulse_heights $times $values {40e-9} 0}
+expect_error "waveform with a value missing" "*value for each time*" {agreement::pulse_heights $times [lrange $values 1 end] {40e-9} 60e-9}
+
+# Spread a train of two pulses, 80 ns apart on a baseline of 0.2 V with a 1 mV tail, to 250 ns
+puts "spreading pulses"
+set times {}
+set values {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 0.1e-9}]
+    set v 0.2
+    foreach start {40e-9 120e-9} height {0.01 0.1} {
+        set age [expr {$t - $start}]
+        if {$age > 0 && $age < 16e-9} {
+            set v [expr {$v + $height * sin(acos(-1) * $age / 16e-9)}]
+        }
+    }
+    if {$t > 130e-9} {
+        set v [expr {$v + 1e-3}]
+    }
+    lappend times $t
+    lappend values $v
+}
+lassign [agreement::spread_pulses $times $values {40e-9 120e-9} 20e-9 60e-9 250e-9 40e-9] spread_times spread_values
+expect_near "rest ahead of the first copy" [pulse::value_at $spread_times $spread_values 10e-9] 0.2 1e-12
+expect_near "first copy's peak in place" [pulse::value_at $spread_times $spread_values 48e-9] 0.21 1e-9
+expect_near "second copy's peak 250 ns on" [pulse::value_at $spread_times $spread_values 298e-9] 0.3 1e-9
+expect_near "second copy keeps its tail" [pulse::value_at $spread_times $spread_values 320e-9] 0.201 1e-9
+expect_near "back at rest after the copy" [pulse::value_at $spread_times $spread_values 450e-9] 0.2 1e-12
+lassign [agreement::spread_pulses $times $values {120e-9 40e-9} 20e-9 60e-9 250e-9 40e-9] spread_times spread_values
+expect_near "pulses copied in the order given" [pulse::value_at $spread_times $spread_values 48e-9] 0.3 1e-9
+set heights [agreement::pulse_heights $spread_times $spread_values {40e-9 290e-9} 100e-9]
+expect_near "copied pulse keeps its height" [lindex $heights 1] 0.01 1e-9
+expect_error "copies that overlap" "*no rest between*" {agreement::spread_pulses $times $values {40e-9} 20e-9 60e-9 150e-9 40e-9}
+expect_error "first copy before zero" "*before zero*" {agreement::spread_pulses $times $values {40e-9} 20e-9 60e-9 250e-9 10e-9}
+expect_error "garbled start" "*numeric starts*" {agreement::spread_pulses $times $values {40e-9 x} 20e-9 60e-9 250e-9 40e-9}
+expect_error "copy past the waveform" "*outside*" {agreement::spread_pulses $times $values {180e-9} 20e-9 60e-9 250e-9 40e-9}
+expect_error "waveform with a value missing" "*a value each*" {agreement::spread_pulses $times [lrange $values 1 end] {40e-9} 20e-9 60e-9 250e-9 40e-9}
+
 # Measure pulses from each range's baseline
 # The waveform holds a high-range pulse of 0.1 V on 0.38 V at 100 ns, and a pulse at 400 ns that
 # switches to the low range (baseline 0.2 V) at 403 ns and rises by 0.25 V.

@@ -95,6 +95,21 @@ expect_near "nonlinearity of a bow" [pulse::nonlinearity_pct $xs $ys 1.0] 0.6667
 expect_near "nonlinearity in reverse order" [pulse::nonlinearity_pct [lreverse $xs] [lreverse $ys] 1.0] 0.6667 0.01
 expect_near "nonlinearity against half the scale" [pulse::nonlinearity_pct $xs $ys 0.5] 1.3333 0.02
 
+# Compare the gain per charge at two charges, falling and rising, in both orders
+puts "measuring compression"
+set charges {1.0 2.0 5.0 10.0}
+expect_near "gain falling at the large charge" [pulse::compression_pct $charges {0.040 0.080 0.199 0.388} 1.0 10.0] -3.0 1e-9
+expect_near "gain rising at the large charge" [pulse::compression_pct $charges {0.040 0.080 0.201 0.410} 1.0 10.0] 2.5 1e-9
+expect_near "falling gain, list reversed" [pulse::compression_pct [lreverse $charges] {0.388 0.199 0.080 0.040} 1.0 10.0] -3.0 1e-9
+expect_near "gain between inner charges" [pulse::compression_pct $charges {0.040 0.080 0.199 0.388} 2.0 5.0] -0.5 1e-9
+expect_near "charges written as integers" [pulse::compression_pct {1 10} {0.040 0.388} 1 10] -3.0 1e-9
+expect_error "charge missing from the list" "*one pulse of 20*" {pulse::compression_pct $charges {0.040 0.080 0.199 0.388} 1.0 20.0}
+expect_error "charge listed twice" "*found 2*" {pulse::compression_pct {1.0 1.0 10.0} {0.04 0.04 0.388} 1.0 10.0}
+expect_error "garbled peak" "*needs numbers*" {pulse::compression_pct $charges {0.040 0.080 abc 0.388} 1.0 10.0}
+expect_error "peak missing" "*a peak for each*" {pulse::compression_pct $charges {0.040 0.080 0.199} 1.0 10.0}
+expect_error "charges in the wrong order" "*under the large*" {pulse::compression_pct $charges {0.040 0.080 0.199 0.388} 10.0 1.0}
+expect_error "pulse without a peak" "*no positive peak*" {pulse::compression_pct $charges {0.0 0.080 0.199 0.388} 1.0 10.0}
+
 # Refuse missing and garbled input
 expect_error "missing file" "*missing*" {pulse::read_waveforms $folder/absent.txt}
 write_file $folder/garbled.txt " time v(a)\n 0 0\n 1e-9 abc\n"
