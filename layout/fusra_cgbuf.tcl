@@ -302,9 +302,9 @@ set top_piece {14.3 23.3}
 set cascode_top {34.3 38.3}
 set mirror_bar {39.0 47.0}
 set pre_bar {47.6 48.1 51.0 52.2}
-set top_buses {D {top_diode 31.9 33.1} P {top_delay 33.7 34.3}}
+set top_buses {D {top_diode 33.0 34.2} P {top_delay 34.8 35.4}}
 set side_buses {S {top_sense 25.6 27.2} B {top_busy 28.8 30.4}}
-set plate {24.9 31.3}
+set plate {24.9 32.2}
 set names {D 1 P 2 S 3 B 4}
 set count {}
 set side_stacks {}
@@ -343,11 +343,13 @@ for {set i 0} {$i < $units} {incr i} {
         rect metal3 [expr {$x - 0.3}] 23.3 [expr {$x + 0.3}] [expr {($low + $high) / 2}]
         lappend side_stacks [list [expr {$x - 0.8}] $low [expr {$x + 0.8}] $high]
 
-        # Shield the unit's riser from its neighbours' with a vss strip in each gap
+        # Shield the unit's riser and top piece from its neighbours' with vss strips in each gap
         # Each strip joins the plate above clear of the unit's own hole.
         set clear [expr {$kind eq "S" ? {28.2 31.1} : {25.1 28.0}}]
         foreach gap [list [expr {$x - $unit / 2}] [expr {$x + $unit / 2}]] {
             rect metal3 [expr {$gap - 0.25}] 14.3 [expr {$gap + 0.25}] 31.1
+            rect metal2 [expr {$gap - 0.2}] 14.3 [expr {$gap + 0.2}] 23.3
+            rect via2 [expr {$gap - 0.14}] 14.45 [expr {$gap + 0.14}] 23.15
             rect via3 [expr {$gap - 0.18}] [lindex $clear 0] [expr {$gap + 0.18}] [lindex $clear 1]
         }
         rect metal1 [expr {$x - 0.91}] 29.0 [expr {$x + 0.91}] 54.26
