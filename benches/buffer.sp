@@ -167,14 +167,14 @@ echo "sink_share_10ma_pct = $&sink_share_10ma_pct"
 
 * Pulses, and the same run without them
 echo "buffer: pulses of 0.1, 0.3, 1, 10 and 100 pC"
-tran 0.05n 440n 0 0.1n
+tran 0.05n 440n 0 0.2n
 linearize v(pre) v(xdut.busy_load) v(xdut.mirror) v(xdut.top_delay) v(xdut.top_sense)
 + v(xdut.top_busy) v(xdut.delay_cascode) v(xdut.side_cascode) v(xdut.sense_load) v(in) v(xdut.gate)
 set pulsed = $curplot
 echo "buffer: the same run without pulses"
 alterparam scale = 0
 reset
-tran 0.05n 440n 0 0.1n
+tran 0.05n 440n 0 0.2n
 linearize v(pre) v(xdut.busy_load)
 set quiet = $curplot
 setplot $pulsed
