@@ -624,3 +624,15 @@ The ``pre`` sink at the edge of triode
      range, and it costs the same amount of swing at ``pre`` under the first section's
      0.8 V limit at ss_cold (40 mV is 7% of the swing). It is left to the noise work, which
      takes the first section's input stage.
+
+Delay output's drain voltage at ff_hot
+   The regulated delay cascode holds ``top_delay`` at ``top_diode``'s level, so the delay
+   output's mirror device works at the diode's drain voltage. At ff_hot the lvt threshold is
+   about 0.2 V and the mirror devices need about 0.51 V across them at 10 mA, while the mirror
+   gate sits 0.72 V under ``vdd``, so the diode's cascode would be left with about 0.2 V where it
+   needs 0.44 V. Both the diode's and the delay output's mirror devices are therefore in triode
+   at 100 pC at ff_hot (a margin of -259 mV with the wire resistance), which the regulated
+   cascode makes harmless to the ratio (mirror error 0.61% at 10 mA at ff_hot) but does not
+   remove. A narrower level shift for the shared cascode moved the margin at rest from -24 mV
+   to +84 mV at ff_hot and left it negative at 10 mA. Meeting it needs a mirror at a lower
+   current density, which adds capacitance to the mirror gate and slows small pulses.
