@@ -9,7 +9,9 @@ R2-1 to R2-4, which were taken along with the first transistor-level build. A re
 build, from one whole sign-off run and short diagnostic runs on the schematic, added B-1 to
 B-7. A review of the second build, from one whole clean-clone run and runs of the buffer
 extracted with its wire resistance, added C-1 to C-9, and a review of the plan's changes after
-it added P-1 to P-5.
+it added P-1 to P-5. A review of the third build, from one whole clean-clone run and the
+drawn buffer's operating points, added D-1 to D-5, and a review of the plan's changes after
+it added Q-1 to Q-5.
 
 The bench or run column names what covers the finding. A bench that exists prints the figure
 named there at every corner of the sign-off run, and a row named there is one of the project's
@@ -330,3 +332,77 @@ part is not built yet and stands in ``signoff/pending``.
        100 pC at 0.77 V at every corner, inside the first section's input range at ss_cold.
      - ``inl`` prints ``pre_max_v`` at every corner. The runs are in the design notes, under
        the swing at ``pre``.
+   * - D-1
+     - The sense and busy outputs clip and leave saturation while they share the mirror and
+       cascode gates with the delay output, and the busy output's drawn couplings lift small
+       pulses, so main_corners and model_agreement fail on the drawn buffer.
+     - blocking
+     - The side outputs take a fixed cascode gate of their own with a clamp on each output,
+       the sense output a small sink, the busy output a held rest level, and their nets are
+       drawn apart from the signal nets with grounded shields.
+     - ``buffer`` in the core's configuration prints the charge gain at 0.1, 1, 10 and 100 pC
+       and each output's least saturation margin (rows ``small_pulse_gain``,
+       ``buffer_linearity``, ``side_mirror_saturated``, ``sense_output_saturated``,
+       ``busy_output_saturated``); ``main`` (row ``main_corners``) and ``model``.
+   * - D-2
+     - The ``pre`` sink works at the edge of saturation at 0.2 V and takes 1.2% to 2.0% of a
+       10 mA step, and more of a small one.
+     - major
+     - Cancelling the quiescent current ahead of the delay cascode, a larger diode current and
+       the sink's rest level were run and not kept (design notes, the ``pre`` sink at the edge
+       of triode). A higher rest level for the delay line goes with the noise work.
+     - ``buffer`` prints the sink's share at 10 mA (row ``sink_share_10ma``).
+   * - D-3
+     - The delay output's cascode works at another drain voltage than the diode's, and the
+       mirror errs by +2.17% at 10 mA at ff_hot, so the layout fault cannot be caught.
+     - major
+     - An active cascode holds ``top_delay`` at ``top_diode``'s level, through a level shift of
+       its own from the mirror gate whose current a two-stage loop trims.
+     - ``buffer`` (row ``mirror_error_10ma``, and the fault ``source_strap_narrow`` aimed at
+       it).
+   * - D-4
+     - The delay path compresses the top of each range at ss_cold, which the fitted line
+       hides but which spends most of the main bench's 3% band.
+     - major
+     - The model takes the buffer's charge gain and each section's compression from their
+       block runs. The sections' input stage goes with the noise work.
+     - ``inl`` prints each range's compression (rows ``compression_high``,
+       ``compression_low``); ``model`` (row ``model_agreement``).
+   * - D-5
+     - The crossing runs predate the redrawn buffer.
+     - minor
+     - The crossings are run again on the repaired buffer.
+     - ``make crossings``, recorded in the crossing report with the commit it ran on.
+   * - Q-1
+     - The busy output's rest level is the difference of two large currents and moves from
+       0.3 V to 1.1 V over the corners, so no clamp can be placed against it.
+     - major
+     - A sink ahead of the cascode takes the bulk of the quiescent current and a trim device
+       behind a 1 Mohm, 3.2 pF filter holds the rest level.
+     - ``buffer`` prints the rest level and the excursion at 0.3 pC (row ``busy_rest``);
+       ``hit`` (row ``busy_release``).
+   * - Q-2
+     - A fixed clamp on the sense output has a 0.2 V window between the ff_hot switch point
+       and the saturation edge at 100 pC at ss_cold.
+     - major
+     - The side outputs take a cascode gate of their own that follows the corner, and each
+       clamp takes that gate. At ff_hot the sense clamp still conducts at the switch point.
+     - ``buffer`` (rows ``sense_output_saturated``, ``side_mirror_saturated``); ``switch``
+       (rows ``switch_corners``, ``switch_core``, ``switch_mismatch``).
+   * - Q-3
+     - A plain sink at ``top_delay`` moves ``top_delay`` against ``top_diode`` with the pulse
+       size.
+     - major
+     - The active cascode of D-3. A sink at ``top_delay`` behind it was run and not kept.
+     - ``buffer`` (rows ``mirror_error_10ma``, ``small_pulse_gain``).
+   * - Q-4
+     - The delay cascode needs most of its 62 uA at rest for its own pole.
+     - major
+     - Chosen by schematic runs at the three corners with 0.3 pF on ``top_delay``: the active
+       cascode, with the quiescent current left in the cascode.
+     - The design notes, the delay output's cascode and the ``pre`` sink entries.
+   * - Q-5
+     - The new budgets lie under what the buffer bench resolves at the default tolerance.
+     - major
+     - Each pulse is read against a run without pulses, and a 0.1 pC pulse is printed.
+     - ``buffer`` prints ``gain_0p1pc`` and ``gain_1pc_from_10pc_pct``.
