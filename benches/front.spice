@@ -45,14 +45,16 @@ echo "busy_threshold_mv = $&busy_threshold_mv"
 let half_supply = v(vdd)/2
 set half = $&half_supply
 
-* Bisect the charge between 2 pC and 30 pC in a fixed number of steps
+* Bisect the charge between 5 pC and 17 pC in a fixed number of steps
+* The bracket holds the specification's corner limits with room to spare, and nine steps
+* resolve 0.023 pC. A switch point outside it reads as the bracket's end, which fails its row.
 * Each run stops at 45 ns, about 17 ns after late rises at tt. A hit after late is refused
 * anyway, so a run that sees late rise decides as a longer one would; a run that does not
 * leaves the switch point unprinted.
-set low = 2e-12
-set high = 30e-12
+set low = 5e-12
+set high = 17e-12
 set window_open = 0
-repeat 10
+repeat 9
   let charge = ($low+$high)/2
   let top = charge/10n
   set charge = $&charge

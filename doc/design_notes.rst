@@ -636,3 +636,26 @@ Delay output's drain voltage at ff_hot
    remove. A narrower level shift for the shared cascode moved the margin at rest from -24 mV
    to +84 mV at ff_hot and left it negative at 10 mA. Meeting it needs a mirror at a lower
    current density, which adds capacitance to the mirror gate and slows small pulses.
+
+Model gains taken at small signals
+   The model took the buffer's transimpedance from an AC run, its curve from a static sweep,
+   and the gain stage's bend from pulses larger than the channel gives (0.57 V against 0.44 V
+   at ``out``), so its low-range peaks ran 4.2% over the channel's at tt. Each block's gain
+   is now fitted as a quadratic in its own signal from pulse runs at the channel's levels
+   (``model_buffer`` and ``model_delay``). Four failures were met on the way.
+
+   * The model's single pole at ``pre`` peaks 1.5% above the buffer at small charges, so the
+     buffer's gain is fitted against the model's own linear front end run beside it on the
+     same pulses.
+   * Driven with an ideal shaped pulse, the delay line compressed 3.2% at ss_cold against 4.8%
+     in the channel. It is now driven with the buffer's own pulses, which gives 4.9%.
+   * Pulses 80 ns apart left tails of 1.4 mV under the next one. The copies now stand 250 ns
+     apart, each shifted as a whole.
+   * An ngspice string comparison (``if $side eq high``) took its else branch every time, and
+     a plusarg that the model does not know is ignored. The loop now runs over a number, and
+     the model prints every parameter it takes, which the bench checks.
+
+   With the repaired buffer the agreement is 0.50% at tt, 1.66% at ss_cold and 1.31% at
+   ff_hot (``model`` bench, core extracted for capacitance, runs before the clean-clone run).
+   Set back to its small-signal gain, the buffer alone would give 4.3% at ff_hot and the
+   sections without their compression 5.5% at ss_cold.
