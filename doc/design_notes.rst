@@ -659,3 +659,17 @@ Model gains taken at small signals
    ff_hot (``model`` bench, core extracted for capacitance, runs before the clean-clone run).
    Set back to its small-signal gain, the buffer alone would give 4.3% at ff_hot and the
    sections without their compression 5.5% at ss_cold.
+
+Side outputs drawn apart from the signal
+   In the former drawing the busy and sense outputs' bars ran over the cascode row and beside
+   the ``pre`` track, with 28 fF from ``busy_load`` to ``cascode``, 15 fF to ``mirror`` and
+   35 fF from ``sense_load`` to ``pre`` (capacitance-only extraction of commit 0a2dd4a). The
+   side outputs' cascodes, clamps, loads, sinks and bias legs now stand below the matched
+   array with a channel of their own, and their drains leave the array on metal5 over a
+   grounded metal4 plate, with ``vss`` strips beside each riser. In the capacitance-only
+   extraction of commit d98a46a every side output net couples under 0.1 fF to ``mirror``,
+   ``cascode``, ``delay_cascode``, ``top_delay`` and ``pre``. What remains is inside the
+   array, between each side mirror device's drain and its gate line (16 fF from ``top_sense``
+   and from ``top_busy`` to ``mirror``, against 36 fF and 39 fF before) and to ``top_diode``
+   (4 fF and 6 fF, against 51 fF each). The cell grew from 51190 um2 to 108820 um2, and its
+   resistance extraction from 21411 to 31228 resistors, which slows the core's runs.

@@ -137,14 +137,22 @@ Results, which runs at tt and ff_hot only.
 
 The detector draws its current out of `in`. An NMOS regulated common-gate stage holds `in`
 near 0.65 V and passes the current to a cascoded pfet_01v8_lvt mirror whose diode carries
-1.24 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives the
-`pre` load of 1.37 kohm, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns pole,
-so that 100 pC peaks at about 0.77 V at `pre`, inside the first all-pass section's input range
-at ss_cold. A sink from
-the input stage's bias leg removes the quiescent current at `pre`, so the DC level at `dly`
-stays at `vbl`. A 1:5 output drives the sense load, AC-coupled into the range comparator, and
-a second 1:5 output with a 40 kohm load drives the busy comparator, so a pulse of 0.3 pC
-already sets `busy`. Both loads open in power-down.
+about 1.3 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives
+the `pre` load of 1.37 kohm, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns
+pole, so that 100 pC peaks at about 0.77 V at `pre`, inside the first all-pass section's input
+range at ss_cold. A sink from the input stage's bias leg removes the quiescent current at
+`pre`, so the DC level at `dly` stays near `vbl`. The delay output's cascode has a level shift
+of its own from the mirror gate, whose current a two-stage loop trims until the output's drain
+sits at the diode's drain voltage, so the 1:20 ratio holds within 0.7% at 10 mA at every
+corner.
+
+The sense and busy outputs (1:5 each) take a fixed cascode gate of their own, set by a unit
+current through a kit resistor, so their swing never reaches the nodes that carry the signal.
+A clamp with that gate on each output returns the excess of a large pulse to `vss`. The sense
+output drives its load, AC-coupled into the range comparator. The busy output drives a
+40 kohm load whose rest level a trim device holds through a slow filter, while a sink ahead of
+its cascode takes most of its quiescent current, so a pulse of 0.3 pC already sets `busy`.
+All loads open in power-down.
 
 Three all-pass sections delay `pre` by about 19 ns. Each is a folded cascode op-amp with an
 inverting path of 4 kohm and a two-pole ladder, which loads `pre` lightly enough to keep the
@@ -203,8 +211,13 @@ it does over the diode. A strap of metal2 to metal5 with a via array at every un
 mirror's sources along the array, a second strap takes the diode's drains up to the
 common-gate device, and that device carries `in` on a metal4 plate with via arrays on every
 column. The quiescent sinks and their reference are one interdigitated array of 5 um units with
-dummies. Each comparator pair is interdigitated with dummies inside its own ring. `make layout`
-writes the GDS into `build/gds/`, and the pictures are drawn by `make pictures`.
+dummies. The sense and busy outputs' cascodes, clamps, loads, sinks and bias legs stand below
+the array with a channel of metal4 tracks of their own, apart from the signal devices above it,
+and their drains leave the array on metal5 over a grounded metal4 plate, so no side net runs
+beside a signal net. In the capacitance-only extraction, `busy_load` and `sense_load` couple
+under 0.1 fF to `mirror`, `cascode` and `pre`, against 15 fF to 35 fF in the former drawing.
+Each comparator pair is interdigitated with dummies inside its own ring. `make layout` writes
+the GDS into `build/gds/`, and the pictures are drawn by `make pictures`.
 
 `signoff/fusra.toml` simulates both cells from their layout extracted for capacitance only,
 which keeps the whole channel's runs fast. `signoff/fusra_core.toml` extracts `fusra_cgbuf`
@@ -214,7 +227,7 @@ rows. The design notes give each heavy net's resistance and its drop at 10 mA.
 
 | Cell | Area (um2) | Picture |
 |---|---|---|
-| fusra_cgbuf | 51190 | `doc/fusra_cgbuf_layout.png` |
+| fusra_cgbuf | 108820 | `doc/fusra_cgbuf_layout.png` |
 | fusra_disc | 11653 | `doc/fusra_disc_layout.png` |
 
 ## Documents
