@@ -11,9 +11,11 @@
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.pre)
-* Step at most 0.2 ns
-* The default cap of 50 ps took twice as long, and the inl figures moved by 0.01 mV or less.
-tran 0.05n 2.65u 0 0.2n
+* Step at most 0.4 ns
+* The core's run with its wire resistance took 21 CPU-minutes a corner at 0.2 ns. At 0.4 ns
+* a peak can read up to 0.4% low, which moved the nonlinearity by at most 0.12% of full scale
+* and the pulse-peak ratio by 0.05% at tt and ss_cold, well inside their limits.
+tran 0.05n 2.65u 0 0.4n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
