@@ -2,11 +2,13 @@ Crossing corners
 ================
 
 This file is written by ``make crossings`` (scripts/crossings.tcl) from one run of each
-block bench at the crossing corners of scripts/crossings.toml, with the core simulated from
-its extracted layout and the other blocks from their schematics. Each
+block bench at the crossing corners of scripts/crossing_corners.toml, with the core simulated
+from its extracted layout and the other blocks from their schematics. The buffer bench
+runs in the core's configuration (scripts/crossings_core.toml), where the buffer has its
+wire resistance, and the others with capacitance only (scripts/crossings.toml). Each
 section lists the figures that the bench printed and every row that signoff reported as
 missed. A run that stopped with an error says so. Run on 2026-12-23
-at commit 1b8a1a8 with uncommitted changes.
+at commit ba691a8.
 
 bias
 ----
@@ -62,47 +64,67 @@ startup
      - 1
      - ran
 
-cgbuf
------
+buffer
+------
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - zin_ohm
-     - pm_buffer_deg
      - charge_gain_spread_pct
-     - in_100pc_v
-     - idd_ma
+     - gain_1pc_from_10pc_pct
+     - mirror_error_10ma_pct
+     - sink_share_10ma_pct
+     - delay_margin_mv
+     - side_mirror_margin_mv
+     - busy_rest_v
+     - busy_excursion_0p3pc_mv
      - Status
    * - ss_cold_high_supply
-     - 4.19438
-     - 51.5078
-     - 2.32548
-     - 0.632712
-     - 1.5554
-     - ran; row buffer_linearity, missed on the schematic: 2.32548 % (at most 1) at ss_cold_high_supply
+     - 4.40769
+     - 1.87086
+     - -1.1802
+     - 0.121528
+     - -0.550256
+     - 147.935
+     - -60.8906
+     - 0.50485
+     - 61.3299
+     - ran; row buffer_linearity, missed: 1.87086 % (at most 1) at ss_cold_high_supply; row small_pulse_gain, missed: -1.1802 % (at least -0.3, at most 0.3) at ss_cold_high_supply; row sink_share_10ma, missed: -0.550256 % (at least -0.3, at most 0.3) at ss_cold_high_supply; row side_mirror_saturated, missed: -60.8906 mV (at least 50) at ss_cold_high_supply; row sense_output_saturated, missed: -80.7441 mV (at least 50) at ss_cold_high_supply; row busy_output_saturated, missed: -163.2 mV (at least 50) at ss_cold_high_supply
    * - ff_hot_low_supply
-     - 5.13216
-     - 69.5131
-     - 2.56338
-     - 0.584064
-     - 3.03676
-     - ran; row buffer_linearity, missed on the schematic: 2.56338 % (at most 1) at ff_hot_low_supply
+     - 5.53133
+     - 1.17441
+     - -1.16078
+     - 0.121085
+     - -1.3072
+     - -251.74
+     - -319.637
+     - 0.516786
+     - 42.2698
+     - ran; row buffer_linearity, missed: 1.17441 % (at most 1) at ff_hot_low_supply; row small_pulse_gain, missed: -1.16078 % (at least -0.3, at most 0.3) at ff_hot_low_supply; row sink_share_10ma, missed: -1.3072 % (at least -0.3, at most 0.3) at ff_hot_low_supply; row delay_output_saturated, missed: -251.74 mV (at least 50) at ff_hot_low_supply; row side_mirror_saturated, missed: -319.637 mV (at least 50) at ff_hot_low_supply; row sense_output_saturated, missed: -223.034 mV (at least 50) at ff_hot_low_supply; row busy_output_saturated, missed: -319.637 mV (at least 50) at ff_hot_low_supply
    * - ss_cold_passives_low
-     - 7.60935
-     - 82.3589
-     - 2.5756
-     - 0.621621
-     - 2.12677
-     - ran; row buffer_linearity, missed on the schematic: 2.5756 % (at most 1) at ss_cold_passives_low; row buffer_input_impedance, missed on the schematic: 7.60935 ohm (at least 4, at most 6) at ss_cold_passives_low
+     - 8.31046
+     - 0.522622
+     - -0.519904
+     - -1.1395
+     - -0.613064
+     - 82.9529
+     - -82.3149
+     - 0.407276
+     - 42.4383
+     - ran; row buffer_input_impedance, missed: 8.31046 ohm (at least 4, at most 6) at ss_cold_passives_low; row mirror_error_10ma, missed: -1.1395 % (at least -1, at most 1) at ss_cold_passives_low; row small_pulse_gain, missed: -0.519904 % (at least -0.3, at most 0.3) at ss_cold_passives_low; row sink_share_10ma, missed: -0.613064 % (at least -0.3, at most 0.3) at ss_cold_passives_low; row side_mirror_saturated, missed: -82.3149 mV (at least 50) at ss_cold_passives_low; row sense_output_saturated, missed: -25.0911 mV (at least 50) at ss_cold_passives_low; row busy_output_saturated, missed: -120.319 mV (at least 50) at ss_cold_passives_low
    * - ff_hot_passives_high
-     - 3.91597
-     - 50.5898
-     - 3.42768
-     - 0.566991
-     - 2.12922
-     - ran; row buffer_linearity, missed on the schematic: 3.42768 % (at most 1) at ff_hot_passives_high; row buffer_input_impedance, missed on the schematic: 3.91597 ohm (at least 4, at most 6) at ff_hot_passives_high
+     - 4.04873
+     - 6.00293
+     - -1.09204
+     - 0.356476
+     - -0.931102
+     - -464.742
+     - -553.882
+     - 0.512098
+     - 65.4186
+     - ran; row buffer_linearity, missed: 6.00293 % (at most 1) at ff_hot_passives_high; row small_pulse_gain, missed: -1.09204 % (at least -0.3, at most 0.3) at ff_hot_passives_high; row sink_share_10ma, missed: -0.931102 % (at least -0.3, at most 0.3) at ff_hot_passives_high; row delay_output_saturated, missed: -464.742 mV (at least 50) at ff_hot_passives_high; row side_mirror_saturated, missed: -553.882 mV (at least 50) at ff_hot_passives_high; row sense_output_saturated, missed: -441.183 mV (at least 50) at ff_hot_passives_high; row busy_output_saturated, missed: -553.882 mV (at least 50) at ff_hot_passives_high
 
 disc
 ----
@@ -155,31 +177,31 @@ hit
      - busy_released
      - Status
    * - ss_cold_high_supply
-     - 8.125
-     - 5.12566
-     - 4.92969
-     - 2.38308
+     - 8.89062
+     - 5.56913
+     - 4.92142
+     - 2.41215
      - 1
      - ran
    * - ff_hot_low_supply
-     - 11.5429
-     - 4.70667
-     - 3.51967
-     - 0.89238
+     - 11.2344
+     - 4.89546
+     - 3.5186
+     - 0.88781
      - 1
      - ran
    * - ss_cold_passives_low
-     - 13.0195
-     - 4.51723
-     - 3.36679
-     - 0.81854
-     - 1
-     - ran
+     - 14.6562
+     - 5.02258
+     - 3.36942
+     - 0.87053
+     - 0
+     - ran; row busy_release, missed on the schematic: 0 (at least 1) at ss_cold_passives_low
    * - ff_hot_passives_high
-     - 7.52343
-     - 5.43719
-     - 5.51754
-     - 2.84936
+     - 7.13281
+     - 5.87096
+     - 5.52355
+     - 2.62147
      - 1
      - ran
 
@@ -309,36 +331,36 @@ stab
      - gbw_mhz
      - Status
    * - ss_cold_high_supply
-     - 87.7947
-     - 61.7947
-     - 103.298
-     - 51.5298
+     - 87.787
+     - 61.8001
+     - 103.294
+     - 52.8068
      - 79.6073
-     - 400.174
+     - 400.163
      - ran
    * - ff_hot_low_supply
-     - 84.3895
-     - 60.1243
-     - 88.8472
-     - 69.6353
+     - 84.3863
+     - 60.1261
+     - 88.8481
+     - 71.1041
      - 67
-     - 355.424
+     - 355.398
      - ran
    * - ss_cold_passives_low
-     - 84.5197
-     - 52.0301
-     - 92.1715
-     - 82.3947
+     - 84.5176
+     - 52.0346
+     - 92.1703
+     - 82.9326
      - 75.6333
-     - 448.384
+     - 448.366
      - ran
    * - ff_hot_passives_high
-     - 87.5393
-     - 70.162
-     - 98.75
-     - 50.7056
+     - 87.5327
+     - 70.1645
+     - 98.7502
+     - 52.2481
      - 72.3332
-     - 305.03
+     - 305.013
      - ran
 
 ac
@@ -352,18 +374,18 @@ ac
      - bw_high_mhz
      - Status
    * - ss_cold_high_supply
-     - 20.0388
-     - 16.9119
+     - 20.0385
+     - 16.1342
      - ran
    * - ff_hot_low_supply
-     - 20.0828
-     - 30.1865
+     - 20.0863
+     - 27.165
      - ran
    * - ss_cold_passives_low
-     - 20.0456
-     - 29.2167
+     - 20.0446
+     - 27.4679
      - ran
    * - ff_hot_passives_high
-     - 20.0508
-     - 16.6117
+     - 20.0533
+     - 15.2179
      - ran
