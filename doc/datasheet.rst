@@ -94,14 +94,14 @@ Signal levels
 -------------
 
 Each range has a baseline of its own. The low-range baseline is ``vbl`` (0.2 V), and the
-high-range baseline lies about 0.12 V to 0.29 V above it over the corners, so that the gain
+high-range baseline lies about 0.16 V to 0.29 V above it over the corners, so that the gain
 stage's output device stays saturated under a preshoot. Measure each pulse from the baseline of
 its own range. The full scale is the output at 10 pC in the high range and at 100 pC in the low
 range, and every figure given "of full scale" divides by the full scale that the output reaches
 at that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
-sign-off run of commit dfc85f7, with the core extracted for capacitance only.
+sign-off run of commit a571b03, with the core extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -111,29 +111,29 @@ sign-off run of commit dfc85f7, with the core extracted for capacitance only.
      - ss_cold
      - ff_hot
    * - High-range full scale (V)
-     - 0.427
-     - 0.374
-     - 0.488
+     - 0.416
+     - 0.367
+     - 0.442
    * - Low-range full scale (V)
-     - 0.426
-     - 0.373
-     - 0.466
+     - 0.418
+     - 0.372
+     - 0.432
    * - Peak at ``pre`` at 100 pC (V)
-     - 0.754
+     - 0.745
      - 0.753
-     - 0.751
+     - 0.709
    * - High-range baseline (V)
-     - 0.365
-     - 0.307
-     - 0.508
+     - 0.419
+     - 0.349
+     - 0.498
    * - Low-range baseline (V)
-     - 0.198
-     - 0.188
-     - 0.215
+     - 0.204
+     - 0.192
+     - 0.214
    * - Switch point (pC)
-     - 9.49
-     - 7.96
-     - 12.20
+     - 9.90
+     - 8.87
+     - 11.66
 
 Figures
 -------
@@ -217,7 +217,7 @@ from a pin to the devices on its 10 mA nets.
    * - Cell
      - Area (um2)
    * - fusra_cgbuf
-     - 51190
+     - 108820
    * - fusra_disc
      - 11653
 
@@ -243,45 +243,57 @@ in ``signoff/pending``.
      - Status
    * - Range switch point (pC)
      - 6.5 to 13.5
-     - 9.05
-     - 7.66
-     - 11.5
+     - 9.73
+     - 8.77
+     - 11.49
      - met
    * - High-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.595
-     - 0.72
-     - 0.0676
+     - 0.132
+     - 0.0601
+     - 0.0949
      - met
    * - Low-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.706
-     - 0.761
-     - 1.06
+     - 0.174
+     - 0.680
+     - 0.414
      - met
    * - Pulse-peak ratio, 5 pC high against 50 pC low
      - 9.7 to 10.3
-     - 10.033
-     - 10.030
-     - 10.184
+     - 9.942
+     - 9.746
+     - 10.156
      - met
    * - Charge gain spread at pre, 1 pC to 100 pC (%)
      - at most 1
-     - 2.33
-     - 4.97
-     - 1.52
+     - 1.65
+     - 0.660
+     - 1.54
      - missed
    * - Input impedance at rest (ohm)
      - 4 to 6
-     - 3.98
-     - 7.22
-     - 2.92
+     - 4.53
+     - 7.80
+     - 3.35
      - missed
    * - Static mirror error at 10 mA (%)
      - -1 to 1
-     - 0.126
-     - -0.98
-     - 2.17
+     - 0.223
+     - -0.233
+     - 0.614
+     - met
+   * - Charge gain at 1 pC against 10 pC (%)
+     - -0.3 to 0.3
+     - -0.955
+     - -0.066
+     - -1.51
+     - missed
+   * - Share of the ``pre`` sink at 10 mA (%)
+     - -0.3 to 0.3
+     - -0.731
+     - -0.418
+     - -1.52
      - missed
 
 .. include:: figures.rst

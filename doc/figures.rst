@@ -2,7 +2,7 @@ Fusra figures
 =============
 
 Written by scripts/datasheet.tcl from the sign-off run of signoff/fusra.toml on commit
-dfc85f7, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
+a571b03, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
 of their samples at tt. The logic and flow rows run at no process corner and give their one
 figure under tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn layout,
 with every other block from its schematic.
@@ -29,31 +29,31 @@ with every other block from its schematic.
    * - Integral nonlinearity, high range, of full scale
      - at most 2.0
      - %
-     - 0.5332
-     - 0.6714
-     - 0.108
+     - 0.09066
+     - 0.06714
+     - 0.1563
      - extracted core
      - met
    * - Integral nonlinearity, low range, of full scale
      - at most 2.0
      - %
-     - 0.6444
-     - 0.7179
-     - 1.033
+     - 0.1214
+     - 0.6707
+     - 0.3933
      - extracted core
      - met
    * - -3 dB bandwidth, high range
      - at least 15.0
      - MHz
-     - 22.56
-     - 16.36
-     - 32.02
+     - 20.71
+     - 15.56
+     - 28.11
      - extracted core
      - met
    * - Range switch point under mismatch, mean +/- 3 sigma, typical corner
      - at least 8.0, at most 12.0
      - pC
-     - 8.319 to 10.76
+     - 8.783 to 10.89
      - 
      - 
      - schematic
@@ -61,23 +61,23 @@ with every other block from its schematic.
    * - Range switch point at every corner
      - at least 6.5, at most 13.5
      - pC
-     - 9.492
-     - 7.961
-     - 12.2
+     - 9.898
+     - 8.867
+     - 11.66
      - schematic
      - met
    * - Wake-up from power-down release to baseline within 1% of full scale
      - at most 2.0
      - us
-     - 0.2301
-     - 0.4709
-     - 0.2047
+     - 0.5677
+     - 0.7469
+     - 0.2638
      - extracted core
      - met
    * - Quiescent supply current
      - at most 18.0
      - mA
-     - 14.23
+     - 14.73
      - 
      - 
      - extracted core
@@ -87,31 +87,31 @@ with every other block from its schematic.
      - uA
      - 
      - 
-     - 3.341
+     - 4.843
      - extracted core
      - met
    * - Equivalent noise charge, high range, estimated from .noise on the schematic (stretch)
      - at most 15.0
      - fC
-     - 78.7
-     - 72.87
-     - 87.3
+     - 83.1
+     - 76.04
+     - 98.13
      - extracted core
      - missed (stretch)
    * - Integral nonlinearity, high range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.5332
-     - 0.6714
-     - 0.108
+     - 0.09066
+     - 0.06714
+     - 0.1563
      - extracted core
      - not in the run
    * - Integral nonlinearity, low range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.6444
-     - 0.7179
-     - 1.033
+     - 0.1214
+     - 0.6707
+     - 0.3933
      - extracted core
      - not in the run
    * - Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants
@@ -126,32 +126,32 @@ with every other block from its schematic.
      - at most 0
      - 
      - 0
-     - 3
-     - 1
+     - 0
+     - 0
      - extracted core
-     - missed
+     - met
    * - Range settled before the delayed pulse reaches the gain stage
      - at least 0.0
      - ns
-     - 4.394
-     - 5.667
-     - 3.547
+     - 4.348
+     - 5.333
+     - 3.314
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 10
      - at least 45.0
      - deg
-     - 86.21
-     - 87.41
-     - 84.67
+     - 86.2
+     - 87.4
+     - 84.66
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 1
      - at least 45.0
      - deg
-     - 61.08
+     - 61.09
      - 63.25
-     - 61.49
+     - 61.5
      - extracted core
      - met
    * - Phase margin, worst all-pass section
@@ -165,9 +165,9 @@ with every other block from its schematic.
    * - Phase margin, current buffer regulation loop with 100 pF detector
      - at least 45.0
      - deg
-     - 59.01
-     - 63.5
-     - 63.52
+     - 58.35
+     - 62.92
+     - 63.13
      - extracted core
      - met
    * - Bias current after a supply ramp over its forced-start value
@@ -181,11 +181,11 @@ with every other block from its schematic.
    * - Behavioural model against transistors, output peak over 20 charges
      - at most 3.0
      - %
-     - 4.478
-     - 4.962
-     - 0.9097
+     - 0.5003
+     - 1.659
+     - 1.308
      - model and extracted core
-     - missed
+     - met
    * - Self-checking bench around the behavioural model
      - at most 0
      - 
@@ -239,7 +239,7 @@ with every other block from its schematic.
      - MHz
      - 379.7
      - 333
-     - 394.4
+     - 394.3
      - extracted core
      - met
    * - Op-amp unity-gain bandwidth at the typical corner (DR-1)
@@ -253,7 +253,7 @@ with every other block from its schematic.
    * - DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5)
      - at least -15.0, at most 15.0
      - mV
-     - -19.61 to 16.64
+     - -16.38 to 25.45
      - 
      - 
      - extracted core
@@ -261,15 +261,15 @@ with every other block from its schematic.
    * - High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.3648
-     - 0.3066
-     - 0.5078
+     - 0.4185
+     - 0.3487
+     - 0.4983
      - extracted core
      - met
    * - High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.2111 to 0.5455
+     - 0.1708 to 0.7025
      - 
      - 
      - extracted core
@@ -285,17 +285,33 @@ with every other block from its schematic.
    * - Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6)
      - at least 9.7, at most 10.3
      - 
-     - 10.07
-     - 10.03
-     - 10.23
+     - 9.954
+     - 9.736
+     - 10.14
      - extracted core
      - met
+   * - High-range gain per charge at 10 pC against 1 pC (D-4)
+     - at least -1.5, at most 1.5
+     - %
+     - -0.1667
+     - -0.3616
+     - 0.375
+     - extracted core
+     - met
+   * - Low-range gain per charge at 100 pC against 10 pC (D-4)
+     - at least -1.5, at most 1.5
+     - %
+     - -0.6336
+     - -2.856
+     - -1.627
+     - extracted core
+     - missed
    * - Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7)
      - at least 0.62
      - ns
-     - 1.768
-     - 2.363
-     - 1.045
+     - 1.562
+     - 2.044
+     - 0.9662
      - schematic
      - met
    * - Busy falls after a 0.3 pC and a 10 pC pulse (R2-2)

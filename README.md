@@ -27,8 +27,9 @@ powered down between spills.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of
-commit dfc85f7 with an empty HOME, which took 21.5 minutes of wall time and 149.7 CPU-minutes
-(148.4 user and 1.2 system) on 8 cores, against a budget of 40 minutes and 180 CPU-minutes.
+commit a571b03 with an empty HOME, which took 30.3 minutes of wall time and 197.0 CPU-minutes
+(195.6 user and 1.4 system) on 8 cores, against a budget of 40 minutes and 180 CPU-minutes,
+so the CPU budget is missed by 17 CPU-minutes (see below).
 Both configurations run side by side, at tt, ss_cold and ff_hot. `signoff/fusra.toml`
 simulates `fusra_cgbuf` and `fusra_disc` from their layout extracted for capacitance only and
 every other block from its schematic, and `signoff/fusra_core.toml` extracts `fusra_cgbuf`
@@ -37,81 +38,100 @@ behavioural model with that channel, the logic rows run the model and the RTL in
 the slack and routing rows come from the logic placed and routed by the stock OpenROAD flow.
 Worst is the worst corner or sample, and rows marked missed stand in `signoff/pending` with
 their reason. `signoff/fusra.toml` ended SIGNOFF OPEN with its three faults caught. The core's
-configuration ended SIGNOFF OPEN with zero DRC errors, LVS matched, `mirror_finger_open`
-caught, and `source_strap_narrow` pending, since the row it aims at misses without it. Two
-rows that the last release met, `main_corners` and `model_agreement`, miss on the redrawn
-buffer, and the design notes give what was found and tried. The stretch ENC figure integrates the
-output noise from 1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also
-prints the reading of peak minus pre-pulse baseline (about 1.4 times larger). The rows marked
-with a finding in parentheses are the project's own, beside the locked rows. The datasheet's
-figure table gives every row of the channel at each corner.
+configuration ended SIGNOFF OPEN with zero DRC errors, LVS matched and both layout faults
+caught (`mirror_finger_open` by LVS, `source_strap_narrow` by the static mirror error, which
+it moves to -4.2% at ss_cold). `main_corners` and `model_agreement` are met again on the
+repaired buffer. The buffer's own rows with its wire resistance (small-pulse gain, the `pre`
+sink's share, the saturation margins and the charge-gain spread) are missed, and the design
+notes give what was found and tried for each. The stretch ENC figure integrates the output
+noise from 1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also prints the
+reading of peak minus pre-pulse baseline (about 1.4 times larger). The rows marked with a
+finding in parentheses are the project's own, beside the locked rows. The datasheet's figure
+table gives every row of the channel at each corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.07 | dB | ff_hot | 20.038 | 20.07 | met, core capacitance only |
-| Integral nonlinearity, high range, of full scale | at most 2 | 0.67135 | % | ss_cold | 0.10802 | 0.67135 | met, core capacitance only |
-| Integral nonlinearity, low range, of full scale | at most 2 | 1.0334 | % | ff_hot | 0.64438 | 1.0334 | met, core capacitance only |
-| -3 dB bandwidth, high range | at least 15 | 16.364 | MHz | ss_cold | 16.364 | 32.025 | met, core capacitance only |
-| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.3187 | pC | tt, 3sigma of 20 samples | 8.3187 | 10.764 | met, core capacitance only |
-| Range switch point at every corner | at least 6.5, at most 13.5 | 12.199 | pC | ff_hot | 7.9609 | 12.199 | met, core capacitance only |
-| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.47094 | us | ss_cold | 0.20474 | 0.47094 | met, core capacitance only |
-| Quiescent supply current | at most 18 | 14.23 | mA | tt | 14.23 | 14.23 | met, core capacitance only |
-| Power-down supply current | at most 10 | 3.341 | uA | ff_hot | 3.341 | 3.341 | met, core capacitance only |
-| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 87.304 | fC | ff_hot | 72.873 | 87.304 | missed, core capacitance only (stretch) |
-| Integral nonlinearity, high range (stretch) | at most 1 | 0.67135 | % | ss_cold | 0.10802 | 0.67135 | met, core capacitance only (stretch) |
-| Integral nonlinearity, low range (stretch) | at most 1 | 1.0334 | % | ff_hot | 0.64438 | 1.0334 | missed, core capacitance only (stretch) |
+| Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.071 | dB | ff_hot | 20.037 | 20.071 | met, core capacitance only |
+| Integral nonlinearity, high range, of full scale | at most 2 | 0.15625 | % | ff_hot | 0.067144 | 0.15625 | met, core capacitance only |
+| Integral nonlinearity, low range, of full scale | at most 2 | 0.67068 | % | ss_cold | 0.12137 | 0.67068 | met, core capacitance only |
+| -3 dB bandwidth, high range | at least 15 | 15.559 | MHz | ss_cold | 15.559 | 28.106 | met, core capacitance only |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.783 | pC | tt, 3sigma of 20 samples | 8.783 | 10.894 | met, core capacitance only |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 11.656 | pC | ff_hot | 8.8672 | 11.656 | met, core capacitance only |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.74694 | us | ss_cold | 0.26384 | 0.74694 | met, core capacitance only |
+| Quiescent supply current | at most 18 | 14.726 | mA | tt | 14.726 | 14.726 | met, core capacitance only |
+| Power-down supply current | at most 10 | 4.8429 | uA | ff_hot | 4.8429 | 4.8429 | met, core capacitance only |
+| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 98.134 | fC | ff_hot | 76.038 | 98.134 | missed, core capacitance only (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.15625 | % | ff_hot | 0.067144 | 0.15625 | met, core capacitance only (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 0.67068 | % | ss_cold | 0.12137 | 0.67068 | met, core capacitance only (stretch) |
 | Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
-| Whole channel, auto-ranging pulse train, every corner | at most 0 | 3 |  | ss_cold | 0 | 3 | missed, core capacitance only |
-| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.5469 | ns | ff_hot | 3.5469 | 5.6666 | met, core capacitance only |
-| Phase margin, gain stage at ratio 10 | at least 45 | 84.669 | deg | ff_hot | 84.669 | 87.407 | met, core capacitance only |
-| Phase margin, gain stage at ratio 1 | at least 45 | 61.082 | deg | tt | 61.082 | 63.249 | met, core capacitance only |
-| Phase margin, worst all-pass section | at least 45 | 90.536 | deg | ff_hot | 90.536 | 100.33 | met, core capacitance only |
-| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 59.014 | deg | tt | 59.014 | 63.519 | met, core capacitance only |
+| Whole channel, auto-ranging pulse train, every corner | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
+| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.3141 | ns | ff_hot | 3.3141 | 5.3335 | met, core capacitance only |
+| Phase margin, gain stage at ratio 10 | at least 45 | 84.665 | deg | ff_hot | 84.665 | 87.405 | met, core capacitance only |
+| Phase margin, gain stage at ratio 1 | at least 45 | 61.085 | deg | tt | 61.085 | 63.252 | met, core capacitance only |
+| Phase margin, worst all-pass section | at least 45 | 90.538 | deg | ff_hot | 90.538 | 100.33 | met, core capacitance only |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 58.352 | deg | tt | 58.352 | 63.131 | met, core capacitance only |
 | Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core capacitance only |
-| Behavioural model against transistors, output peak over 20 charges | at most 3 | 4.9615 | % | ss_cold | 0.90975 | 4.9615 | missed, model against the channel, core capacitance only |
+| Behavioural model against transistors, output peak over 20 charges | at most 3 | 1.6588 | % | ss_cold | 0.50035 | 1.6588 | met, model against the channel, core capacitance only |
 | Self-checking bench around the behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met, model and RTL |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gates |
 | Worst slack, slow corner | at least 0 | 0.047 | ns | tt | 0.047 | 0.047 | met, routed logic |
 | Worst slack, fast corner | at least 0 | 0.1928 | ns | tt | 0.1928 | 0.1928 | met, routed logic |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
 | Op-amp DC gain in the gain stage's loop (B-3) | at least 60 | 66.439 | dB | ff_hot | 66.439 | 77.299 | met, core capacitance only |
-| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333.01 | MHz | ss_cold | 333.01 | 394.36 | met, core capacitance only |
-| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.69 | MHz | tt | 379.69 | 379.69 | met, core capacitance only |
-| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | -19.608 | mV | tt, 3sigma of 20 samples | -19.608 | 16.643 | missed, core capacitance only |
-| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.30657 | V | ss_cold | 0.30657 | 0.50778 | met, core capacitance only |
-| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.2111 | V | tt, 3sigma of 20 samples | 0.2111 | 0.54547 | missed, core capacitance only |
+| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333 | MHz | ss_cold | 333 | 394.33 | met, core capacitance only |
+| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.68 | MHz | tt | 379.68 | 379.68 | met, core capacitance only |
+| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | 25.448 | mV | tt, 3sigma of 20 samples | -16.379 | 25.448 | missed, core capacitance only |
+| High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.34867 | V | ss_cold | 0.34867 | 0.4983 | met, core capacitance only |
+| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.17082 | V | tt, 3sigma of 20 samples | 0.17082 | 0.70248 | missed, core capacitance only |
 | High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.112 | dB | ff_hot | 20.034 | 20.112 | met, core capacitance only |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.229 |  | ff_hot | 10.026 | 10.229 | met, core capacitance only |
-| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 1.0451 | ns | ff_hot | 1.0451 | 2.3634 | met, core capacitance only |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 9.736 |  | ss_cold | 9.736 | 10.136 | met, core capacitance only |
+| High-range gain per charge at 10 pC against 1 pC (D-4) | at least -1.5, at most 1.5 | 0.37496 | % | ff_hot | -0.36158 | 0.37496 | met, core capacitance only |
+| Low-range gain per charge at 100 pC against 10 pC (D-4) | at least -1.5, at most 1.5 | -2.856 | % | ss_cold | -2.856 | -0.63362 | missed, core capacitance only |
+| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 0.96616 | ns | ff_hot | 0.96616 | 2.0438 | met, core capacitance only |
 | Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core capacitance only |
 | Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
-| Range switch point at every corner, current buffer and discriminator drawn and extracted (core configuration) | at least 6.5, at most 13.5 | 7.6601 | pC | ss_cold | 7.6601 | 11.516 | met, core with wire resistance |
-| Integral nonlinearity, high range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.71985 | % | ss_cold | 0.067587 | 0.71985 | met, core with wire resistance |
-| Integral nonlinearity, low range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 1.0564 | % | ff_hot | 0.70622 | 1.0564 | met, core with wire resistance |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low, with the core's wire resistance (DR-6, C-1) (core configuration) | at least 9.7, at most 10.3 | 10.184 |  | ff_hot | 10.03 | 10.184 | met, core with wire resistance |
-| Charge gain at pre from 1 pC to 100 pC, largest over smallest, with the buffer's wire resistance (B-1, C-1) (core configuration) | at most 1 | 4.9746 | % | ss_cold | 1.517 | 4.9746 | missed, core with wire resistance |
-| Input impedance at rest, with the buffer's wire resistance (DR-2, DR-8, C-1) (core configuration) | at least 4, at most 6 | 7.2199 | ohm | ss_cold | 2.9192 | 7.2199 | missed, core with wire resistance |
-| Static mirror error of the delay output at 10 mA, at the output level that 10 mA gives, with the buffer's wire resistance (C-1) (core configuration) | at least -1, at most 1 | 2.1688 | % | ff_hot | -0.98017 | 2.1688 | missed, core with wire resistance |
+| Range switch point at every corner, current buffer and discriminator drawn and extracted (core configuration) | at least 6.5, at most 13.5 | 11.492 | pC | ff_hot | 8.7734 | 11.492 | met, core with wire resistance |
+| Integral nonlinearity, high range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.13186 | % | tt | 0.060148 | 0.13186 | met, core with wire resistance |
+| Integral nonlinearity, low range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.68041 | % | ss_cold | 0.17448 | 0.68041 | met, core with wire resistance |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low, with the core's wire resistance (DR-6, C-1) (core configuration) | at least 9.7, at most 10.3 | 9.7455 |  | ss_cold | 9.7455 | 10.156 | met, core with wire resistance |
+| Charge gain at pre from 1 pC to 100 pC, largest over smallest, with the buffer's wire resistance (B-1, C-1) (core configuration) | at most 1 | 1.6471 | % | tt | 0.6597 | 1.6471 | missed, core with wire resistance |
+| Input impedance at rest, with the buffer's wire resistance (DR-2, DR-8, C-1) (core configuration) | at least 4, at most 6 | 7.7952 | ohm | ss_cold | 3.35 | 7.7952 | missed, core with wire resistance |
+| Static mirror error of the delay output at 10 mA, at the output level that 10 mA gives, with the buffer's wire resistance (C-1) (core configuration) | at least -1, at most 1 | 0.61381 | % | ff_hot | -0.23302 | 0.61381 | met, core with wire resistance |
+| Charge gain at pre at 1 pC against 10 pC, each read against a run without pulses, with the buffer's wire resistance (D-1, Q-5) (core configuration) | at least -0.3, at most 0.3 | -1.5126 | % | ff_hot | -1.5126 | -0.065819 | missed, core with wire resistance |
+| Share of the pre sink in a static 10 mA step, load error less mirror error, with the buffer's wire resistance (D-2) (core configuration) | at least -0.3, at most 0.3 | -1.5186 | % | ff_hot | -1.5186 | -0.41825 | missed, core with wire resistance |
+| Least saturation margin of the delay output's devices over a 100 pC pulse, with the buffer's wire resistance (D-1, D-3) (core configuration) | at least 50 | -259.62 | mV | ff_hot | -259.62 | 55.319 | missed, core with wire resistance |
+| Least saturation margin of the sense and busy outputs' mirror devices over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -299.19 | mV | ff_hot | -299.19 | -85.853 | missed, core with wire resistance |
+| Least saturation margin of the sense output's mirror device and cascode over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -187.94 | mV | ff_hot | -187.94 | -48.794 | missed, core with wire resistance |
+| Least saturation margin of the busy output's mirror device and cascode over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-1) (core configuration) | at least 50 | -319.95 | mV | ff_hot | -319.95 | -184.11 | missed, core with wire resistance |
+| Busy output's rest level, held by its trim loop, with the buffer's wire resistance (Q-1) (core configuration) | at least 0.3, at most 0.7 | 0.44836 | V | ss_cold | 0.44836 | 0.53067 | met, core with wire resistance |
 
 The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
 with the passives at the other extreme) are run outside CI by `make crossings`, and
-`doc/crossings.rst` records that run, misses included. It was run on commit 1b8a1a8, before
-the buffer was redrawn and the swing at `pre` raised, and has not been rerun since, which
-`signoff/pending` says too.
+`doc/crossings.rst` records that run, misses included. It was run on commit ba691a8, the
+repaired buffer, and misses busy on a 0.3 pC pulse and the mirror error at 10 mA (-1.14%) at
+ss_cold with the passives low, both listed in `signoff/pending`, besides the buffer's rows that
+miss at the sign-off corners too.
+
+The run took 197.0 CPU-minutes against 180. The core's configuration grew most: its buffer is
+drawn larger (31228 extracted resistors against 21411), so the `inl` and `switch` runs with its
+wire resistance take about a third longer, and the new buffer bench reads every pulse against a
+quiet run. The `inl` bench now steps at 0.4 ns and the switch point's search takes nine steps,
+which took back part of it. The remaining 17 CPU-minutes are not yet recovered. At 197
+CPU-minutes a 2-core machine still finishes inside CI's two-hour limit.
 
 ## Ports
 
 | Pin | Type | Description |
 |---|---|---|
 | in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.65 V. |
-| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.37 V to 0.49 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
+| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.37 V to 0.44 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
 | range | digital out | 1 when the pulse is amplified at 0 dB. |
 | pd | digital in | Power-down, active high. It resets the logic and stops its clock. |
 | clk | digital in | 40 MHz clock for the re-arm timer. |
 | force0, force1 | digital in | force[1:0] of 00 or 11 is automatic, 01 holds the high range, 10 holds the low range. |
 | vdd, vss | supply | 1.7 V to 1.9 V, -20 C to 85 C. |
 
-The high-range baseline lies 0.12 V to 0.29 V above the low-range baseline (0.2 V), so that the
+The high-range baseline lies 0.16 V to 0.29 V above the low-range baseline (0.2 V), so that the
 gain stage's output device stays saturated under a preshoot. Every figure of the
 specification that is given "of full scale" divides by the full scale that the output really
 reaches at that corner, which lies above or below the 0.4 V of the plan as the corner's
@@ -130,8 +150,8 @@ Results, which runs at tt and ff_hot only.
 |---|---|---|---|
 | Bias unit (uA) | 20.1 | 13.7 | 31.4 |
 | Bias generator (uA) | 184 | 127 | 286 |
-| Channel, idle (mA) | 14.23 | | 22.29 |
-| Channel, power-down (uA) | 0.30 | | 3.34 |
+| Channel, idle (mA) | 14.73 | | 23.09 |
+| Channel, power-down (uA) | 0.30 | | 4.84 |
 
 ## How it works
 
