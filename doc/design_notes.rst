@@ -673,3 +673,15 @@ Side outputs drawn apart from the signal
    and from ``top_busy`` to ``mirror``, against 36 fF and 39 fF before) and to ``top_diode``
    (4 fF and 6 fF, against 51 fF each). The cell grew from 51190 um2 to 108820 um2, and its
    resistance extraction from 21411 to 31228 resistors, which slows the core's runs.
+
+CI time of the repaired buffer
+   The first clean-clone run of the repaired buffer took 38.6 minutes and 247 CPU-minutes
+   while other runs shared the machine, and a run alone took 29.3 minutes and 203
+   CPU-minutes, against 180. The drawn buffer grew from 21411 to 31228 extracted resistors,
+   so the core's ``inl`` and ``switch`` runs with its wire resistance took about a third
+   longer, the buffer bench now repeats each transient without pulses, and the model bench
+   runs the buffer and the delay line on their own pulses. The buffer bench now steps at
+   0.2 ns (its gains moved under 0.05%), the ``inl`` bench at 0.4 ns (its figures moved by at
+   most 0.12% of full scale), and the switch point's search takes nine steps between 5 pC and
+   17 pC. The run of commit a571b03 took 30.3 minutes and 197.0 CPU-minutes, so 17
+   CPU-minutes are still over the budget.
