@@ -685,3 +685,20 @@ CI time of the repaired buffer
    most 0.12% of full scale), and the switch point's search takes nine steps between 5 pC and
    17 pC. The run of commit a571b03 took 30.3 minutes and 197.0 CPU-minutes, so 17
    CPU-minutes are still over the budget.
+
+Layout failures of the side-output redraw
+   Each was met while the buffer was redrawn, and each is fixed in the script. Halves written
+   as ``expr {15 / 2}`` gave 7, so the 15 um capacitors landed off their fingers and LVS lost
+   three nets; every half now divides by 2.0. The kit's MIM generator stops at 30 um unless
+   its ``wmax`` and ``lmax`` are raised, so the 40 um hold capacitor came out 30 um. Stubs
+   that hang from the row above the lower channel met stubs rising from the band below and
+   shorted ``sense_foot``, ``side_ref`` and ``side_foot`` to ``vss``; they now step aside in
+   0.25 um steps. Holes of 0.3 um in the grounded metal4 plate failed the 0.4 um spacing to a
+   wide plate. Fingers of 20 um to 30 um left diffusion more than 15 um from a tap, so devices
+   with fingers over 12 um have tap posts beside them. Resistor ends 0.32 um from the ring
+   failed poly.9, and shield strips as narrow as their vias failed the metal3 enclosure.
+
+   Side drain paths of 2.4 um on metal5, with 1.6 um drops, lift the side mirror devices'
+   margin at 100 pC by 21 mV at tt (from 13.3 ohm to about 11.6 ohm in ``top_busy``'s path).
+   That change was drawn after the clean-clone run of a571b03, was taken back so that the
+   layout stays the one that run checked, and waits for the next run.
