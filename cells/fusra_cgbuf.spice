@@ -33,7 +33,7 @@ XCX aux_bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 * The wide diode keeps the mirror gate above 0.74 V at 100 pC at ss_cold, so the common-gate
 * device keeps its drain voltage. Every PMOS of the mirror sits in one well at vdd, which also
 * raises the cascode threshold so the diode's cascode stays saturated at rest.
-XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58 $ 1.64 mA to 11.6 mA
+XMP1 top_diode mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58 $ 1.39 mA to 11.5 mA
 XMK1 mirror cascode top_diode vdd sky130_fd_pr__pfet_01v8_lvt w=1600 l=0.5 nf=80 ad=464 as=464 pd=3200.58 ps=3200.58
 XMP2 top_delay mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 1:20
 XMK2 pre delay_cascode top_delay vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -50,7 +50,7 @@ XML1 cascode cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=4
 * lvt devices' drain-induced shift then moved its current by several percent. A level shift of
 * its own follows the mirror gate through each pulse, and a two-stage loop trims that shift's
 * current until top_delay sits at top_diode's level.
-XML2 delay_cascode delay_cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ two thirds of the main shift's density
+XML2 delay_cascode delay_cascode mirror mirror sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about half the main shift's density
 XMA11 delay_cascode aux_bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 80 uA fixed part
 XMA10 delay_cascode first vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ trimmed part, its gate near the fold's level at every corner
 XMA1 vdd top_diode follow_diode vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ level shift into the pair's range
@@ -86,8 +86,8 @@ XMC3 vss side_cascode sense_load vdd sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf
 XMC4 vss side_cascode busy_load vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=20 ad=116 as=116 pd=800.58 ps=800.58 $ takes most of the busy output above 1 pC
 
 * Sense load and coupling
-* The sink takes most of the sense output's quiescent current, so the output rests near 0.1 V
-* and swings well clear of its clamp at the switch point.
+* The sink takes part of the sense output's quiescent current, so the output rests at 0.17 V
+* to 0.39 V over the corners. A larger sink sat in its triode region and cut the sense gain.
 XMS2 sense_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit
 XMS3 sense_bias sense_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCSB sense_bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
@@ -106,7 +106,7 @@ XMQ7 busy_bias vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 p
 XMQ8 busy_bias busy_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCBB busy_bias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
 XMQ6 top_busy busy_bias vss vss sky130_fd_pr__nfet_01v8 w=130 l=1 nf=5 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ 260 uA, under the busy output's quiescent at every corner
-XMQ12 busy_load busy_hold vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ the remainder, 10 uA to 250 uA
+XMQ12 busy_load busy_hold vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=2 nf=4 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ the remainder, 40 uA at tt
 XRH1 busy_load hold1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ ten of 100 kohm
 XRH2 hold1 hold2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRH3 hold2 hold3 vss sky130_fd_pr__res_high_po w=0.35 l=100

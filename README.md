@@ -157,7 +157,7 @@ Results, which runs at tt and ff_hot only.
 
 The detector draws its current out of `in`. An NMOS regulated common-gate stage holds `in`
 near 0.65 V and passes the current to a cascoded pfet_01v8_lvt mirror whose diode carries
-about 1.3 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives
+about 1.4 mA at rest, so the mirror gate stays well above `in` at 10 mA. Its 1:20 output drives
 the `pre` load of 1.37 kohm, which returns to `vbl` (0.2 V) and shapes the pulse with a 3 ns
 pole, so that 100 pC peaks at about 0.77 V at `pre`, inside the first all-pass section's input
 range at ss_cold. A sink from the input stage's bias leg removes the quiescent current at
