@@ -29,8 +29,9 @@ Xwindow busy late vdd 0 fusra_window
 Chit hit 0 10f
 Cbusy busy 0 10f
 
-* Detector pulse, set by the control section; the leading edge is centred at 20.5 ns
-Isig det 0 pwl(0 0 20n 0 21n 1m 30n 1m 31n 0 200n 0)
+* Detector pulse, set by the control section; the leading edge is centred at 5.5 ns
+* The operating point holds the channel at rest, so the pulse needs no settling time ahead of it.
+Isig det 0 pwl(0 0 5n 0 6n 1m 15n 1m 16n 0 200n 0)
 
 .control
 set num_threads=1
@@ -48,9 +49,10 @@ set half = $&half_supply
 * Bisect the charge between 5 pC and 17 pC in a fixed number of steps
 * The bracket holds the specification's corner limits with room to spare, and nine steps
 * resolve 0.023 pC. A switch point outside it reads as the bracket's end, which fails its row.
-* Each run stops at 45 ns, about 17 ns after late rises at tt. A hit after late is refused
-* anyway, so a run that sees late rise decides as a longer one would; a run that does not
-* leaves the switch point unprinted.
+* Each run stops at 27 ns, about 15 ns after late rises at tt and 12 ns after at ss_cold. A hit
+* after late is refused anyway, so a run that sees late rise decides as a longer one would; a
+* run that does not leaves the switch point unprinted. A step of at most 100 ps gave the same
+* switch point as 50 ps at the three corners in a quarter less time.
 set low = 5e-12
 set high = 17e-12
 set window_open = 0
@@ -59,8 +61,8 @@ repeat 9
   let top = charge/10n
   set charge = $&charge
   set top = $&top
-  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 45n 0 50p
+  alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+  tran 20p 27n 0 100p
 
   * Check that the window closed within the run
   if vecmax(v(late)) < 0.9

@@ -23,8 +23,8 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
   let top = charge/10n
   set charge = $&charge
   set top = $&top
-  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 75n 0 50p
+  alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+  tran 20p 60n 0 50p
   let peak = vecmax(v(hit))
   let width = 0
   let accepted_width = 0
@@ -35,7 +35,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10
     meas tran hit_rise when v(hit)=$half rise=1
     meas tran hit_fall when v(hit)=$half fall=1
     if hit_fall < hit_rise
-      let hit_fall = 75e-9
+      let hit_fall = 60e-9
     end
     let width = hit_fall-hit_rise
     let accepted_width = width
@@ -87,12 +87,12 @@ echo "hit_refused_late = $&hit_refused_late"
 * Trip time at the least charge that trips
 let top = $high/10n
 set top = $&top
-alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-tran 20p 60n 0 50p
+alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+tran 20p 45n 0 50p
 let trip_ns = 99
 if vecmax(v(hit)) > 0.9
   meas tran trip_at when v(hit)=0.9 rise=1
-  let trip_ns = trip_at*1e9-20.5
+  let trip_ns = trip_at*1e9-5.5
 end
 echo "trip_ns = $&trip_ns"
 
@@ -103,7 +103,7 @@ if vecmax(v(late)) > 0.9
   meas tran busy_edge when v(busy)=0.9 rise=1
   meas tran late_edge when v(late)=0.9 rise=1
   let window_ns = (late_edge-busy_edge)*1e9
-  let busy_switch_ns = busy_edge*1e9-20.5
+  let busy_switch_ns = busy_edge*1e9-5.5
 end
 echo "busy_switch_ns = $&busy_switch_ns"
 echo "window_ns = $&window_ns"
@@ -113,16 +113,16 @@ set released = 1
 foreach charge 0.3e-12 10e-12
   let top = $charge/10n
   set top = $&top
-  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 70n 0 50p
+  alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+  tran 20p 55n 0 50p
   let rise_ns = 99
   if vecmax(v(busy)) > 0.9
     meas tran busy_at when v(busy)=0.9 rise=1
-    let rise_ns = busy_at*1e9-20.5
+    let rise_ns = busy_at*1e9-5.5
   end
   let charge_pc = $charge*1e12
   echo "switch: busy at $&charge_pc pC rises after $&rise_ns ns"
-  meas tran busy_late max v(busy) from=61n to=70n
+  meas tran busy_late max v(busy) from=46n to=55n
   if busy_late > 0.9
     set released = 0
   end

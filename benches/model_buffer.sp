@@ -54,8 +54,9 @@ set num_threads=1
 save v(pre) v(linear)
 
 * Run the pulses with a short step over each peak
+* At 0.05 ns the run took twice as long, and the charge gains agreed within 0.02% at tt.
 echo "model_buffer: pulse train"
-tran 0.05n $BUFFER_STOP_NS 0 0.05n
+tran 0.05n $BUFFER_STOP_NS 0 0.1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

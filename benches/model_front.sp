@@ -22,8 +22,9 @@ Chit hit 0 10f
 Cbusy busy 0 10f
 Clate late 0 10f
 
-* Detector pulse, set by the control section; the leading edge is centred at 20.5 ns
-Isig det 0 pwl(0 0 20n 0 21n 1m 30n 1m 31n 0 200n 0)
+* Detector pulse, set by the control section; the leading edge is centred at 5.5 ns
+* The operating point holds the front end at rest, so the pulse needs no settling time ahead of it.
+Isig det 0 pwl(0 0 5n 0 6n 1m 15n 1m 16n 0 200n 0)
 
 .control
 set num_threads=1
@@ -40,8 +41,8 @@ repeat 7
   let top = charge/10n
   set charge = $&charge
   set top = $&top
-  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 45n 0 50p
+  alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+  tran 20p 30n 0 100p
   let accepted = 0
   if vecmax(v(hit)) > 0.9
     let accepted = 1
@@ -80,8 +81,8 @@ repeat 5
   let top = charge/10n
   set charge = $&charge
   set top = $&top
-  alter @Isig[pwl] = [ 0 0 20n 0 21n $top 30n $top 31n 0 200n 0 ]
-  tran 20p 45n 0 50p
+  alter @Isig[pwl] = [ 0 0 5n 0 6n $top 15n $top 16n 0 200n 0 ]
+  tran 20p 30n 0 100p
   if vecmax(v(busy)) > 0.9
     set high = $charge
   else

@@ -44,7 +44,10 @@ Cadc_sleep out_sleep 0 2p
 .control
 set num_threads=1
 save i(vdd_idle) i(vdd_sleep) out_sleep
-tran 0.1n 1u
+* Step at most 0.5 ns
+* At 0.1 ns the run took three times as long. The quiescent current at tt agreed within
+* 0.01% and the power-down current at ff_hot within 0.4%.
+tran 0.5n 1u
 
 * Average over the last 200 ns, eight clock periods
 meas tran idle avg i(vdd_idle) from=0.8u to=1u

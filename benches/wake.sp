@@ -38,7 +38,9 @@ Cadc out 0 2p
 .control
 set num_threads=1
 save v(out) v(range) v(xchannel.xanalog.vbl)
-tran 0.2n 2.8u
+* Step at most 0.5 ns
+* At 0.2 ns the wake-up time at ss_cold agreed within 0.04% and the full scale within 0.06%.
+tran 0.5n 2.8u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -686,6 +686,24 @@ CI time of the repaired buffer
    17 pC. The run of commit a571b03 took 30.3 minutes and 197.0 CPU-minutes, so 17
    CPU-minutes are still over the budget.
 
+   The same circuits took 236 CPU-minutes in a clean-clone run of d2ea123 here and 281 on
+   the CI machine, where the whole channel's configuration failed for a cause that the
+   printed part of the CI log does not show. The CPU time of one bench moved by up to 70%
+   from one run to the next on this machine, so the budget needs a wide margin. The
+   benches now cut their own time, with the figures of each checked at one or three
+   corners against the clean-clone run of d2ea123:
+
+   * The switch search starts its pulse at 5 ns and stops at 27 ns, in place of 20 ns and
+     45 ns, at a step of at most 100 ps. The switch point was the same at the three corners,
+     with the core capacitance only and with its wire resistance at ss_cold. The hit bench
+     and the model's front-end run moved their pulses by the same 15 ns, and the hit
+     bench's figures at ss_cold and ff_hot were the same.
+   * The supply bench steps at 0.5 ns (quiescent current within 0.01%, power-down current
+     within 0.4%), and the wake bench at 0.5 ns (wake-up time within 0.04%).
+   * The buffer's static points stand in a bench of their own, so the planted fault on the
+     mirror error reruns 52 s of operating points at tt in place of the 220 s pulse bench.
+   * The model's buffer run steps at 0.1 ns (charge gains within 0.02%).
+
 Layout failures of the side-output redraw
    Each was met while the buffer was redrawn, and each is fixed in the script. Halves written
    as ``expr {15 / 2}`` gave 7, so the 15 um capacitors landed off their fingers and LVS lost

@@ -4,15 +4,15 @@
 # Runs each block's shortest bench once at every crossing corner of scripts/crossing_corners.toml
 # with `signoff sim`, and writes doc/crossings.rst from what the runs printed. A run that
 # ends in an error is recorded as such, and so is every row that signoff reports as missed.
-# The buffer bench runs in the core's configuration, with the buffer's wire resistance, and
-# every other bench in the whole channel's.
+# The buffer's two benches run in the core's configuration, with the buffer's wire resistance,
+# and every other bench in the whole channel's.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set configs {buffer scripts/crossings_core.toml}
+set configs {buffer scripts/crossings_core.toml buffer_static scripts/crossings_core.toml}
 set channel_config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
-set benches {bias startup buffer disc hit opamp allpass gain stab ac}
+set benches {bias startup buffer_static buffer disc hit opamp allpass gain stab ac}
 set parallel 3
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
@@ -21,8 +21,9 @@ set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " 
 set shown {
     bias {unit_n_ua idd_ua ipd_ua}
     startup {bias_ratio}
-    buffer {zin_ohm charge_gain_spread_pct gain_1pc_from_10pc_pct mirror_error_10ma_pct sink_share_10ma_pct
-        delay_margin_mv side_mirror_margin_mv busy_rest_v busy_excursion_0p3pc_mv}
+    buffer_static {zin_ohm mirror_error_10ma_pct sink_share_10ma_pct busy_rest_v}
+    buffer {charge_gain_spread_pct gain_1pc_from_10pc_pct delay_margin_mv side_mirror_margin_mv
+        busy_excursion_0p3pc_mv}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
     hit {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
     opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
@@ -92,8 +93,8 @@ puts $out "================"
 puts $out ""
 puts $out "This file is written by \`\`make crossings\`\` (scripts/crossings.tcl) from one run of each"
 puts $out "block bench at the crossing corners of scripts/crossing_corners.toml, with the core simulated"
-puts $out "from its extracted layout and the other blocks from their schematics. The buffer bench"
-puts $out "runs in the core's configuration (scripts/crossings_core.toml), where the buffer has its"
+puts $out "from its extracted layout and the other blocks from their schematics. The buffer's two benches"
+puts $out "run in the core's configuration (scripts/crossings_core.toml), where the buffer has its"
 puts $out "wire resistance, and the others with capacitance only (scripts/crossings.toml). Each"
 puts $out "section lists the figures that the bench printed and every row that signoff reported as"
 puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
