@@ -237,7 +237,7 @@ proc fet {name model x y w l nf gate a b} {
 
 # Devices whose bars and stubs carry a milliampere of signal: the sense footer, the sense
 # output's cascode and its clamp
-set wide_devices {xmf1 xmk3 xmc3}
+set wide_devices {xmf1 xmk3 xmk4 xmc3}
 
 # Place MOSFETs in a row from a left edge, their fingers starting at one height
 # A row under its channel hangs from that height, a row over its channel stands on it. A device
@@ -302,9 +302,9 @@ set top_piece {14.3 23.3}
 set cascode_top {34.3 38.3}
 set mirror_bar {39.0 47.0}
 set pre_bar {47.6 48.1 51.0 52.2}
-set top_buses {D {top_diode 33.0 34.2} P {top_delay 34.8 35.4}}
-set side_buses {S {top_sense 25.6 27.2} B {top_busy 28.8 30.4}}
-set plate {24.9 32.2}
+set top_buses {D {top_diode 33.6 34.8} P {top_delay 35.4 36.0}}
+set side_buses {S {top_sense 25.6 28.0} B {top_busy 29.6 32.0}}
+set plate {24.9 32.8}
 set names {D 1 P 2 S 3 B 4}
 set count {}
 set side_stacks {}
@@ -345,9 +345,9 @@ for {set i 0} {$i < $units} {incr i} {
 
         # Shield the unit's riser and top piece from its neighbours' with vss strips in each gap
         # Each strip joins the plate above clear of the unit's own hole.
-        set clear [expr {$kind eq "S" ? {28.2 31.1} : {25.1 28.0}}]
+        set clear [expr {$kind eq "S" ? {28.8 32.4} : {25.1 28.8}}]
         foreach gap [list [expr {$x - $unit / 2}] [expr {$x + $unit / 2}]] {
-            rect metal3 [expr {$gap - 0.25}] 14.3 [expr {$gap + 0.25}] 31.1
+            rect metal3 [expr {$gap - 0.25}] 14.3 [expr {$gap + 0.25}] 32.5
             rect metal2 [expr {$gap - 0.2}] 14.3 [expr {$gap + 0.2}] 23.3
             rect via2 [expr {$gap - 0.14}] 14.45 [expr {$gap + 0.14}] 23.15
             rect via3 [expr {$gap - 0.18}] [lindex $clear 0] [expr {$gap + 0.18}] [lindex $clear 1]
@@ -462,7 +462,7 @@ set signal_channel {pre 1.2 cascode 0.5 delay_cascode 0.5 top_diode 0.5 top_dela
                     gate 0.5 sink_bias 0.5 in_sense 0.5 vbl 1.2 vbp 0.5 sleep 0.5 awake 0.5
                     load_top 0.5 aux_bias 0.5 follow_diode 0.5 follow_delay 0.5 tail 0.5
                     first 0.5 fold 0.5 in 1.4 mirror 1.6 vdd 1.6}
-set side_channel {top_sense 1.2 top_busy 0.8 side_cascode 0.8 sense_load 1.2 busy_load 0.5
+set side_channel {top_sense 1.6 top_busy 1.6 side_cascode 0.8 sense_load 1.2 busy_load 0.5
                   sense 0.5 sense_busy 0.5 busy_hold 0.5 sense_bias 0.5 busy_bias 0.5
                   side_ref 0.5 side_foot 0.5 rest 0.5 sense_foot 1.6 busy_foot 0.5
                   aux_bias 0.5 vbp 0.5 sleep 0.5 awake 0.5 vdd 1.6 vss 3.0}
@@ -939,7 +939,7 @@ puts "fusra_cgbuf: side capacitors end at x [format %.2f $x]"
 set x [expr {$x + 1.0}]
 set drops {}
 foreach net {top_sense top_busy vss} {
-    while {![clear $x 0.5]} { set x [expr {$x + 0.25}] }
+    while {![clear $x 0.8]} { set x [expr {$x + 0.25}] }
     dict set drops $net $x
     set x [expr {$x + 3.0}]
 }
@@ -951,7 +951,7 @@ foreach {kind spec} $side_buses {
     set x [dict get $drops $net]
     rect metal5 [expr {[dict get $side_first $kind] - 0.8}] $low [expr {$x + 0.8}] $high
     lappend side_stacks [list [expr {$x - 0.8}] $low [expr {$x + 0.8}] $high]
-    stub $net $x [expr {($low + $high) / 2}] 0.5
+    stub $net $x [expr {($low + $high) / 2}] 0.8
 }
 foreach s $side_stacks {
     lassign $s x1 y1 x2 y2
