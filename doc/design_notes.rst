@@ -718,5 +718,9 @@ Layout failures of the side-output redraw
 
    Side drain paths of 2.4 um on metal5, with 1.6 um drops, lift the side mirror devices'
    margin at 100 pC by 21 mV at tt (from 13.3 ohm to about 11.6 ohm in ``top_busy``'s path).
-   That change was drawn after the clean-clone run of a571b03, was taken back so that the
-   layout stays the one that run checked, and waits for the next run.
+   That change was drawn after the clean-clone run of a571b03 and taken back, so that the
+   layout stayed the one that run checked. It is drawn again now. With the buffer bench at tt
+   and the buffer's wire resistance, the side mirror devices' margin rose from -211 mV to
+   -188 mV and the busy output's from -253 mV to -189 mV, while the sense output's fell from
+   -103 mV to -120 mV, since its cascode's drain now sits higher with less drop in its path.
+   The cell grew to 109280 um2.
