@@ -703,6 +703,17 @@ CI time of the repaired buffer
    * The buffer's static points stand in a bench of their own, so the planted fault on the
      mirror error reruns 52 s of operating points at tt in place of the 220 s pulse bench.
    * The model's buffer run steps at 0.1 ns (charge gains within 0.02%).
+   * The ``inl`` bench steps at 0.8 ns (see the bench for how far its figures moved).
+
+Two resistance extractions of one layout
+   The core's extraction with wire resistance in the clean-clone run of 2879715 and a
+   ``signoff sim`` of the same layout here gave 30991 and 30961 resistors from GDS files
+   whose shapes agree on every layer (a KLayout XOR). Only ``top_diode`` (541 and 504
+   resistors) and ``top_busy`` (87 and 94) differ. With them the sense cascode's saturation
+   margin at 100 pC at tt read -100 mV and -120 mV, while the other margins at tt agreed
+   within 0.2 mV and the charge-gain figures within 0.002 percentage points. A figure of the
+   core's configuration that sits within about 20 mV of its limit can therefore change from
+   one run to the next.
 
 Layout failures of the side-output redraw
    Each was met while the buffer was redrawn, and each is fixed in the script. Halves written
