@@ -101,7 +101,7 @@ range, and every figure given "of full scale" divides by the full scale that the
 at that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
-sign-off run of commit a571b03, with the core extracted for capacitance only.
+sign-off run of commit c37957e, with the core extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +113,14 @@ sign-off run of commit a571b03, with the core extracted for capacitance only.
    * - High-range full scale (V)
      - 0.416
      - 0.367
-     - 0.442
+     - 0.443
    * - Low-range full scale (V)
-     - 0.418
+     - 0.417
      - 0.372
      - 0.432
    * - Peak at ``pre`` at 100 pC (V)
-     - 0.745
-     - 0.753
+     - 0.746
+     - 0.755
      - 0.709
    * - High-range baseline (V)
      - 0.419
@@ -133,7 +133,7 @@ sign-off run of commit a571b03, with the core extracted for capacitance only.
    * - Switch point (pC)
      - 9.90
      - 8.87
-     - 11.66
+     - 11.68
 
 Figures
 -------
@@ -217,7 +217,7 @@ from a pin to the devices on its 10 mA nets.
    * - Cell
      - Area (um2)
    * - fusra_cgbuf
-     - 108820
+     - 109280
    * - fusra_disc
      - 11653
 
@@ -249,27 +249,27 @@ in ``signoff/pending``.
      - met
    * - High-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.132
-     - 0.0601
-     - 0.0949
+     - 0.0847
+     - 0.0660
+     - 0.138
      - met
    * - Low-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.174
-     - 0.680
-     - 0.414
+     - 0.157
+     - 0.661
+     - 0.394
      - met
    * - Pulse-peak ratio, 5 pC high against 50 pC low
      - 9.7 to 10.3
-     - 9.942
+     - 9.949
      - 9.746
-     - 10.156
+     - 10.146
      - met
    * - Charge gain spread at pre, 1 pC to 100 pC (%)
      - at most 1
-     - 1.65
-     - 0.660
-     - 1.54
+     - 1.67
+     - 0.691
+     - 1.55
      - missed
    * - Input impedance at rest (ohm)
      - 4 to 6
@@ -281,13 +281,13 @@ in ``signoff/pending``.
      - -1 to 1
      - 0.223
      - -0.233
-     - 0.614
+     - 0.613
      - met
    * - Charge gain at 1 pC against 10 pC (%)
      - -0.3 to 0.3
-     - -0.955
-     - -0.066
-     - -1.51
+     - -0.977
+     - -0.092
+     - -1.53
      - missed
    * - Share of the ``pre`` sink at 10 mA (%)
      - -0.3 to 0.3

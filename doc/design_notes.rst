@@ -686,7 +686,7 @@ CI time of the repaired buffer
    17 pC. The run of commit a571b03 took 30.3 minutes and 197.0 CPU-minutes, so 17
    CPU-minutes are still over the budget.
 
-   The same circuits took 236 CPU-minutes in a clean-clone run of d2ea123 here and 281 on
+   The same circuits took 236 CPU-minutes in a clean-clone run of d2ea123 here and 283 on
    the CI machine, where the whole channel's configuration failed for a cause that the
    printed part of the CI log does not show. The CPU time of one bench moved by up to 70%
    from one run to the next on this machine, so the budget needs a wide margin. The
@@ -704,6 +704,11 @@ CI time of the repaired buffer
      mirror error reruns 52 s of operating points at tt in place of the 220 s pulse bench.
    * The model's buffer run steps at 0.1 ns (charge gains within 0.02%).
    * The ``inl`` bench steps at 0.8 ns (see the bench for how far its figures moved).
+
+   The run of 2879715, with all but the last cut, took 29.3 minutes and 191.1 CPU-minutes,
+   and the run of c37957e, with all of them, 30.4 minutes and 186.4 CPU-minutes, so 6.4
+   CPU-minutes are still over the budget. The core's ``inl`` runs with the buffer's wire
+   resistance remain the largest part, about a sixth of the whole.
 
 Two resistance extractions of one layout
    The core's extraction with wire resistance in the clean-clone run of 2879715 and a

@@ -2,7 +2,7 @@ Fusra figures
 =============
 
 Written by scripts/datasheet.tcl from the sign-off run of signoff/fusra.toml on commit
-a571b03, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
+c37957e, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
 of their samples at tt. The logic and flow rows run at no process corner and give their one
 figure under tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn layout,
 with every other block from its schematic.
@@ -29,17 +29,17 @@ with every other block from its schematic.
    * - Integral nonlinearity, high range, of full scale
      - at most 2.0
      - %
-     - 0.09066
-     - 0.06714
-     - 0.1563
+     - 0.09635
+     - 0.07815
+     - 0.109
      - extracted core
      - met
    * - Integral nonlinearity, low range, of full scale
      - at most 2.0
      - %
-     - 0.1214
-     - 0.6707
-     - 0.3933
+     - 0.08849
+     - 0.5798
+     - 0.3817
      - extracted core
      - met
    * - -3 dB bandwidth, high range
@@ -47,13 +47,13 @@ with every other block from its schematic.
      - MHz
      - 20.71
      - 15.56
-     - 28.11
+     - 28.1
      - extracted core
      - met
    * - Range switch point under mismatch, mean +/- 3 sigma, typical corner
      - at least 8.0, at most 12.0
      - pC
-     - 8.783 to 10.89
+     - 8.69 to 11.03
      - 
      - 
      - schematic
@@ -63,15 +63,15 @@ with every other block from its schematic.
      - pC
      - 9.898
      - 8.867
-     - 11.66
+     - 11.68
      - schematic
      - met
    * - Wake-up from power-down release to baseline within 1% of full scale
      - at most 2.0
      - us
      - 0.5677
-     - 0.7469
-     - 0.2638
+     - 0.7467
+     - 0.2637
      - extracted core
      - met
    * - Quiescent supply current
@@ -87,31 +87,31 @@ with every other block from its schematic.
      - uA
      - 
      - 
-     - 4.843
+     - 4.827
      - extracted core
      - met
    * - Equivalent noise charge, high range, estimated from .noise on the schematic (stretch)
      - at most 15.0
      - fC
-     - 83.1
+     - 83.11
      - 76.04
-     - 98.13
+     - 98.14
      - extracted core
      - missed (stretch)
    * - Integral nonlinearity, high range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.09066
-     - 0.06714
-     - 0.1563
+     - 0.09635
+     - 0.07815
+     - 0.109
      - extracted core
      - not in the run
    * - Integral nonlinearity, low range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.1214
-     - 0.6707
-     - 0.3933
+     - 0.08849
+     - 0.5798
+     - 0.3817
      - extracted core
      - not in the run
    * - Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants
@@ -134,8 +134,8 @@ with every other block from its schematic.
      - at least 0.0
      - ns
      - 4.348
-     - 5.333
-     - 3.314
+     - 5.317
+     - 3.302
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 10
@@ -165,9 +165,9 @@ with every other block from its schematic.
    * - Phase margin, current buffer regulation loop with 100 pF detector
      - at least 45.0
      - deg
-     - 58.35
+     - 58.36
      - 62.92
-     - 63.13
+     - 63.14
      - extracted core
      - met
    * - Bias current after a supply ramp over its forced-start value
@@ -181,9 +181,9 @@ with every other block from its schematic.
    * - Behavioural model against transistors, output peak over 20 charges
      - at most 3.0
      - %
-     - 0.5003
-     - 1.659
-     - 1.308
+     - 0.4896
+     - 1.665
+     - 1.317
      - model and extracted core
      - met
    * - Self-checking bench around the behavioural model
@@ -253,7 +253,7 @@ with every other block from its schematic.
    * - DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5)
      - at least -15.0, at most 15.0
      - mV
-     - -16.38 to 25.45
+     - -19.32 to 26.52
      - 
      - 
      - extracted core
@@ -269,7 +269,7 @@ with every other block from its schematic.
    * - High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.1708 to 0.7025
+     - 0.1481 to 0.7064
      - 
      - 
      - extracted core
@@ -285,33 +285,33 @@ with every other block from its schematic.
    * - Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6)
      - at least 9.7, at most 10.3
      - 
-     - 9.954
-     - 9.736
-     - 10.14
+     - 9.939
+     - 9.746
+     - 10.13
      - extracted core
      - met
    * - High-range gain per charge at 10 pC against 1 pC (D-4)
      - at least -1.5, at most 1.5
      - %
-     - -0.1667
-     - -0.3616
-     - 0.375
+     - 0.006202
+     - -0.452
+     - 0.6351
      - extracted core
      - met
    * - Low-range gain per charge at 100 pC against 10 pC (D-4)
      - at least -1.5, at most 1.5
      - %
-     - -0.6336
-     - -2.856
-     - -1.627
+     - -0.7854
+     - -2.785
+     - -1.61
      - extracted core
      - missed
    * - Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7)
      - at least 0.62
      - ns
-     - 1.562
-     - 2.044
-     - 0.9662
+     - 1.406
+     - 2.555
+     - 0.9425
      - schematic
      - met
    * - Busy falls after a 0.3 pC and a 10 pC pulse (R2-2)
