@@ -710,15 +710,18 @@ CI time of the repaired buffer
    CPU-minutes are still over the budget. The core's ``inl`` runs with the buffer's wire
    resistance remain the largest part, about a sixth of the whole.
 
-Two resistance extractions of one layout
-   The core's extraction with wire resistance in the clean-clone run of 2879715 and a
-   ``signoff sim`` of the same layout here gave 30991 and 30961 resistors from GDS files
-   whose shapes agree on every layer (a KLayout XOR). Only ``top_diode`` (541 and 504
-   resistors) and ``top_busy`` (87 and 94) differ. With them the sense cascode's saturation
-   margin at 100 pC at tt read -100 mV and -120 mV, while the other margins at tt agreed
-   within 0.2 mV and the charge-gain figures within 0.002 percentage points. A figure of the
-   core's configuration that sits within about 20 mV of its limit can therefore change from
-   one run to the next.
+Three resistance extractions of one layout
+   The core's extraction with wire resistance in the clean-clone run of c37957e and two
+   ``signoff sim`` runs of the same layout here gave 30991, 30961 and 30953 resistors from GDS
+   files whose shapes agree on every layer (a KLayout XOR). Only ``top_diode`` (541, 504 and
+   496 resistors) and ``top_busy`` (87, 94 and 94) differ. At 100 pC at tt the sense cascode's
+   saturation margin read -100 mV, -120 mV and -102 mV, and the busy cascode's -189 mV,
+   -189 mV and -241 mV, while the delay output's margin agreed within 0.2 mV and the charge
+   gains within 0.002 percentage points. With wire resistance a bench probes whichever piece
+   of a net carries its name, so the point at which ``sense_load`` and ``busy_load`` are read
+   can move along the net from one extraction to the next. A margin of the side outputs is
+   therefore known to some tens of millivolts. A fourth extraction gave the clean-clone run's
+   static mirror error at ff_hot (0.6132%), which is read from the hold's current.
 
 Layout failures of the side-output redraw
    Each was met while the buffer was redrawn, and each is fixed in the script. Halves written
