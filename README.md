@@ -288,8 +288,8 @@ check that failed stands in `signoff/pending`.
 
 `.ci/run` installs what is missing and runs `make test` under `time`, so its log ends with the run's wall, user and system time.
 
-In a fresh clone of commit 47c2d98 with an empty HOME, `make` drew the core and printed the main
-bench's figures at tt (no errors, 4.39 ns of settling margin) in about 3 minutes.
+In a fresh clone of commit c1420fa with an empty HOME, `make` drew the core and printed the main
+bench's figures at tt (no errors, 4.35 ns of settling margin) in 8.1 minutes.
 
 ## Layout of the repository
 
