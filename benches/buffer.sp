@@ -1,22 +1,6 @@
 Fusra buffer pulse testbench
 
-.include $ROOT/cells/fusra_allpass.spice
-.include $ROOT/benches/sipm.spice
-
-* Solve with KLU
-* It runs these transients about a quarter faster with the same figures. Never in a .noise
-* deck, where it gives wrong results.
-.options klu
-
-* Supplies, the buffer apart from its bias
-Vdd vdd 0 {vdd}
-Vbuf vddbuf 0 {vdd}
-Vpd pd 0 0
-Xbias pd vbn vbp sleep awake vdd 0 fusra_bias
-
-* Reference stand-ins
-Vvbl vbl 0 0.2
-Vrest rest 0 1.1
+.include $ROOT/benches/buffer_harness.spice
 
 * Detector with pulses of 0.1, 0.3, 1, 10 and 100 pC, 80 ns apart from 40 ns
 * The static figures, the mirror error among them, stand in benches/buffer_static.sp.
@@ -24,23 +8,11 @@ Vrest rest 0 1.1
 * repeats the same analysis, and each pulse is read as the difference of the two runs, which
 * cancels the solver's own wander of a few hundred microvolts at a 0.2 V node.
 .param scale=1
-Xsipm pad det 0 sipm
 Isig det 0 dc 0 pwl(0 0 40n 0 41n {10u*scale} 50n {10u*scale} 51n 0
 + 120n 0 121n {30u*scale} 130n {30u*scale} 131n 0
 + 200n 0 201n {100u*scale} 210n {100u*scale} 211n 0
 + 280n 0 281n {1m*scale} 290n {1m*scale} 291n 0
 + 360n 0 361n {10m*scale} 370n {10m*scale} 371n 0)
-Vprobe pad in 0
-Xdut in in pre sense sense_busy vbl rest vbp sleep awake vddbuf 0 fusra_cgbuf
-
-* Load of pre: the first all-pass section and the channel's wire
-Xdelay1 pre delay1 vbn vbp sleep awake vdd 0 fusra_allpass
-Cdelay1 delay1 0 20f
-Cpre pre 0 30f
-
-* Comparator input loads
-Csense sense 0 80f
-Cbusy sense_busy 0 80f
 
 * Threshold reference for the saturation margins
 * A unit of the mirror's device type at the diode's density, with no body bias. Its threshold
@@ -51,9 +23,8 @@ Ireplica replica 0 15u
 
 .control
 set num_threads=1
-save v(in) v(pre) v(vbl) v(delay1) v(xdut.mirror) v(xdut.gate) v(xdut.busy_load) v(xdut.sense_load)
+save v(in) v(pre) v(xdut.mirror) v(xdut.gate) v(xdut.busy_load) v(xdut.sense_load)
 + v(xdut.top_delay) v(xdut.top_sense) v(xdut.top_busy) v(xdut.delay_cascode) v(xdut.side_cascode)
-+ i(Vvbl) i(Vprobe) i(Vbuf)
 
 * Threshold of the replica at rest
 echo "buffer: operating point"
