@@ -108,9 +108,9 @@ table gives every row of the channel at each corner.
 The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
 with the passives at the other extreme) are run outside CI by `make crossings`, and
 `doc/crossings.rst` records that run, misses included. It was run on commit ba691a8, the
-repaired buffer, and misses busy on a 0.3 pC pulse and the mirror error at 10 mA (-1.14%) at
-ss_cold with the passives low, both listed in `signoff/pending`, besides the buffer's rows that
-miss at the sign-off corners too.
+repaired buffer. At ss_cold with the passives low it misses busy on a 0.3 pC pulse, the mirror
+error at 10 mA (-1.14%) and the switch point (14.66 pC against 6.5 pC to 13.5 pC), all three
+listed in `signoff/pending`, besides the buffer's rows that miss at the sign-off corners too.
 
 The run took 186.4 CPU-minutes against 180. The core's buffer is drawn large (about 31000
 extracted resistors), so its `inl` and `switch` runs with their wire resistance take most of
