@@ -73,6 +73,7 @@ check-measure:
 	tclsh tests/pulse_test.tcl
 	tclsh tests/plots_test.tcl
 	tclsh tests/agreement_test.tcl
+	tclsh tests/rating_test.tcl
 
 # Run the logic bench outside signoff
 check-logic: netlist

@@ -12,7 +12,7 @@ cd $root
 set configs {buffer scripts/crossings_core.toml buffer_static scripts/crossings_core.toml}
 set channel_config scripts/crossings.toml
 set corners {ss_cold_high_supply ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high}
-set benches {bias startup buffer_static buffer disc hit opamp allpass gain stab ac}
+set benches {bias startup buffer_static buffer disc hit rating opamp allpass gain stab ac}
 set parallel 3
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
@@ -26,6 +26,7 @@ set shown {
         busy_excursion_0p3pc_mv}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
     hit {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
+    rating {disc_device_max_v disc_device_end_v}
     opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
     allpass {dc_error_mv delay_ns preshoot_pct peak_linearity_pct}
     gain {gain_step_db bw_high_mhz peak_ratio baseline_high_v}
