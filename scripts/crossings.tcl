@@ -26,7 +26,7 @@ set shown {
         busy_excursion_0p3pc_mv}
     disc {offset_mv hysteresis_mv delay_ns area_mvns}
     hit {switch_pc trip_ns window_ns hit_accepted_width_min_ns busy_released}
-    rating {disc_device_max_v disc_device_end_v}
+    rating {disc_device_held_v disc_device_peak_v disc_device_end_v}
     opamp {dc_gain_min_db gbw_mhz pm_deg offset_mv}
     allpass {dc_error_mv delay_ns preshoot_pct peak_linearity_pct}
     gain {gain_step_db bw_high_mhz peak_ratio baseline_high_v}
