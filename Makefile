@@ -74,6 +74,7 @@ check-measure:
 	tclsh tests/plots_test.tcl
 	tclsh tests/agreement_test.tcl
 	tclsh tests/rating_test.tcl
+	tclsh tests/loop_gain_test.tcl
 
 # Run the logic bench outside signoff
 check-logic: netlist

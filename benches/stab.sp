@@ -3,92 +3,135 @@
 .include $ROOT/cells/fusra_gain.spice
 .include $ROOT/benches/sipm.spice
 
-* Supply and bias
+* Solve with KLU
+* The two copies of every loop double the circuit, and KLU takes 30% off the analysis with the
+* same figures. Never in a .noise deck, where it gives wrong results.
+.options klu
+
+* Supply and fixed levels
 Vdd vdd 0 {vdd}
-Vpd pd 0 0
-xbias pd vbn vbp sleep awake vdd 0 fusra_bias
 Vvbl vbl 0 0.2
 Vdly dly 0 0.2
-
-* Open each loop at its op-amp's inverting input
-* A 1 GH choke closes the loop at DC and a 1 F capacitor injects the test signal, so the
-* operating point is the closed-loop one. Each loop uses the cell's own network subcircuit.
-Vtest test 0 0 ac 1
-
-* Open the gain stage at ratio 10
-* The op-amp's sizes are those of fusra_gain.
-xhigh_network dly vbl 0 hout hplus hreturn vbn vbp sleep awake vdd 0 fusra_gain_network
-xhigh_amp hplus hminus hout vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
-LH hreturn hminus 1g
-CH test hminus 1
-CHload hout 0 2p
-
-* Open the gain stage at ratio 1
-xlow_network dly vbl vdd lout lplus lreturn vbn vbp sleep awake vdd 0 fusra_gain_network
-xlow_amp lplus lminus lout vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
-LL lreturn lminus 1g
-CL test lminus 1
-CLload lout 0 2p
-
-* Open an all-pass section that drives the next one
-xsection_network dly aout aplus areturn 0 fusra_allpass_network
-xsection_amp aplus aminus aout vbn vbp sleep awake vdd 0 fusra_opamp
-LA areturn aminus 1g
-CA test aminus 1
-xnext aout anext vbn vbp sleep awake vdd 0 fusra_allpass
-CNEXT anext 0 0.5p
-
-* Open the input buffer's regulation loop at its Kelvin input, with the 100 pF detector
 Vrest rest 0 1.1
-xsipm in idet 0 sipm
-xbuffer in kelvin bpre bsense bbusy vbl rest vbp sleep awake vdd 0 fusra_cgbuf
-LB in kelvin 1g
-CB test kelvin 1
-Cbsense bsense 0 80f
-Cbbusy bbusy 0 80f
+
+* Break each loop by double injection
+* Each loop is built twice from the cells' own parts and broken at its amplifier's input by a
+* 0 V source, + terminal on the amplifier's side, so the operating point is the closed loop's
+* and both sides of the break keep their loads: the network's source impedance still meets the
+* input pair's gate capacitance. The voltage copy carries 1 V of AC in the source, the current
+* copy 1 A of AC into the amplifier's side, and benches/loop_gain.control combines the two.
+* Every copy has its own bias cell, so no injection reaches another copy through vbn or vbp.
+
+* Gain stage with its own bias
+* The op-amp's sizes and the wire loads are those of fusra_gain, and 2 pF is the ADC.
+.subckt stab_gain amp network range dly vbl vdd
+xbias 0 vbn vbp sleep awake vdd 0 fusra_bias
+xnetwork dly vbl range out plus network vbn vbp sleep awake vdd 0 fusra_gain_network
+xamp plus amp out vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
+Cminus amp 0 10f
+Cplus plus 0 10f
+Cout out 0 20f
+Cadc out 0 2p
+.ends stab_gain
+
+* All-pass section that drives the next one, with its own bias
+* The wire load on out is that of fusra_allpass.
+.subckt stab_allpass amp network dly vdd
+xbias 0 vbn vbp sleep awake vdd 0 fusra_bias
+xnetwork dly out plus network 0 fusra_allpass_network
+xamp plus amp out vbn vbp sleep awake vdd 0 fusra_opamp
+Cout out 0 20f
+xnext out next vbn vbp sleep awake vdd 0 fusra_allpass
+Cnext next 0 0.5p
+.ends stab_allpass
+
+* Input buffer with the 100 pF detector and its own bias
+* Its regulation loop breaks at the Kelvin input, the only wire into the amplifier's gate.
+.subckt stab_buffer amp network vbl rest vdd
+xbias 0 vbn vbp sleep awake vdd 0 fusra_bias
+xsipm network detector 0 sipm
+xbuffer network amp pre sense busy vbl rest vbp sleep awake vdd 0 fusra_cgbuf
+Csense sense 0 80f
+Cbusy busy 0 80f
+.ends stab_buffer
+
+* Break the gain stage at ratio 10
+xhigh_voltage high_voltage_amp high_voltage_network 0 dly vbl vdd stab_gain
+Vhigh_voltage high_voltage_amp high_voltage_network dc 0 ac 1
+xhigh_current high_current_amp high_current_network 0 dly vbl vdd stab_gain
+Vhigh_current high_current_amp high_current_network dc 0 ac 0
+Ihigh_current 0 high_current_amp dc 0 ac 1
+
+* Break the gain stage at ratio 1
+xlow_voltage low_voltage_amp low_voltage_network vdd dly vbl vdd stab_gain
+Vlow_voltage low_voltage_amp low_voltage_network dc 0 ac 1
+xlow_current low_current_amp low_current_network vdd dly vbl vdd stab_gain
+Vlow_current low_current_amp low_current_network dc 0 ac 0
+Ilow_current 0 low_current_amp dc 0 ac 1
+
+* Break an all-pass section
+xsection_voltage section_voltage_amp section_voltage_network dly vdd stab_allpass
+Vsection_voltage section_voltage_amp section_voltage_network dc 0 ac 1
+xsection_current section_current_amp section_current_network dly vdd stab_allpass
+Vsection_current section_current_amp section_current_network dc 0 ac 0
+Isection_current 0 section_current_amp dc 0 ac 1
+
+* Break the input buffer's regulation loop
+xbuffer_voltage buffer_voltage_amp buffer_voltage_network vbl rest vdd stab_buffer
+Vbuffer_voltage buffer_voltage_amp buffer_voltage_network dc 0 ac 1
+xbuffer_current buffer_current_amp buffer_current_network vbl rest vdd stab_buffer
+Vbuffer_current buffer_current_amp buffer_current_network dc 0 ac 0
+Ibuffer_current 0 buffer_current_amp dc 0 ac 1
 
 .control
 set num_threads=1
-save v(hreturn) v(hminus) v(lreturn) v(lminus) v(areturn) v(aminus) v(in) v(kelvin)
+save v(high_voltage_amp) v(high_current_amp) vhigh_voltage#branch vhigh_current#branch
+save v(low_voltage_amp) v(low_current_amp) vlow_voltage#branch vlow_current#branch
+save v(section_voltage_amp) v(section_current_amp) vsection_voltage#branch vsection_current#branch
+save v(buffer_voltage_amp) v(buffer_current_amp) vbuffer_voltage#branch vbuffer_current#branch
 
-* Run the three loops
-echo "stab: loop gains of both gain-stage ratios, one all-pass section and the input buffer"
+* Run the four loops
+echo "stab: loop gains of both gain-stage ratios, one all-pass section and the input buffer, by double injection"
 ac dec 40 1 10g
-let high = -v(hreturn)/v(hminus)
-let low = -v(lreturn)/v(lminus)
-let section = -v(areturn)/v(aminus)
-let high_db = db(high)
-let high_phase = 180/pi*cph(high)
-let low_db = db(low)
-let low_phase = 180/pi*cph(low)
-let section_db = db(section)
-let section_phase = 180/pi*cph(section)
 
-* Read the margins
-meas ac high_unity when high_db=0
-meas ac high_cross find high_phase when high_db=0
-meas ac low_unity when low_db=0
-meas ac low_cross find low_phase when low_db=0
-meas ac section_unity when section_db=0
-meas ac section_cross find section_phase when section_db=0
+* Combine each loop's two copies
+set loop = high
+let loop_v1 = v(high_voltage_amp)
+let loop_i1 = vhigh_voltage#branch
+let loop_v2 = v(high_current_amp)
+let loop_i2 = vhigh_current#branch
+.include $ROOT/benches/loop_gain.control
+set loop = low
+let loop_v1 = v(low_voltage_amp)
+let loop_i1 = vlow_voltage#branch
+let loop_v2 = v(low_current_amp)
+let loop_i2 = vlow_current#branch
+.include $ROOT/benches/loop_gain.control
+set loop = section
+let loop_v1 = v(section_voltage_amp)
+let loop_i1 = vsection_voltage#branch
+let loop_v2 = v(section_current_amp)
+let loop_i2 = vsection_current#branch
+.include $ROOT/benches/loop_gain.control
+set loop = buffer
+let loop_v1 = v(buffer_voltage_amp)
+let loop_i1 = vbuffer_voltage#branch
+let loop_v2 = v(buffer_current_amp)
+let loop_i2 = vbuffer_current#branch
+.include $ROOT/benches/loop_gain.control
+
+* Read the op-amp's DC gain in the ratio-1 loop
 meas ac dc_gain find low_db at=1
-let buffer = -v(in)/v(kelvin)
-let buffer_db = db(buffer)
-let buffer_phase = 180/pi*cph(buffer)
-meas ac buffer_unity when buffer_db=0 fall=1
-meas ac buffer_cross find buffer_phase when buffer_db=0 fall=1
-let pm_high = 180 + high_cross
-let pm_low = 180 + low_cross
-let pm_allpass = 180 + section_cross
-let pm_buffer = 180 + buffer_cross
+
+* Print the figures
 let buffer_unity_mhz = buffer_unity/1e6
 let gbw_mhz = low_unity/1e6
 let high_unity_mhz = high_unity/1e6
 let section_unity_mhz = section_unity/1e6
-echo "pm_high_deg = $&pm_high"
-echo "pm_low_deg = $&pm_low"
-echo "pm_allpass_deg = $&pm_allpass"
-echo "pm_buffer_deg = $&pm_buffer"
+echo "pm_high_deg = $&high_pm"
+echo "pm_low_deg = $&low_pm"
+echo "pm_allpass_deg = $&section_pm"
+echo "pm_buffer_deg = $&buffer_pm"
 echo "buffer_unity_mhz = $&buffer_unity_mhz"
 echo "gbw_mhz = $&gbw_mhz"
 echo "dc_gain_db = $&dc_gain"
