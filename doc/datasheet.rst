@@ -219,7 +219,7 @@ from a pin to the devices on its 10 mA nets.
    * - fusra_cgbuf
      - 109280
    * - fusra_disc
-     - 11653
+     - 12114
 
 .. image:: fusra_cgbuf_layout.png
 

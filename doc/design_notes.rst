@@ -743,3 +743,36 @@ Layout failures of the side-output redraw
    -188 mV and the busy output's from -253 mV to -189 mV, while the sense output's fell from
    -103 mV to -120 mV, since its cascode's drain now sits higher with less drop in its path.
    The cell grew to 109280 um2.
+
+Latch nodes held past the supply
+   The comparator's latch had two series nodes, ``keep`` in the hold branch and ``accept`` in
+   the set branch, with no DC path while both devices of their branch were off. That is the
+   rest state of the busy comparator and of the range comparator after each pulse. The rise of
+   ``latch_bar`` (and of ``hold_bar``) lifted ``keep`` past ``vdd`` through the gate overlaps,
+   and nothing drained it, so XML8 held 2.05 V at tt, 2.14 V at ff_hot and 2.19 V at ss,
+   -20 C, 1.9 V from ``keep`` to ``latch`` for the whole idle time, against the 1.95 V rating
+   of the 1.8 V devices (``rating`` bench, the level held for 1 ns). A first mend tied ``keep``
+   and ``accept`` to ``latch`` through small n devices switched by ``latch_bar`` and
+   ``decision_bar``. It ended the standing stress, but ``latch_bar`` still kicked ``keep`` to
+   2.01 V at tt before the tie turned on, the tie on ``accept`` held 2.17 V across its drain
+   junction at ff_hot while ``latch`` was high, and the pull-down's ``sink`` held 0.18 V below
+   ``vss`` for 2 ns after a set. In the cell as it stands each pull-up stack has its two
+   devices exchanged, so ``keep`` and ``accept`` follow ``latch`` down before ``latch_bar``
+   rises, and small p ties (XML11, XML12) join them to ``latch`` whenever the device on the
+   rail side is off. An n tie (XML13) joins ``sink`` to ``latch`` while ``hold`` is high. At
+   the minimum length it fought the range comparator's set and slowed the trip by 0.1 ns at
+   tt on the schematic, so it is 1 um long. With the core extracted, the held level reads
+   1.82 V at tt, 1.73 V at ss_cold, 1.92 V at ff_hot and 1.93 V at ss, -20 C, 1.9 V, where
+   ``accept`` stays 27 mV above ``vdd`` for 1 ns after a decision ends. The ``hit`` bench at tt
+   gives a switch point of 9.92 pC (9.90 pC before), a trip 0.13 ns earlier and a narrowest
+   accepted hit of 1.63 ns (1.41 ns before), and at ff_hot 11.68 pC (unchanged), a trip
+   0.14 ns later and 0.98 ns (0.94 ns before). The cell grew to 12114 um2.
+
+   Edge kicks remain. As ``decision_bar`` rises while the latch holds, ``latch`` reads up to
+   2.01 V and ``accept`` 2.08 V at ff_hot, through the gate overlaps of XML1 and XML5, and
+   ``accept`` is back under 1.95 V within 0.6 ns, as the devices that hold those nodes pull
+   them back. The ``rating`` bench prints
+   that instantaneous peak as ``disc_device_peak_v`` beside the held level that its row
+   judges. It integrates with Gear's method, because the trapezoidal rule rang on ``busy``'s
+   falling edge at ff_hot, 0.1 V each side of the rail and one sign a step, and read 2.06 V
+   across the busy comparator's output inverter.

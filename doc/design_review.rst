@@ -11,7 +11,7 @@ B-7. A review of the second build, from one whole clean-clone run and runs of th
 extracted with its wire resistance, added C-1 to C-9, and a review of the plan's changes after
 it added P-1 to P-5. A review of the third build, from one whole clean-clone run and the
 drawn buffer's operating points, added D-1 to D-5, and a review of the plan's changes after
-it added Q-1 to Q-5.
+it added Q-1 to Q-5. Later findings on the built channel added E-1 and E-2.
 
 The bench or run column names what covers the finding. A bench that exists prints the figure
 named there at every corner of the sign-off run, and a row named there is one of the project's
@@ -406,3 +406,10 @@ part is not built yet and stands in ``signoff/pending``.
      - major
      - Each pulse is read against a run without pulses, and a 0.1 pC pulse is printed.
      - ``buffer`` prints ``gain_0p1pc`` and ``gain_1pc_from_10pc_pct``.
+   * - E-1
+     - The latch node ``keep`` had no DC path with ``latch`` and ``hold`` low, so a kick held
+       XML8 at 2.19 V (ss, -20 C, 1.9 V) against the 1.95 V rating.
+     - minor
+     - Stacks reordered, small ties join each series node to ``latch`` while its rail-side
+       device is off.
+     - ``rating`` (row ``disc_device_rating``).

@@ -251,7 +251,7 @@ rows. The design notes give each heavy net's resistance and its drop at 10 mA.
 | Cell | Area (um2) | Picture |
 |---|---|---|
 | fusra_cgbuf | 109280 | `doc/fusra_cgbuf_layout.png` |
-| fusra_disc | 11653 | `doc/fusra_disc_layout.png` |
+| fusra_disc | 12114 | `doc/fusra_disc_layout.png` |
 
 ## Documents
 
