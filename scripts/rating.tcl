@@ -215,56 +215,66 @@ proc rating::largest {waves cell instance ports window} {
     set times [pulse::column $waves time]
     set count [llength $times]
     set spans [rating::spans $times $window]
+    if {[llength $spans] == 0 || [lindex [rating::held [lrepeat $count 0.0] $spans] 0] < 0} {
+        error "the run is shorter than the window of $window s"
+    }
     set pairs {{0 2 drain-source} {1 2 gate-source} {1 0 gate-drain} {3 2 body-source}
         {3 0 body-drain} {1 3 gate-body}}
     set peak [list -1 "" "" ""]
-    set held [list -1 "" "" ""]
     set end -1
+
+    # Measure each pair of nodes once, naming it after its first device
     set known [dict create]
     foreach device [dict get $cell devices] {
         foreach pair $pairs {
             lassign $pair first second terminals
             set one [dict get $names [lindex $device [expr {$first + 1}]]]
             set other [dict get $names [lindex $device [expr {$second + 1}]]]
-
-            # Measure each pair of nodes once
             set key [lsort [list $one $other]]
-            if {![dict exists $known $key]} {
-                set across {}
-                set columns {}
-                foreach node [list $one $other] {
-                    if {$node eq "0"} {
-                        lappend columns [lrepeat $count 0.0]
-                    } else {
-                        lappend columns [pulse::column $waves $node]
-                    }
-                }
-                lassign $columns a b
-                set largest -1
-                set at ""
-                foreach t $times x $a y $b {
-                    set value [expr {abs($x - $y)}]
-                    lappend across $value
-                    if {$value > $largest} {
-                        set largest $value
-                        set at $t
-                    }
-                }
-                dict set known $key [list $largest $at {*}[rating::held $across $spans] \
-                    [lindex $across end]]
+            if {[dict exists $known $key]} {
+                continue
             }
-            lassign [dict get $known $key] largest at level start last
-            if {$level < 0} {
-                error "the run is shorter than the window of $window s"
+            set columns {}
+            foreach node [list $one $other] {
+                if {$node eq "0"} {
+                    lappend columns [lrepeat $count 0.0]
+                } else {
+                    lappend columns [pulse::column $waves $node]
+                }
             }
-            set name [lindex $device 0]
+            lassign $columns a b
+            set across {}
+            set largest -1
+            set at ""
+            foreach t $times x $a y $b {
+                set value [expr {abs($x - $y)}]
+                lappend across $value
+                if {$value > $largest} {
+                    set largest $value
+                    set at $t
+                }
+            }
+            dict set known $key [list $largest [lindex $device 0] $terminals $across]
             if {$largest > [lindex $peak 0]} {
-                set peak [list $largest $name $terminals $at]
+                set peak [list $largest [lindex $device 0] $terminals $at]
             }
-            if {$level > [lindex $held 0]} {
-                set held [list $level $name $terminals $start]
-            }
-            set end [expr {max($end, $last)}]
+            set end [expr {max($end, [lindex $across end])}]
+        }
+    }
+
+    # Find the held level, largest peaks first
+    # No level held for a window exceeds the pair's peak, so the search stops at the first pair
+    # whose peak lies under the best level found.
+    set held [list -1 "" "" ""]
+    set order [lsort -real -decreasing -stride 2 -index {1 0} [dict get $known]]
+    foreach {key entry} $order {
+        lassign $entry largest name terminals across
+        if {$largest <= [lindex $held 0]} {
+            break
+        }
+        lassign [rating::held $across $spans] level start
+        if {$level > [lindex $held 0]} {
+            set held [list $level $name $terminals $start]
         }
     }
     return [dict create peak $peak held $held end $end]
