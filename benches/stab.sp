@@ -4,8 +4,8 @@
 .include $ROOT/benches/sipm.spice
 
 * Solve with KLU
-* The two copies of every loop double the circuit, and KLU takes 30% off the analysis with the
-* same figures. Never in a .noise deck, where it gives wrong results.
+* It takes 30% off the analysis with the same figures. Never in a .noise deck, where it gives
+* wrong results.
 .options klu
 
 * Supply and fixed levels
@@ -15,12 +15,12 @@ Vdly dly 0 0.2
 Vrest rest 0 1.1
 
 * Break each loop by double injection
-* Each loop is built twice from the cells' own parts and broken at its amplifier's input by a
-* 0 V source, + terminal on the amplifier's side, so the operating point is the closed loop's
-* and both sides of the break keep their loads: the network's source impedance still meets the
-* input pair's gate capacitance. The voltage copy carries 1 V of AC in the source, the current
-* copy 1 A of AC into the amplifier's side, and benches/loop_gain.control combines the two.
-* Every copy has its own bias cell, so no injection reaches another copy through vbn or vbp.
+* Each loop is built from the cells' own parts and broken at its amplifier's input by a 0 V
+* source, + terminal on the amplifier's side, so the operating point is the closed loop's and
+* both sides of the break keep their loads: the network's source impedance still meets the
+* input pair's gate capacitance. A first AC run puts 1 V of AC in the source, a second 1 A of
+* AC into the amplifier's side, and benches/loop_gain.control combines the two. Every loop has
+* its own bias cell, so no injection reaches another loop through vbn or vbp.
 
 * Gain stage with its own bias
 * The op-amp's sizes and the wire loads are those of fusra_gain, and 2 pF is the ADC.
@@ -56,69 +56,50 @@ Cbusy busy 0 80f
 .ends stab_buffer
 
 * Break the gain stage at ratio 10
-xhigh_voltage high_voltage_amp high_voltage_network 0 dly vbl vdd stab_gain
-Vhigh_voltage high_voltage_amp high_voltage_network dc 0 ac 1
-xhigh_current high_current_amp high_current_network 0 dly vbl vdd stab_gain
-Vhigh_current high_current_amp high_current_network dc 0 ac 0
-Ihigh_current 0 high_current_amp dc 0 ac 1
+xhigh high_amp high_network 0 dly vbl vdd stab_gain
+Vhigh high_amp high_network dc 0 ac 1
+Ihigh 0 high_amp dc 0 ac 0
 
 * Break the gain stage at ratio 1
-xlow_voltage low_voltage_amp low_voltage_network vdd dly vbl vdd stab_gain
-Vlow_voltage low_voltage_amp low_voltage_network dc 0 ac 1
-xlow_current low_current_amp low_current_network vdd dly vbl vdd stab_gain
-Vlow_current low_current_amp low_current_network dc 0 ac 0
-Ilow_current 0 low_current_amp dc 0 ac 1
+xlow low_amp low_network vdd dly vbl vdd stab_gain
+Vlow low_amp low_network dc 0 ac 1
+Ilow 0 low_amp dc 0 ac 0
 
 * Break an all-pass section
-xsection_voltage section_voltage_amp section_voltage_network dly vdd stab_allpass
-Vsection_voltage section_voltage_amp section_voltage_network dc 0 ac 1
-xsection_current section_current_amp section_current_network dly vdd stab_allpass
-Vsection_current section_current_amp section_current_network dc 0 ac 0
-Isection_current 0 section_current_amp dc 0 ac 1
+xsection section_amp section_network dly vdd stab_allpass
+Vsection section_amp section_network dc 0 ac 1
+Isection 0 section_amp dc 0 ac 0
 
 * Break the input buffer's regulation loop
-xbuffer_voltage buffer_voltage_amp buffer_voltage_network vbl rest vdd stab_buffer
-Vbuffer_voltage buffer_voltage_amp buffer_voltage_network dc 0 ac 1
-xbuffer_current buffer_current_amp buffer_current_network vbl rest vdd stab_buffer
-Vbuffer_current buffer_current_amp buffer_current_network dc 0 ac 0
-Ibuffer_current 0 buffer_current_amp dc 0 ac 1
+xbuffer buffer_amp buffer_network vbl rest vdd stab_buffer
+Vbuffer buffer_amp buffer_network dc 0 ac 1
+Ibuffer 0 buffer_amp dc 0 ac 0
 
 .control
 set num_threads=1
-save v(high_voltage_amp) v(high_current_amp) vhigh_voltage#branch vhigh_current#branch
-save v(low_voltage_amp) v(low_current_amp) vlow_voltage#branch vlow_current#branch
-save v(section_voltage_amp) v(section_current_amp) vsection_voltage#branch vsection_current#branch
-save v(buffer_voltage_amp) v(buffer_current_amp) vbuffer_voltage#branch vbuffer_current#branch
+save v(high_amp) vhigh#branch v(low_amp) vlow#branch
+save v(section_amp) vsection#branch v(buffer_amp) vbuffer#branch
 
-* Run the four loops
+* Inject a voltage into each loop
 echo "stab: loop gains of both gain-stage ratios, one all-pass section and the input buffer, by double injection"
 ac dec 40 1 10g
+set voltage_run = $curplot
 
-* Combine each loop's two copies
-set loop = high
-let loop_v1 = v(high_voltage_amp)
-let loop_i1 = vhigh_voltage#branch
-let loop_v2 = v(high_current_amp)
-let loop_i2 = vhigh_current#branch
-.include $ROOT/benches/loop_gain.control
-set loop = low
-let loop_v1 = v(low_voltage_amp)
-let loop_i1 = vlow_voltage#branch
-let loop_v2 = v(low_current_amp)
-let loop_i2 = vlow_current#branch
-.include $ROOT/benches/loop_gain.control
-set loop = section
-let loop_v1 = v(section_voltage_amp)
-let loop_i1 = vsection_voltage#branch
-let loop_v2 = v(section_current_amp)
-let loop_i2 = vsection_current#branch
-.include $ROOT/benches/loop_gain.control
-set loop = buffer
-let loop_v1 = v(buffer_voltage_amp)
-let loop_i1 = vbuffer_voltage#branch
-let loop_v2 = v(buffer_current_amp)
-let loop_i2 = vbuffer_current#branch
-.include $ROOT/benches/loop_gain.control
+* Inject a current into each loop
+foreach loop high low section buffer
+  alter @v{$loop}[acmag] = 0
+  alter @i{$loop}[acmag] = 1
+end
+ac dec 40 1 10g
+
+* Combine each loop's two runs
+foreach loop high low section buffer
+  let loop_v1 = {$voltage_run}.v({$loop}_amp)
+  let loop_i1 = {$voltage_run}.v{$loop}#branch
+  let loop_v2 = v({$loop}_amp)
+  let loop_i2 = v{$loop}#branch
+  .include $ROOT/benches/loop_gain.control
+end
 
 * Read the op-amp's DC gain in the ratio-1 loop
 meas ac dc_gain find low_db at=1
