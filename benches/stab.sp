@@ -27,7 +27,7 @@ Vrest rest 0 1.1
 .subckt stab_gain amp network range dly vbl vdd
 xbias 0 vbn vbp sleep awake vdd 0 fusra_bias
 xnetwork dly vbl range out plus network vbn vbp sleep awake vdd 0 fusra_gain_network
-xamp plus amp out vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=25.7 zero_width=8.6
+xamp plus amp out vbn vbp sleep awake vdd 0 fusra_opamp size=2 comp_side=28 zero_width=8.6
 Cminus amp 0 10f
 Cplus plus 0 10f
 Cout out 0 20f

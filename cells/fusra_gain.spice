@@ -10,8 +10,9 @@ XNETWORK dly vbl range out plus minus vbn vbp sleep awake vdd vss fusra_gain_net
 * Amplify at twice the unit
 * The closed-loop pole sets most of the high range's bandwidth, so this op-amp is twice as wide
 * as the all-pass op-amps and draws twice their current at the same operating point. Its
-* compensation (1.4 pF, 0.27 kohm) keeps 59 deg or more at ratio 1 over the corners.
-XAMP plus minus out vbn vbp sleep awake vdd vss fusra_opamp size=2 comp_side=25.7 zero_width=8.6
+* compensation (1.6 pF, 0.27 kohm) keeps 63 deg or more at ratio 1 over the corners and 54 deg
+* at ss, -20 C, 1.7 V with the passives low, with the loop broken by double injection.
+XAMP plus minus out vbn vbp sleep awake vdd vss fusra_opamp size=2 comp_side=28 zero_width=8.6
 
 * Wire loads
 Cw1 minus vss 10f
@@ -39,6 +40,7 @@ XR7 d6 d7 vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 XR8 d7 d8 vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 XR9 d8 tap vss sky130_fd_pr__res_high_po w=1.41 l=3.6
 XR10 tap vbl vss sky130_fd_pr__res_high_po w=1.41 l=3.6
+XCT tap vss sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9 $ about 0.65 pF, gives back the high range's bandwidth and centres the peak ratio
 
 * Lift the high-range baseline
 * One bias unit drawn from the tap flows through the nine upper units and lifts the high-range
@@ -63,7 +65,7 @@ XGP2 matched select_bar plus vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1
 * Select the feedback
 XGN3 tap select_bar minus vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high range, wide to keep its pole out of the loop
 XGP3 tap select minus vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XGN4 out select minus vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low range, as XGN3
+XGN4 out select minus vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low range, three times XGN3, moves its pole with the input pair's gates past the ratio-1 crossing
 XGP4 out select_bar minus vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Wire loads
