@@ -199,12 +199,12 @@ Gain-stage op-amp at twice the unit
    fast corner, and its cascode bias legs, fed from the same line, put the cascodes 0.3 V too
    high. The DC gain in the unity loop fell to 36.9 dB at ff_hot (``stab`` bench), the 100 pC
    pulse in the low range lay 4.2% under its range's mean (``main`` bench), and the unity
-   loop's phase margin fell to 41.2 deg at ss, -20 C and 1.9 V (``doc/crossings.rst``). A
+   loop's phase margin fell to 41.2 deg at ss, -20 C and 1.9 V as the bench then read it,
+   with the loop opened on one side (see Stability loops opened on one side). A
    factor of 1.5 gave 15.1 MHz at ss_cold, too close to the limit. The op-amp now takes a
    ``size`` parameter, and the gain stage uses one twice as wide at the unit's density, from
-   the common ``vbp`` line, with 1.4 pF and 0.27 kohm of compensation for its load. With the
-   op-amp on its schematic the DC gain is 66.4 dB to 77.3 dB, the unity loop keeps 61.6 deg or more (62.0
-   deg at ss, -20 C and 1.9 V) and the high range reaches 16.3 MHz at ss_cold, with the core
+   the common ``vbp`` line, with 0.27 kohm of compensation and a capacitor sized for its
+   load. With the op-amp on its schematic the DC gain is 66.4 dB to 77.3 dB, with the core
    extracted. The matched pole of the low range was shortened to 1.7 kohm to keep the peak
    ratio near 10.
 
@@ -776,3 +776,29 @@ Latch nodes held past the supply
    judges. It integrates with Gear's method, because the trapezoidal rule rang on ``busy``'s
    falling edge at ff_hot, 0.1 V each side of the rail and one sign a step, and read 2.06 V
    across the busy comparator's output inverter.
+
+Stability loops opened on one side
+   The ``stab`` bench opened each op-amp loop at the inverting input with a 1 GH choke and a
+   1 F capacitor, so its source drove the op-amp's input while the network's side of the break
+   carried no op-amp input. The pole that the network's source impedance makes with the input
+   pair's gate capacitance was left out of every loop: the ratio-1 feedback gate, the divider
+   at ratio 10 and the all-pass section's 4 kohm inverting path. At each crossing the network's
+   side has 0.22 to 0.41 of the impedance of the op-amp's side, where a break on one side
+   needs a small fraction, and every margin read 10 deg to 25 deg high. Ratio 1 read 61.1 deg
+   at tt where it had 48.9 deg, and 52.0 deg at ss, -20 C, 1.7 V with the passives low where
+   it had 38.0 deg, against 45. The bench now breaks each loop with a 0 V source and injects a
+   voltage there in one run and a current in a second (Tian's method), which holds whatever
+   the impedances. ``tests/loop_gain_test.tcl`` checks that arithmetic on an ideal loop with
+   finite impedances on both sides to 0.1%. The buffer's break, on the Kelvin wire into its
+   amplifier's gate, was valid, and its margin moves by under 0.1 deg.
+
+   The ratio-1 feedback gate's resistance with the op-amp's input capacitance takes about
+   10 deg. Widening XGN4 alone levelled off at 46.6 deg at the crossing, and a larger
+   compensation capacitor alone (48.6 deg) or a smaller input pair (59.7 deg) each took the
+   high range under 15 MHz at ss_cold, since the input's pole at ratio 10 extends that
+   bandwidth. The gain stage now has XGN4 at 24 um, 1.6 pF of compensation (was 1.4 pF) and
+   0.65 pF from the divider's tap to ``vss``, which gives back the high range's bandwidth. A
+   tap capacitor of 0.7 pF put the peak ratio at 10.26 at ff_hot, against 10.3. On schematic
+   runs with the core extracted, ratio 1 reads 64.4, 66.7 and 63.8 deg at tt, ss_cold and
+   ff_hot and 54.8 deg at the crossing, the high range reaches 15.81 MHz at ss_cold, and the
+   low range's compression at ss_cold moves from -2.79% to -2.88%.
