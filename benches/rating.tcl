@@ -2,7 +2,7 @@
 #
 # Reads the waveforms of benches/rating.sp and prints, for any two terminals of any MOSFET of
 # either comparator, the largest voltage that they hold for 1 ns, the largest at any sample and
-# the largest at the end of the run. A kick at a switching edge decays within about 0.6 ns
+# the largest at the end of the run. A kick at a switching edge decays within about 0.5 ns
 # through the devices that drive the node, so the 1 ns level shows a node that nothing holds.
 
 source [file join [file dirname [info script]] .. scripts pulse.tcl]

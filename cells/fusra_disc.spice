@@ -68,19 +68,20 @@ XMW10 open_bar open vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 p
 * The loop regenerates a marginal decision to full swing and holds it until hold falls. It
 * takes decision_bar directly, so the path from decide to out passes four gates.
 * Each series node (accept, keep, sink) has a path to latch or a rail in every state, because a
-* node that nothing holds keeps a switching edge's kick past the rail. In each pull-up stack the
-* device switched by decision or by the latch's own level sits next to latch, so its node
-* follows latch down before latch_bar rises, and a tie joins the node to latch while the
-* rail-side device is off. The ties are the smallest devices, since each only drains a kick
-* and fights a set for one gate delay.
+* node that nothing holds keeps a switching edge's kick past the rail, and a tie joins it to
+* latch while its branch is off. In the hold stack the device that the latch's own level
+* switches sits next to latch, so keep follows latch down before latch_bar rises. The set
+* stack keeps open_bar next to latch, so the charge on accept cannot reach latch once the
+* window has closed. The ties are the smallest devices, since each only drains a kick and
+* fights a set for one gate delay.
 XML1 latch decision_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch wiring
 XML2 latch open_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML13 latch hold sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties sink to latch while hold is high, long to fight a set less
 XML3 sink latch_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML4 sink hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML6 accept open_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, two in series set the latch
-XML5 latch decision_bar accept vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML11 latch open accept vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties accept to latch while the window is closed
+XML5 accept decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, two in series set the latch
+XML6 latch open_bar accept vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML11 latch decision accept vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties accept to latch while decision is low
 XML8 keep hold_bar vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML7 latch latch_bar keep vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML12 latch hold keep vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties keep to latch while hold is low

@@ -756,24 +756,30 @@ Latch nodes held past the supply
    ``decision_bar``. It ended the standing stress, but ``latch_bar`` still kicked ``keep`` to
    2.01 V at tt before the tie turned on, the tie on ``accept`` held 2.17 V across its drain
    junction at ff_hot while ``latch`` was high, and the pull-down's ``sink`` held 0.18 V below
-   ``vss`` for 2 ns after a set. In the cell as it stands each pull-up stack has its two
-   devices exchanged, so ``keep`` and ``accept`` follow ``latch`` down before ``latch_bar``
-   rises, and small p ties (XML11, XML12) join them to ``latch`` whenever the device on the
-   rail side is off. An n tie (XML13) joins ``sink`` to ``latch`` while ``hold`` is high. At
+   ``vss`` for 2 ns after a set. A second mend exchanged the devices of both pull-up stacks,
+   with p ties that joined ``keep`` and ``accept`` to ``latch`` while the rail-side device was
+   off. It met the rating, but ``accept``, held at ``vdd`` while the window was open, then
+   shared its charge with ``latch`` through the tie as the window closed. At ff, 85 C and 1.7 V
+   a decision at that moment set the latch late, and the narrowest accepted hit fell from
+   0.89 ns to 0.18 ns (``hit`` bench, crossing corner). In the cell as it stands the hold stack
+   has its devices exchanged, so ``keep`` follows ``latch`` down before ``latch_bar`` rises, and
+   a p tie (XML12) joins ``keep`` to ``latch`` while ``hold`` is low. The set stack keeps
+   ``open_bar`` next to ``latch``, and a p tie (XML11) joins ``accept`` to ``latch`` while
+   ``decision`` is low. An n tie (XML13) joins ``sink`` to ``latch`` while ``hold`` is high. At
    the minimum length it fought the range comparator's set and slowed the trip by 0.1 ns at
    tt on the schematic, so it is 1 um long. With the core extracted, the held level reads
-   1.82 V at tt, 1.73 V at ss_cold, 1.92 V at ff_hot and 1.93 V at ss, -20 C, 1.9 V, where
-   ``accept`` stays 27 mV above ``vdd`` for 1 ns after a decision ends. The ``hit`` bench at tt
-   gives a switch point of 9.92 pC (9.90 pC before), a trip 0.13 ns earlier and a narrowest
-   accepted hit of 1.63 ns (1.41 ns before), and at ff_hot 11.68 pC (unchanged), a trip
-   0.14 ns later and 0.98 ns (0.94 ns before). The cell grew to 12114 um2.
+   1.80 V at tt, 1.72 V at ss_cold, 1.90 V at ff_hot and 1.91 V at ss, -20 C, 1.9 V. The
+   ``hit`` bench gives a switch point of 9.92 pC at tt, 8.89 pC at ss_cold and 11.68 pC at
+   ff_hot (9.90, 8.87 and 11.68 pC before), and a narrowest accepted hit of 1.55 ns, 2.54 ns
+   and 0.86 ns (1.41, 2.56 and 0.94 ns before), with 0.93 ns at ff, 85 C and 1.7 V (0.89 ns
+   before). The cell grew to 12114 um2.
 
-   Edge kicks remain. As ``decision_bar`` rises while the latch holds, ``latch`` reads up to
-   2.01 V and ``accept`` 2.08 V at ff_hot, through the gate overlaps of XML1 and XML5, and
-   ``accept`` is back under 1.95 V within 0.6 ns, as the devices that hold those nodes pull
-   them back. The ``rating`` bench prints
-   that instantaneous peak as ``disc_device_peak_v`` beside the held level that its row
-   judges. It integrates with Gear's method, because the trapezoidal rule rang on ``busy``'s
+   Edge kicks remain. At ff_hot the largest voltage at any instant is 2.07 V, across the
+   decision inverter's XMI4 at a decision's edge, and ``accept`` reaches 2.05 V through
+   XML5's gate overlap as ``decision_bar`` rises while the latch holds. Each is back under
+   1.95 V within 0.5 ns, as the devices that drive those nodes pull them back. The ``rating``
+   bench prints that instantaneous peak as ``disc_device_peak_v`` beside the held level that
+   its row judges. It integrates with Gear's method, because the trapezoidal rule rang on ``busy``'s
    falling edge at ff_hot, 0.1 V each side of the rail and one sign a step, and read 2.06 V
    across the busy comparator's output inverter.
 

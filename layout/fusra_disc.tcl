@@ -254,13 +254,13 @@ set x [mosfet md4 nfet_01v8 0.42 0.15 1 sleep vss decide vss $x]
 puts "fusra_disc: logic"
 set x [mosfet mi1 nfet_01v8 3 0.15 1 decide vss decision_bar vss $x]
 set x [mosfet mi2 pfet_01v8 6 0.18 1 decide vdd decision_bar vdd $x]
-foreach name {ml6a ml6b} {
-    set x [mosfet $name pfet_01v8 4 0.18 1 open_bar vdd accept vdd $x]
-}
 foreach name {ml5a ml5b} {
-    set x [mosfet $name pfet_01v8 4 0.18 1 decision_bar accept latch vdd $x]
+    set x [mosfet $name pfet_01v8 4 0.18 1 decision_bar vdd accept vdd $x]
 }
-set x [mosfet ml11 pfet_01v8 0.42 0.18 1 open accept latch vdd $x]
+foreach name {ml6a ml6b} {
+    set x [mosfet $name pfet_01v8 4 0.18 1 open_bar accept latch vdd $x]
+}
+set x [mosfet ml11 pfet_01v8 0.42 0.18 1 decision accept latch vdd $x]
 set x [mosfet ml1 nfet_01v8 2 0.15 1 decision_bar latch sink vss $x]
 set x [mosfet ml2 nfet_01v8 2 0.15 1 open_bar latch sink vss $x]
 set x [mosfet ml13 nfet_01v8 0.42 1 1 hold latch sink vss $x]

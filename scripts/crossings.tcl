@@ -48,11 +48,16 @@ proc start {bench} {
 }
 
 # Collect a bench's output until it ends
+# A bench's output is also kept in build/crossings/BENCH/output.txt.
 proc collect {bench channel} {
     global jobs running
     append jobs($bench) [read $channel]
     if {[eof $channel]} {
         catch {close $channel}
+        file mkdir build/crossings/$bench
+        set file [open build/crossings/$bench/output.txt w]
+        puts -nonewline $file $jobs($bench)
+        close $file
         incr running -1
         puts "crossings: $bench finished"
     }
@@ -70,16 +75,21 @@ while {[llength $queue] > 0 || $running > 0} {
     vwait running
 }
 
-# Read the figures of a run from its log
+# Read the figures of a run from its log and its measurement's log
 # The last value printed under a name counts, as in signoff.
 proc figures {bench corner} {
-    set log [file join build crossings $bench $corner spec $bench $corner run.log]
-    if {![file readable $log]} {
+    set folder [file join build crossings $bench $corner spec $bench $corner]
+    if {![file readable $folder/run.log]} {
         return {}
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text ""
+    foreach log {run.log post.log} {
+        if {[file readable $folder/$log]} {
+            set channel [open $folder/$log r]
+            append text [read $channel] "\n"
+            close $channel
+        }
+    }
     set values {}
     foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $text] {
         dict set values $name $value
