@@ -65,8 +65,11 @@ datasheet:
 	tclsh scripts/datasheet.tcl $(SPEC_DIR)
 
 # Run the block benches at the crossing corners, outside CI
+# BENCHES names a few of them to run again; the report takes the others from their last run.
+BENCHES :=
+
 crossings: cases logic layout
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(BENCHES)
 
 # Run the project's own tests
 check-measure:

@@ -67,18 +67,19 @@ XMW10 open_bar open vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 p
 * Latch, latch = (decision and open) or (latch and hold), as one OAI gate
 * The loop regenerates a marginal decision to full swing and holds it until hold falls. It
 * takes decision_bar directly, so the path from decide to out passes four gates.
-* Each series node (accept, keep, sink) has a path to latch or a rail in every state, because a
-* node that nothing holds keeps a switching edge's kick past the rail, and a tie joins it to
-* latch while its branch is off. In the hold stack the device that the latch's own level
-* switches sits next to latch, so keep follows latch down before latch_bar rises. The set
-* stack keeps open_bar next to latch, so the charge on accept cannot reach latch once the
-* window has closed. The ties are the smallest devices, since each only drains a kick and
-* fights a set for one gate delay.
-XML1 latch decision_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch wiring
-XML2 latch open_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML13 latch hold sink vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties sink to latch while hold is high, long to fight a set less
-XML3 sink latch_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML4 sink hold_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keep and accept have a path to latch or a rail in every state, because a node that nothing
+* holds keeps a switching edge's kick past the rail, and a tie joins each to latch while its
+* branch is off. In the hold stack the device that the latch's own level switches sits next to
+* latch, so keep follows latch down before latch_bar rises. The set stack keeps open_bar next
+* to latch, so the charge on accept cannot reach latch once the window has closed. In the
+* pull-down the devices of latch_bar and hold_bar sit next to latch, so sink follows latch up
+* in a set and stays between the rails until the decision ends or the window closes. sink has
+* no tie, since one would fight the latch's regeneration while hold is high. The ties
+* are the smallest devices, since each only drains a kick.
+XML3 latch latch_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch wiring
+XML4 latch hold_bar sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML1 sink decision_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 sink open_bar vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML5 accept decision_bar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, two in series set the latch
 XML6 latch open_bar accept vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XML11 latch decision accept vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ties accept to latch while decision is low

@@ -219,7 +219,7 @@ from a pin to the devices on its 10 mA nets.
    * - fusra_cgbuf
      - 109280
    * - fusra_disc
-     - 12114
+     - 11957
 
 .. image:: fusra_cgbuf_layout.png
 

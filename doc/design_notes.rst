@@ -759,20 +759,29 @@ Latch nodes held past the supply
    ``vss`` for 2 ns after a set. A second mend exchanged the devices of both pull-up stacks,
    with p ties that joined ``keep`` and ``accept`` to ``latch`` while the rail-side device was
    off. It met the rating, but ``accept``, held at ``vdd`` while the window was open, then
-   shared its charge with ``latch`` through the tie as the window closed. At ff, 85 C and 1.7 V
-   a decision at that moment set the latch late, and the narrowest accepted hit fell from
-   0.89 ns to 0.18 ns (``hit`` bench, crossing corner). In the cell as it stands the hold stack
-   has its devices exchanged, so ``keep`` follows ``latch`` down before ``latch_bar`` rises, and
-   a p tie (XML12) joins ``keep`` to ``latch`` while ``hold`` is low. The set stack keeps
-   ``open_bar`` next to ``latch``, and a p tie (XML11) joins ``accept`` to ``latch`` while
-   ``decision`` is low. An n tie (XML13) joins ``sink`` to ``latch`` while ``hold`` is high. At
-   the minimum length it fought the range comparator's set and slowed the trip by 0.1 ns at
-   tt on the schematic, so it is 1 um long. With the core extracted, the held level reads
-   1.80 V at tt, 1.72 V at ss_cold, 1.90 V at ff_hot and 1.91 V at ss, -20 C, 1.9 V. The
-   ``hit`` bench gives a switch point of 9.92 pC at tt, 8.89 pC at ss_cold and 11.68 pC at
-   ff_hot (9.90, 8.87 and 11.68 pC before), and a narrowest accepted hit of 1.55 ns, 2.54 ns
-   and 0.86 ns (1.41, 2.56 and 0.94 ns before), with 0.93 ns at ff, 85 C and 1.7 V (0.89 ns
-   before). The cell grew to 12114 um2.
+   shared its charge with ``latch`` through the tie as the window closed, so a decision at that
+   moment could set the latch late. At ff, 85 C and 1.7 V and the narrowest accepted hit fell from
+   0.89 ns to 0.18 ns (``hit`` bench, crossing corner). A third mend kept the set stack's order
+   with a tie on ``accept`` that ``decision`` switches, and added an n tie that joined
+   ``sink`` to ``latch`` while ``hold`` was high. That tie fought the latch's regeneration, so
+   at ss, -20 C, 1.7 V with the passives low a decision at the threshold resolved late and the
+   narrowest accepted hit fell to 0.18 ns (0.87 ns before); without it the same run gave
+   1.03 ns, but ``sink`` held 1.95 V under ``latch`` at ff_hot.
+
+   In the cell as it stands the hold stack has its devices exchanged, so ``keep`` follows
+   ``latch`` down before ``latch_bar`` rises, and a p tie (XML12) joins ``keep`` to ``latch``
+   while ``hold`` is low. The set stack keeps ``open_bar`` next to ``latch``, and a p tie
+   (XML11) joins ``accept`` to ``latch`` while ``decision`` is low. The pull-down has its
+   devices exchanged, so ``sink`` follows ``latch`` up in a set and stays between the rails,
+   with no tie. With the core extracted, the held level reads 1.80 V at tt, 1.72 V at
+   ss_cold, 1.90 V at ff_hot and 1.91 V at ss, -20 C, 1.9 V. The ``hit`` bench gives a switch
+   point of 9.92 pC at tt, 8.89 pC at ss_cold and 11.68 pC at ff_hot (9.90, 8.87 and 11.68 pC
+   before), and a narrowest accepted hit of 1.60 ns, 2.23 ns and 0.94 ns (1.41, 2.56 and
+   0.94 ns before). At the crossings it reads 0.74 ns at ff, 85 C, 1.7 V (0.89 ns before) and
+   0.71 ns at ss, -20 C, 1.7 V with the passives low (0.87 ns before). That row's figure
+   depends on how near the sweep's 5 fC steps fall to the threshold, where a decision
+   resolves slowly, so it moves by some tenths of a nanosecond between circuits that decide
+   alike. The cell grew to 11957 um2.
 
    Edge kicks remain. At ff_hot the largest voltage at any instant is 2.07 V, across the
    decision inverter's XMI4 at a decision's edge, and ``accept`` reaches 2.05 V through

@@ -410,8 +410,8 @@ part is not built yet and stands in ``signoff/pending``.
      - The latch node ``keep`` had no DC path with ``latch`` and ``hold`` low, so a kick held
        XML8 at 2.19 V (ss, -20 C, 1.9 V) against the 1.95 V rating.
      - minor
-     - Hold stack reordered, and small ties join each series node to ``latch`` while its
-       branch is off.
+     - Hold and pull-down stacks reordered, and small ties join ``keep`` and ``accept`` to
+       ``latch`` while their branch is off.
      - ``rating`` (row ``disc_device_rating``).
    * - E-2
      - The stability bench drove the op-amp's input alone, leaving out the network's pole with

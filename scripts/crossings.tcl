@@ -4,6 +4,8 @@
 # Runs each block's shortest bench once at every crossing corner of scripts/crossing_corners.toml
 # with `signoff sim`, and writes doc/crossings.rst from what the runs printed. A run that
 # ends in an error is recorded as such, and so is every row that signoff reports as missed.
+# Given bench names, it runs those alone and takes the others from their last run under
+# build/crossings, and the report names the commit of each bench's run.
 # The buffer's two benches run in the core's configuration, with the buffer's wire resistance,
 # and every other bench in the whole channel's.
 
@@ -16,6 +18,12 @@ set benches {bias startup buffer_static buffer disc hit rating opamp allpass gai
 set parallel 3
 set commit [exec git rev-parse --short HEAD]
 set changed [expr {[exec git status --porcelain --untracked-files=no] ne "" ? " with uncommitted changes" : ""}]
+foreach bench $argv {
+    if {[lsearch -exact $benches $bench] < 0} {
+        error "no crossing bench $bench (has $benches)"
+    }
+}
+set chosen [expr {[llength $argv] > 0 ? $argv : $benches}]
 
 # Name the figures each bench shows in the report
 set shown {
@@ -54,8 +62,10 @@ proc collect {bench channel} {
     append jobs($bench) [read $channel]
     if {[eof $channel]} {
         catch {close $channel}
+        global commit changed
         file mkdir build/crossings/$bench
         set file [open build/crossings/$bench/output.txt w]
+        puts $file "commit $commit$changed"
         puts -nonewline $file $jobs($bench)
         close $file
         incr running -1
@@ -64,7 +74,7 @@ proc collect {bench channel} {
 }
 
 # Run the benches, a few at a time
-set queue $benches
+set queue $chosen
 set running 0
 while {[llength $queue] > 0 || $running > 0} {
     while {$running < $parallel && [llength $queue] > 0} {
@@ -108,13 +118,27 @@ puts $out "from its extracted layout and the other blocks from their schematics.
 puts $out "run in the core's configuration (scripts/crossings_core.toml), where the buffer has its"
 puts $out "wire resistance, and the others with capacitance only (scripts/crossings.toml). Each"
 puts $out "section lists the figures that the bench printed and every row that signoff reported as"
-puts $out "missed. A run that stopped with an error says so. Run on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
-puts $out "at commit $commit$changed."
+puts $out "missed. A run that stopped with an error says so. Each section names the commit"
+puts $out "that its bench ran on. Written on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]."
 set misses 0
 foreach bench $benches {
     puts $out ""
     puts $out "$bench"
     puts $out [string repeat "-" [string length $bench]]
+    puts $out ""
+
+    # Read the bench's output from its last run
+    set text ""
+    set ran "No run on record."
+    set saved build/crossings/$bench/output.txt
+    if {[file readable $saved]} {
+        set file [open $saved r]
+        set text [read $file]
+        close $file
+        regexp {^commit ([^\n]*)} $text -> commit_run
+        set ran "Run at commit $commit_run."
+    }
+    puts $out $ran
     puts $out ""
     puts $out ".. list-table::"
     puts $out "   :header-rows: 1"
@@ -124,7 +148,6 @@ foreach bench $benches {
         puts $out "     - $name"
     }
     puts $out "     - Status"
-    set text $jobs($bench)
     foreach corner $corners {
         puts $out "   * - $corner"
         set values [figures $bench $corner]

@@ -251,7 +251,7 @@ rows. The design notes give each heavy net's resistance and its drop at 10 mA.
 | Cell | Area (um2) | Picture |
 |---|---|---|
 | fusra_cgbuf | 109280 | `doc/fusra_cgbuf_layout.png` |
-| fusra_disc | 12114 | `doc/fusra_disc_layout.png` |
+| fusra_disc | 11957 | `doc/fusra_disc_layout.png` |
 
 ## Documents
 
@@ -281,7 +281,7 @@ check that failed stands in `signoff/pending`.
 | `make pictures` | Draws the layout pictures in `doc/` with KLayout. |
 | `make plots` | Draws the datasheet plots `doc/plot_*.png` with gnuplot from the last sign-off run of `signoff/fusra.toml`, or from the run's spec folder given as `SPEC_DIR=...`. It needs gnuplot and runs no simulation. |
 | `make datasheet` | Writes `doc/figures.rst`, the datasheet's table of every row at each corner, from the same run as `make plots`. |
-| `make crossings` | Runs each block bench at the crossing corners, outside CI, with the buffer's two benches in the core's configuration and its wire resistance, and writes `doc/crossings.rst`. |
+| `make crossings` | Runs each block bench at the crossing corners, outside CI, with the buffer's two benches in the core's configuration and its wire resistance, and writes `doc/crossings.rst`. `BENCHES="hit rating"` runs the named benches again and takes the others from their last run. |
 | `make check-measure` | Tests the pulse measurements of the benches and the figures of the datasheet plots on inputs with known answers. |
 | `make check-logic` | Runs the logic bench outside signoff, the model's self-checking bench and the reset test on the RTL and on the synthesised netlist. `make test` leaves it out, since signoff runs the same bench. |
 | `make flow` | Places and routes the logic with the stock OpenROAD flow in `build/flow/` and prints its worst slack at the slow and fast Liberty corners and the router's violations. |
