@@ -135,8 +135,9 @@ foreach bench $benches {
         set file [open $saved r]
         set text [read $file]
         close $file
-        regexp {^commit ([^\n]*)} $text -> commit_run
-        set ran "Run at commit $commit_run."
+        if {[regexp {^commit ([^\n]*)} $text -> commit_run]} {
+            set ran "Run at commit $commit_run."
+        }
     }
     puts $out $ran
     puts $out ""
