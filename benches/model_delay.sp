@@ -8,6 +8,12 @@
 * The 0.1 pC pulse gives about 0.5 mV at each section.
 .options reltol=1e-5
 
+* Shunt every node by 1 Tohm
+* Without it the low-range run stopped at ff_hot on a singular matrix at a quiet instant, in
+* one process environment and not in another, with the same deck and pulses. Each node draws
+* under 2 pA.
+.options rshunt=1e12
+
 * Supply, bias and baseline
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
