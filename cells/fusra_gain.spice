@@ -10,8 +10,8 @@ XNETWORK dly vbl range out plus minus vbn vbp sleep awake vdd vss fusra_gain_net
 * Amplify at twice the unit
 * The closed-loop pole sets most of the high range's bandwidth, so this op-amp is twice as wide
 * as the all-pass op-amps and draws twice their current at the same operating point. Its
-* compensation (1.6 pF, 0.27 kohm) keeps 63 deg or more at ratio 1 over the corners and 54 deg
-* at ss, -20 C, 1.7 V with the passives low, with the loop broken by double injection.
+* compensation (1.6 pF, 0.27 kohm) keeps 63 deg or more at ratio 1 at tt, ss_cold and ff_hot
+* and 54 deg or more at the crossing corners, with the loop broken by double injection.
 XAMP plus minus out vbn vbp sleep awake vdd vss fusra_opamp size=2 comp_side=28 zero_width=8.6
 
 * Wire loads

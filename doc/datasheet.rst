@@ -101,7 +101,7 @@ range, and every figure given "of full scale" divides by the full scale that the
 at that corner.
 
 The figures below come from the ``inl``, ``main`` and ``switch`` benches of the clean-clone
-sign-off run of commit c37957e, with the core extracted for capacitance only.
+sign-off run of commit 8c42498, with the core extracted for capacitance only.
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +111,13 @@ sign-off run of commit c37957e, with the core extracted for capacitance only.
      - ss_cold
      - ff_hot
    * - High-range full scale (V)
-     - 0.416
-     - 0.367
-     - 0.443
+     - 0.419
+     - 0.369
+     - 0.445
    * - Low-range full scale (V)
      - 0.417
      - 0.372
-     - 0.432
+     - 0.431
    * - Peak at ``pre`` at 100 pC (V)
      - 0.746
      - 0.755
@@ -131,8 +131,8 @@ sign-off run of commit c37957e, with the core extracted for capacitance only.
      - 0.192
      - 0.214
    * - Switch point (pC)
-     - 9.90
-     - 8.87
+     - 9.92
+     - 8.89
      - 11.68
 
 Figures
@@ -244,31 +244,31 @@ in ``signoff/pending``.
    * - Range switch point (pC)
      - 6.5 to 13.5
      - 9.73
-     - 8.77
-     - 11.49
+     - 8.80
+     - 11.52
      - met
    * - High-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.0847
-     - 0.0660
-     - 0.138
+     - 0.111
+     - 0.0949
+     - 0.136
      - met
    * - Low-range nonlinearity, of full scale (%)
      - at most 2
-     - 0.157
-     - 0.661
-     - 0.394
+     - 0.132
+     - 0.631
+     - 0.423
      - met
    * - Pulse-peak ratio, 5 pC high against 50 pC low
      - 9.7 to 10.3
-     - 9.949
-     - 9.746
-     - 10.146
+     - 10.020
+     - 9.802
+     - 10.222
      - met
    * - Charge gain spread at pre, 1 pC to 100 pC (%)
      - at most 1
-     - 1.67
-     - 0.691
+     - 1.68
+     - 0.693
      - 1.55
      - missed
    * - Input impedance at rest (ohm)
@@ -286,7 +286,7 @@ in ``signoff/pending``.
    * - Charge gain at 1 pC against 10 pC (%)
      - -0.3 to 0.3
      - -0.977
-     - -0.092
+     - -0.093
      - -1.53
      - missed
    * - Share of the ``pre`` sink at 10 mA (%)

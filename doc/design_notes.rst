@@ -813,7 +813,24 @@ Stability loops opened on one side
    high range under 15 MHz at ss_cold, since the input's pole at ratio 10 extends that
    bandwidth. The gain stage now has XGN4 at 24 um, 1.6 pF of compensation (was 1.4 pF) and
    0.65 pF from the divider's tap to ``vss``, which gives back the high range's bandwidth. A
-   tap capacitor of 0.7 pF put the peak ratio at 10.26 at ff_hot, against 10.3. On schematic
-   runs with the core extracted, ratio 1 reads 64.4, 66.7 and 63.8 deg at tt, ss_cold and
-   ff_hot and 54.8 deg at the crossing, the high range reaches 15.81 MHz at ss_cold, and the
-   low range's compression at ss_cold moves from -2.79% to -2.88%.
+   tap capacitor of 0.7 pF put the peak ratio at 10.26 at ff_hot, against 10.3.
+
+   In the clean-clone run of 8c42498, with the core extracted for capacitance only, ratio 1
+   reads 64.4, 66.7 and 63.8 deg at tt, ss_cold and ff_hot, ratio 10 reads 70.2, 73.2 and
+   67.1 deg, and the worst all-pass section 74.4, 80.3 and 68.3 deg. The high range reaches
+   15.80 MHz at ss_cold, and the low range's compression at ss_cold is -2.88% (-2.79%
+   before). The crossing run of a6c409e gives 54.8 deg at ratio 1 at ss, -20 C, 1.7 V with the
+   passives low and 62.2 deg or more at the other crossings. There the op-amp's bandwidth into
+   the gain stage's load is 270 MHz at ff, 85 C, 1.9 V with the passives high (305 MHz
+   before), under the typical corner's bound of 300 MHz and over the 250 MHz of every corner.
+
+Model delay-line run stopped in a bare environment
+   The clean-clone run of a6c409e, whose CI shell starts from an empty environment, stopped
+   the ``model`` bench at ff_hot. The low-range run of ``model_delay.sp`` met a singular matrix
+   at 2.468 us, an instant with no pulse in the line, and ended on a timestep too small. The
+   same deck with the same pulses from the buffer's run ran through three times from a full
+   shell and failed three times out of three under ``env -i``, so the solve sat on an edge that
+   the process's layout in memory tips. With every node shunted by 1 Tohm (``rshunt``) it ran
+   through under ``env -i`` with the same number of time points as the good runs. Each node
+   draws under 2 pA through the shunt, where the smallest pulse drives about 0.1 uA through a
+   section's 4 kohm.

@@ -2,7 +2,7 @@ Fusra figures
 =============
 
 Written by scripts/datasheet.tcl from the sign-off run of signoff/fusra.toml on commit
-c37957e, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
+8c42498, so do not edit it by hand. Mismatch rows give mean - 3 sigma and mean + 3 sigma
 of their samples at tt. The logic and flow rows run at no process corner and give their one
 figure under tt. The extracted core is fusra_cgbuf and fusra_disc from their drawn layout,
 with every other block from its schematic.
@@ -29,31 +29,31 @@ with every other block from its schematic.
    * - Integral nonlinearity, high range, of full scale
      - at most 2.0
      - %
-     - 0.09635
-     - 0.07815
-     - 0.109
+     - 0.05077
+     - 0.07407
+     - 0.152
      - extracted core
      - met
    * - Integral nonlinearity, low range, of full scale
      - at most 2.0
      - %
-     - 0.08849
-     - 0.5798
-     - 0.3817
+     - 0.1531
+     - 0.638
+     - 0.3758
      - extracted core
      - met
    * - -3 dB bandwidth, high range
      - at least 15.0
      - MHz
-     - 20.71
-     - 15.56
-     - 28.1
+     - 21.21
+     - 15.8
+     - 29.07
      - extracted core
      - met
    * - Range switch point under mismatch, mean +/- 3 sigma, typical corner
      - at least 8.0, at most 12.0
      - pC
-     - 8.69 to 11.03
+     - 8.648 to 11.07
      - 
      - 
      - schematic
@@ -61,16 +61,16 @@ with every other block from its schematic.
    * - Range switch point at every corner
      - at least 6.5, at most 13.5
      - pC
-     - 9.898
-     - 8.867
+     - 9.922
+     - 8.891
      - 11.68
      - schematic
      - met
    * - Wake-up from power-down release to baseline within 1% of full scale
      - at most 2.0
      - us
-     - 0.5677
-     - 0.7467
+     - 0.5655
+     - 0.7447
      - 0.2637
      - extracted core
      - met
@@ -87,31 +87,31 @@ with every other block from its schematic.
      - uA
      - 
      - 
-     - 4.827
+     - 4.828
      - extracted core
      - met
    * - Equivalent noise charge, high range, estimated from .noise on the schematic (stretch)
      - at most 15.0
      - fC
-     - 83.11
-     - 76.04
-     - 98.14
+     - 81.64
+     - 74.92
+     - 95.85
      - extracted core
      - missed (stretch)
    * - Integral nonlinearity, high range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.09635
-     - 0.07815
-     - 0.109
+     - 0.05077
+     - 0.07407
+     - 0.152
      - extracted core
      - not in the run
    * - Integral nonlinearity, low range (stretch) (stretch)
      - at most 1.0
      - %
-     - 0.08849
-     - 0.5798
-     - 0.3817
+     - 0.1531
+     - 0.638
+     - 0.3758
      - extracted core
      - not in the run
    * - Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants
@@ -133,41 +133,41 @@ with every other block from its schematic.
    * - Range settled before the delayed pulse reaches the gain stage
      - at least 0.0
      - ns
-     - 4.348
-     - 5.317
-     - 3.302
+     - 4.346
+     - 5.189
+     - 3.387
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 10
      - at least 45.0
      - deg
-     - 86.2
-     - 87.4
-     - 84.66
+     - 70.22
+     - 73.25
+     - 67.11
      - extracted core
      - met
    * - Phase margin, gain stage at ratio 1
      - at least 45.0
      - deg
-     - 61.09
-     - 63.25
-     - 61.5
+     - 64.36
+     - 66.67
+     - 63.79
      - extracted core
      - met
    * - Phase margin, worst all-pass section
      - at least 45.0
      - deg
-     - 96.07
-     - 100.3
-     - 90.54
+     - 74.35
+     - 80.29
+     - 68.27
      - extracted core
      - met
    * - Phase margin, current buffer regulation loop with 100 pF detector
      - at least 45.0
      - deg
-     - 58.36
-     - 62.92
-     - 63.14
+     - 58.45
+     - 62.99
+     - 63.2
      - extracted core
      - met
    * - Bias current after a supply ramp over its forced-start value
@@ -181,9 +181,9 @@ with every other block from its schematic.
    * - Behavioural model against transistors, output peak over 20 charges
      - at most 3.0
      - %
-     - 0.4896
-     - 1.665
-     - 1.317
+     - 0.4653
+     - 1.66
+     - 1.279
      - model and extracted core
      - met
    * - Self-checking bench around the behavioural model
@@ -237,15 +237,15 @@ with every other block from its schematic.
    * - Op-amp unity-gain bandwidth into the gain stage's load (DR-1)
      - at least 250.0
      - MHz
-     - 379.7
-     - 333
-     - 394.3
+     - 338.5
+     - 300.5
+     - 348.5
      - extracted core
      - met
    * - Op-amp unity-gain bandwidth at the typical corner (DR-1)
      - at least 300.0
      - MHz
-     - 379.7
+     - 338.5
      - 
      - 
      - extracted core
@@ -253,7 +253,7 @@ with every other block from its schematic.
    * - DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5)
      - at least -15.0, at most 15.0
      - mV
-     - -19.32 to 26.52
+     - -21.85 to 28.86
      - 
      - 
      - extracted core
@@ -269,7 +269,7 @@ with every other block from its schematic.
    * - High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4)
      - at least 0.25
      - V
-     - 0.1481 to 0.7064
+     - 0.1781 to 0.6694
      - 
      - 
      - extracted core
@@ -285,33 +285,33 @@ with every other block from its schematic.
    * - Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6)
      - at least 9.7, at most 10.3
      - 
-     - 9.939
-     - 9.746
-     - 10.13
+     - 10.03
+     - 9.804
+     - 10.21
      - extracted core
      - met
    * - High-range gain per charge at 10 pC against 1 pC (D-4)
      - at least -1.5, at most 1.5
      - %
-     - 0.006202
-     - -0.452
-     - 0.6351
+     - -0.1232
+     - -0.4782
+     - 0.4428
      - extracted core
      - met
    * - Low-range gain per charge at 100 pC against 10 pC (D-4)
      - at least -1.5, at most 1.5
      - %
-     - -0.7854
-     - -2.785
-     - -1.61
+     - -0.6592
+     - -2.878
+     - -1.669
      - extracted core
      - missed
    * - Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7)
      - at least 0.62
      - ns
-     - 1.406
-     - 2.555
-     - 0.9425
+     - 1.603
+     - 2.229
+     - 0.9367
      - schematic
      - met
    * - Busy falls after a 0.3 pC and a 10 pC pulse (R2-2)
@@ -320,6 +320,14 @@ with every other block from its schematic.
      - 1
      - 1
      - 1
+     - schematic
+     - met
+   * - Largest voltage held for 1 ns across two terminals of a comparator device over a 100 pC pulse and 450 ns after it, against the 1.8 V devices' rating (E-1)
+     - at most 1.95
+     - V
+     - 1.804
+     - 1.724
+     - 1.903
      - schematic
      - met
    * - Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1)

@@ -27,9 +27,9 @@ powered down between spills.
 ## Results
 
 Every figure below comes from one whole run of `.ci/run` (`make test`) on a clean clone of
-commit c37957e with an empty HOME, which took 30.4 minutes of wall time and 186.4 CPU-minutes
-(184.6 user and 1.8 system) on 8 cores, against a budget of 40 minutes and 180 CPU-minutes,
-so the CPU budget is missed by 6.4 CPU-minutes (see below).
+commit 8c42498 with an empty HOME, which took 35.1 minutes of wall time and 228.5 CPU-minutes
+(226.4 user and 2.1 system) on 8 cores, against a budget of 40 minutes and 180 CPU-minutes,
+so the CPU budget is missed by 48.5 CPU-minutes (see below).
 Both configurations run side by side, at tt, ss_cold and ff_hot. `signoff/fusra.toml`
 simulates `fusra_cgbuf` and `fusra_disc` from their layout extracted for capacitance only and
 every other block from its schematic, and `signoff/fusra_core.toml` extracts `fusra_cgbuf`
@@ -40,10 +40,9 @@ Worst is the worst corner or sample, and rows marked missed stand in `signoff/pe
 their reason. `signoff/fusra.toml` ended SIGNOFF OPEN with its three faults caught. The core's
 configuration ended SIGNOFF OPEN with zero DRC errors, LVS matched and both layout faults
 caught (`mirror_finger_open` by LVS, `source_strap_narrow` by the static mirror error, which
-it moves to -4.25% at ss_cold). `main_corners` and `model_agreement` are met again on the
-repaired buffer. The buffer's own rows with its wire resistance (small-pulse gain, the `pre`
-sink's share, the saturation margins and the charge-gain spread) are missed, and the design
-notes give what was found and tried for each. The stretch ENC figure integrates the output
+it moves to -4.25% at ss_cold). The buffer's own rows with its wire resistance (small-pulse
+gain, the `pre` sink's share, the saturation margins and the charge-gain spread) are missed,
+and the design notes give what was found and tried for each. The stretch ENC figure integrates the output
 noise from 1 kHz to 1 GHz with no baseline subtraction, and the `noise` bench also prints the
 reading of peak minus pre-pulse baseline (about 1.4 times larger). The rows marked with a
 finding in parentheses are the project's own, beside the locked rows. The datasheet's figure
@@ -52,82 +51,86 @@ table gives every row of the channel at each corner.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gain step between ranges at 1 MHz | at least 19.5, at most 20.5 | 20.071 | dB | ff_hot | 20.037 | 20.071 | met, core capacitance only |
-| Integral nonlinearity, high range, of full scale | at most 2 | 0.10898 | % | ff_hot | 0.078147 | 0.10898 | met, core capacitance only |
-| Integral nonlinearity, low range, of full scale | at most 2 | 0.57976 | % | ss_cold | 0.088492 | 0.57976 | met, core capacitance only |
-| -3 dB bandwidth, high range | at least 15 | 15.558 | MHz | ss_cold | 15.558 | 28.104 | met, core capacitance only |
-| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.6898 | pC | tt, 3sigma of 20 samples | 8.6898 | 11.027 | met, core capacitance only |
-| Range switch point at every corner | at least 6.5, at most 13.5 | 11.68 | pC | ff_hot | 8.8672 | 11.68 | met, core capacitance only |
-| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.7467 | us | ss_cold | 0.2637 | 0.7467 | met, core capacitance only |
+| Integral nonlinearity, high range, of full scale | at most 2 | 0.15204 | % | ff_hot | 0.050765 | 0.15204 | met, core capacitance only |
+| Integral nonlinearity, low range, of full scale | at most 2 | 0.638 | % | ss_cold | 0.15308 | 0.638 | met, core capacitance only |
+| -3 dB bandwidth, high range | at least 15 | 15.805 | MHz | ss_cold | 15.805 | 29.07 | met, core capacitance only |
+| Range switch point under mismatch, mean +/- 3 sigma, typical corner | at least 8, at most 12 | 8.6482 | pC | tt, 3sigma of 20 samples | 8.6482 | 11.074 | met, core capacitance only |
+| Range switch point at every corner | at least 6.5, at most 13.5 | 11.68 | pC | ff_hot | 8.8906 | 11.68 | met, core capacitance only |
+| Wake-up from power-down release to baseline within 1% of full scale | at most 2 | 0.7447 | us | ss_cold | 0.2637 | 0.7447 | met, core capacitance only |
 | Quiescent supply current | at most 18 | 14.726 | mA | tt | 14.726 | 14.726 | met, core capacitance only |
-| Power-down supply current | at most 10 | 4.827 | uA | ff_hot | 4.827 | 4.827 | met, core capacitance only |
-| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 98.137 | fC | ff_hot | 76.043 | 98.137 | missed, core capacitance only (stretch) |
-| Integral nonlinearity, high range (stretch) | at most 1 | 0.10898 | % | ff_hot | 0.078147 | 0.10898 | met, core capacitance only (stretch) |
-| Integral nonlinearity, low range (stretch) | at most 1 | 0.57976 | % | ss_cold | 0.088492 | 0.57976 | met, core capacitance only (stretch) |
+| Power-down supply current | at most 10 | 4.8277 | uA | ff_hot | 4.8277 | 4.8277 | met, core capacitance only |
+| Equivalent noise charge, high range, estimated from .noise on the schematic | at most 15 | 95.849 | fC | ff_hot | 74.922 | 95.849 | missed, core capacitance only (stretch) |
+| Integral nonlinearity, high range (stretch) | at most 1 | 0.15204 | % | ff_hot | 0.050765 | 0.15204 | met, core capacitance only (stretch) |
+| Integral nonlinearity, low range (stretch) | at most 1 | 0.638 | % | ss_cold | 0.15308 | 0.638 | met, core capacitance only (stretch) |
 | Whole channel, auto-ranging pulse train: wrong ranges, peaks or invariants | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
 | Whole channel, auto-ranging pulse train, every corner | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
-| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.3024 | ns | ff_hot | 3.3024 | 5.3171 | met, core capacitance only |
-| Phase margin, gain stage at ratio 10 | at least 45 | 84.665 | deg | ff_hot | 84.665 | 87.405 | met, core capacitance only |
-| Phase margin, gain stage at ratio 1 | at least 45 | 61.085 | deg | tt | 61.085 | 63.252 | met, core capacitance only |
-| Phase margin, worst all-pass section | at least 45 | 90.538 | deg | ff_hot | 90.538 | 100.33 | met, core capacitance only |
-| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 58.356 | deg | tt | 58.356 | 63.136 | met, core capacitance only |
+| Range settled before the delayed pulse reaches the gain stage | at least 0 | 3.3867 | ns | ff_hot | 3.3867 | 5.1887 | met, core capacitance only |
+| Phase margin, gain stage at ratio 10 | at least 45 | 67.114 | deg | ff_hot | 67.114 | 73.248 | met, core capacitance only |
+| Phase margin, gain stage at ratio 1 | at least 45 | 63.788 | deg | ff_hot | 63.788 | 66.674 | met, core capacitance only |
+| Phase margin, worst all-pass section | at least 45 | 68.272 | deg | ff_hot | 68.272 | 80.291 | met, core capacitance only |
+| Phase margin, current buffer regulation loop with 100 pF detector | at least 45 | 58.454 | deg | tt | 58.454 | 63.2 | met, core capacitance only |
 | Bias current after a supply ramp over its forced-start value | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met, core capacitance only |
-| Behavioural model against transistors, output peak over 20 charges | at most 3 | 1.6648 | % | ss_cold | 0.48957 | 1.6648 | met, model against the channel, core capacitance only |
+| Behavioural model against transistors, output peak over 20 charges | at most 3 | 1.6597 | % | ss_cold | 0.46528 | 1.6597 | met, model against the channel, core capacitance only |
 | Self-checking bench around the behavioural model | at most 0 | 0 |  | tt | 0 | 0 | met, model and RTL |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met, RTL and gates |
 | Worst slack, slow corner | at least 0 | 0.047 | ns | tt | 0.047 | 0.047 | met, routed logic |
 | Worst slack, fast corner | at least 0 | 0.1928 | ns | tt | 0.1928 | 0.1928 | met, routed logic |
 | Violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met, routed logic |
 | Op-amp DC gain in the gain stage's loop (B-3) | at least 60 | 66.439 | dB | ff_hot | 66.439 | 77.299 | met, core capacitance only |
-| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 333 | MHz | ss_cold | 333 | 394.33 | met, core capacitance only |
-| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 379.68 | MHz | tt | 379.68 | 379.68 | met, core capacitance only |
-| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | 26.523 | mV | tt, 3sigma of 20 samples | -19.316 | 26.523 | missed, core capacitance only |
+| Op-amp unity-gain bandwidth into the gain stage's load (DR-1) | at least 250 | 300.45 | MHz | ss_cold | 300.45 | 348.48 | met, core capacitance only |
+| Op-amp unity-gain bandwidth at the typical corner (DR-1) | at least 300 | 338.5 | MHz | tt | 338.5 | 338.5 | met, core capacitance only |
+| DC error at dly under mismatch, mean +/- 3 sigma (B-4, DR-5) | at least -15, at most 15 | 28.855 | mV | tt, 3sigma of 20 samples | -21.846 | 28.855 | missed, core capacitance only |
 | High-range output baseline, above the output device's knee and a preshoot (R2-4, B-4) | at least 0.25 | 0.34867 | V | ss_cold | 0.34867 | 0.4983 | met, core capacitance only |
-| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.14806 | V | tt, 3sigma of 20 samples | 0.14806 | 0.70638 | missed, core capacitance only |
-| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.112 | dB | ff_hot | 20.034 | 20.112 | met, core capacitance only |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 9.7462 |  | ss_cold | 9.7462 | 10.133 | met, core capacitance only |
-| High-range gain per charge at 10 pC against 1 pC (D-4) | at least -1.5, at most 1.5 | 0.63505 | % | ff_hot | -0.45202 | 0.63505 | met, core capacitance only |
-| Low-range gain per charge at 100 pC against 10 pC (D-4) | at least -1.5, at most 1.5 | -2.7854 | % | ss_cold | -2.7854 | -0.78536 | missed, core capacitance only |
-| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 0.94252 | ns | ff_hot | 0.94252 | 2.5551 | met, core capacitance only |
+| High-range output baseline under mismatch, mean - 3 sigma (R2-4, B-4) | at least 0.25 | 0.17814 | V | tt, 3sigma of 20 samples | 0.17814 | 0.66941 | missed, core capacitance only |
+| High-range gain at 1 MHz with -15 mV of DC error at dly (R2-4) | at least 19.5, at most 20.5 | 20.113 | dB | ff_hot | 20.034 | 20.113 | met, core capacitance only |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low (DR-6) | at least 9.7, at most 10.3 | 10.21 |  | ff_hot | 9.8041 | 10.21 | met, core capacitance only |
+| High-range gain per charge at 10 pC against 1 pC (D-4) | at least -1.5, at most 1.5 | -0.47815 | % | ss_cold | -0.47815 | 0.44275 | met, core capacitance only |
+| Low-range gain per charge at 100 pC against 10 pC (D-4) | at least -1.5, at most 1.5 | -2.8776 | % | ss_cold | -2.8776 | -0.65916 | missed, core capacitance only |
+| Narrowest accepted hit near the switch point, against the range flop's slow-corner set width (B-7) | at least 0.62 | 0.93672 | ns | ff_hot | 0.93672 | 2.2289 | met, core capacitance only |
 | Busy falls after a 0.3 pC and a 10 pC pulse (R2-2) | at least 1 | 1 |  | tt | 1 | 1 | met, core capacitance only |
+| Largest voltage held for 1 ns across two terminals of a comparator device over a 100 pC pulse and 450 ns after it, against the 1.8 V devices' rating (E-1) | at most 1.95 | 1.9031 | V | ff_hot | 1.7237 | 1.9031 | met, core capacitance only |
 | Re-arm pairs at eight phases of a clock period: wrong ranges, peaks or invariants (R2-1) | at most 0 | 0 |  | tt | 0 | 0 | met, core capacitance only |
-| Range switch point at every corner, current buffer and discriminator drawn and extracted (core configuration) | at least 6.5, at most 13.5 | 11.492 | pC | ff_hot | 8.7734 | 11.492 | met, core with wire resistance |
-| Integral nonlinearity, high range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.13816 | % | ff_hot | 0.066024 | 0.13816 | met, core with wire resistance |
-| Integral nonlinearity, low range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.66125 | % | ss_cold | 0.15699 | 0.66125 | met, core with wire resistance |
-| Pulse-peak ratio between ranges, 5 pC high against 50 pC low, with the core's wire resistance (DR-6, C-1) (core configuration) | at least 9.7, at most 10.3 | 9.746 |  | ss_cold | 9.746 | 10.146 | met, core with wire resistance |
-| Charge gain at pre from 1 pC to 100 pC, largest over smallest, with the buffer's wire resistance (B-1, C-1) (core configuration) | at most 1 | 1.6742 | % | tt | 0.6913 | 1.6742 | missed, core with wire resistance |
+| Range switch point at every corner, current buffer and discriminator drawn and extracted (core configuration) | at least 6.5, at most 13.5 | 11.516 | pC | ff_hot | 8.7969 | 11.516 | met, core with wire resistance |
+| Integral nonlinearity, high range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.13645 | % | ff_hot | 0.094911 | 0.13645 | met, core with wire resistance |
+| Integral nonlinearity, low range, of full scale, with the core's wire resistance (core configuration) | at most 2 | 0.63058 | % | ss_cold | 0.13169 | 0.63058 | met, core with wire resistance |
+| Pulse-peak ratio between ranges, 5 pC high against 50 pC low, with the core's wire resistance (DR-6, C-1) (core configuration) | at least 9.7, at most 10.3 | 10.222 |  | ff_hot | 9.8024 | 10.222 | met, core with wire resistance |
+| Charge gain at pre from 1 pC to 100 pC, largest over smallest, with the buffer's wire resistance (B-1, C-1) (core configuration) | at most 1 | 1.6755 | % | tt | 0.69323 | 1.6755 | missed, core with wire resistance |
 | Input impedance at rest, with the buffer's wire resistance (DR-2, DR-8, C-1) (core configuration) | at least 4, at most 6 | 7.7951 | ohm | ss_cold | 3.35 | 7.7951 | missed, core with wire resistance |
 | Static mirror error of the delay output at 10 mA, at the output level that 10 mA gives, with the buffer's wire resistance (C-1) (core configuration) | at least -1, at most 1 | 0.61323 | % | ff_hot | -0.23298 | 0.61323 | met, core with wire resistance |
-| Charge gain at pre at 1 pC against 10 pC, each read against a run without pulses, with the buffer's wire resistance (D-1, Q-5) (core configuration) | at least -0.3, at most 0.3 | -1.5298 | % | ff_hot | -1.5298 | -0.092043 | missed, core with wire resistance |
+| Charge gain at pre at 1 pC against 10 pC, each read against a run without pulses, with the buffer's wire resistance (D-1, Q-5) (core configuration) | at least -0.3, at most 0.3 | -1.5302 | % | ff_hot | -1.5302 | -0.092652 | missed, core with wire resistance |
 | Share of the pre sink in a static 10 mA step, load error less mirror error, with the buffer's wire resistance (D-2) (core configuration) | at least -0.3, at most 0.3 | -1.5187 | % | ff_hot | -1.5187 | -0.4183 | missed, core with wire resistance |
-| Least saturation margin of the delay output's devices over a 100 pC pulse, with the buffer's wire resistance (D-1, D-3) (core configuration) | at least 50 | -259.71 | mV | ff_hot | -259.71 | 54.011 | missed, core with wire resistance |
-| Least saturation margin of the sense and busy outputs' mirror devices over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -276.84 | mV | ff_hot | -276.84 | -64.918 | missed, core with wire resistance |
-| Least saturation margin of the sense output's mirror device and cascode over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -183.36 | mV | ff_hot | -183.36 | -49.012 | missed, core with wire resistance |
+| Least saturation margin of the delay output's devices over a 100 pC pulse, with the buffer's wire resistance (D-1, D-3) (core configuration) | at least 50 | -259.57 | mV | ff_hot | -259.57 | 55.311 | missed, core with wire resistance |
+| Least saturation margin of the sense and busy outputs' mirror devices over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -276.84 | mV | ff_hot | -276.84 | -64.919 | missed, core with wire resistance |
+| Least saturation margin of the sense output's mirror device and cascode over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-2) (core configuration) | at least 50 | -182.36 | mV | ff_hot | -182.36 | -62.533 | missed, core with wire resistance |
 | Least saturation margin of the busy output's mirror device and cascode over a 100 pC pulse, with the buffer's wire resistance (D-1, Q-1) (core configuration) | at least 50 | -276.84 | mV | ff_hot | -276.84 | -132.46 | missed, core with wire resistance |
 | Busy output's rest level, held by its trim loop, with the buffer's wire resistance (Q-1) (core configuration) | at least 0.3, at most 0.7 | 0.44859 | V | ss_cold | 0.44859 | 0.5291 | met, core with wire resistance |
 
 The crossing corners (slow and cold at 1.9 V, fast and hot at 1.7 V, and each process corner
 with the passives at the other extreme) are run outside CI by `make crossings`, and
-`doc/crossings.rst` records that run, misses included. It was run on commit ba691a8, the
-repaired buffer. At ss_cold with the passives low it misses busy on a 0.3 pC pulse, the mirror
-error at 10 mA (-1.14%) and the switch point (14.66 pC against 6.5 pC to 13.5 pC), all three
-listed in `signoff/pending`, besides the buffer's rows that miss at the sign-off corners too.
+`doc/crossings.rst` records that run, misses included. It was run on commit a6c409e. At
+ss, -20 C, 1.7 V with the passives low it misses busy on a 0.3 pC pulse, the mirror error at
+10 mA (-1.14%) and the switch point (14.68 pC against 6.5 pC to 13.5 pC), all three listed in
+`signoff/pending`, besides the buffer's rows that miss at the sign-off corners too. The gain
+stage's ratio-1 loop keeps 54.8 deg there. At ff, 85 C, 1.9 V with the passives high the
+op-amp's bandwidth into the gain stage's load is 270 MHz, which meets the 250 MHz bound of
+every corner and misses the 300 MHz bound of the typical corner, and that stands in
+`signoff/pending` as well.
 
-The run took 186.4 CPU-minutes against 180. The core's buffer is drawn large (about 31000
-extracted resistors), so its `inl` and `switch` runs with their wire resistance take most of
-the time. The benches now cut their own time: the switch search is shorter and steps at
-100 ps, the supply, wake and `inl` benches take longer steps, and the buffer's static points
-run in a bench of their own, which the planted mirror fault reruns alone. The design notes
-give how far each figure moved. The same circuits took 197, 236 and 283 CPU-minutes in three
-runs before these cuts (the last on the CI machine), and 191 and 186 after the two steps of
-them, so the time moves by a fifth or more from run to run and the remaining 6.4
-CPU-minutes are not yet recovered.
+The run took 228.5 CPU-minutes against 180, where the run of c37957e took 186.4. Since then
+the comparator's latch has gained devices, the gain stage's compensation has grown, the
+`rating` bench has been added and the `stab` bench runs each loop twice. `rating` and `stab`
+took about 2.5 minutes of wall time between them at the three corners. The core's `inl` runs
+with the buffer's wire resistance remain the longest, at about 20 minutes of wall time each
+under the shared load. No per-bench times of the run of c37957e are on record, so where the
+rise lies is not known, and the same circuits have moved by a fifth or more from run to run
+here before (197, 236 and 283 CPU-minutes for one commit). The CPU budget stays missed.
 
 ## Ports
 
 | Pin | Type | Description |
 |---|---|---|
 | in | analog in | SiPM cathode. The signal current flows out of the pin, which rests near 0.65 V. |
-| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.37 V to 0.44 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
+| out | analog out | Pulse into the ADC's 2 pF, measured from the baseline of its range. The full scale is the output at 10 pC in the high range and at 100 pC in the low range, 0.37 V to 0.45 V over the corners (the `inl` bench prints both at each corner, and the datasheet lists them). |
 | range | digital out | 1 when the pulse is amplified at 0 dB. |
 | pd | digital in | Power-down, active high. It resets the logic and stops its clock. |
 | clk | digital in | 40 MHz clock for the re-arm timer. |
