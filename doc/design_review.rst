@@ -414,9 +414,8 @@ part is not built yet and stands in ``signoff/pending``.
        ``latch`` while their branch is off.
      - ``rating`` (row ``disc_device_rating``).
    * - E-2
-     - The stability bench drove the op-amp's input alone, leaving out the network's pole with
-       the input capacitance. Ratio 1 read 52 deg where it had 38 deg (ss, -20 C, 1.7 V,
-       passives low).
+     - The stability bench loaded only the op-amp's side of each break. Ratio 1 read 52 deg,
+       not 38 deg (ss, -20 C, 1.7 V, passives low).
      - minor
      - Double injection, XGN4 widened, compensation raised, tap capacitor added.
-     - ``stab`` (rows ``pm_high``, ``pm_low``, ``pm_allpass``); ``tests/loop_gain_test.tcl``.
+     - ``stab``, ``tests/loop_gain_test.tcl``
