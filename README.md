@@ -121,9 +121,12 @@ the comparator's latch has gained devices, the gain stage's compensation has gro
 `rating` bench has been added and the `stab` bench runs each loop twice. `rating` and `stab`
 took about 2.5 minutes of wall time between them at the three corners. The core's `inl` runs
 with the buffer's wire resistance remain the longest, at about 20 minutes of wall time each
-under the shared load. No per-bench times of the run of c37957e are on record, so where the
-rise lies is not known, and the same circuits have moved by a fifth or more from run to run
-here before (197, 236 and 283 CPU-minutes for one commit). The CPU budget stays missed.
+under the shared load. In runs here at tt, with the two commits' benches at once and at most
+six runs on the 8 cores, the `main` bench took 479 CPU-seconds with the circuits of 8c42498
+and 486 with those of c37957e, `hit` took 256 and 245, and `switch` took 80 and 82 against 53
+and 67 in two runs each. Of these only the switch search has grown, and CI runs it 26 times. The same circuits have moved
+by a fifth or more from run to run here before (197, 236 and 283 CPU-minutes for one commit).
+The CPU budget stays missed.
 
 ## Ports
 
