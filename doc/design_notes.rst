@@ -723,6 +723,13 @@ Three resistance extractions of one layout
    therefore known to some tens of millivolts. A fourth extraction gave the clean-clone run's
    static mirror error at ff_hot (0.6132%), which is read from the hold's current.
 
+   The clean-clone runs of 8c42498 and f1675bd hold the same layout and differ only in
+   documents. With wire resistance their extractions gave the busy cascode's margin at ff_hot
+   as -277 mV and -306 mV, the sense cascode's at tt as -120 mV and -102 mV, and the core's
+   high-range nonlinearity at ff_hot as 0.136% and 0.101%. Every row of the whole channel's
+   configuration, with the core extracted for capacitance only, gave the same worst, least and
+   greatest figures in both runs.
+
 Layout failures of the side-output redraw
    Each was met while the buffer was redrawn, and each is fixed in the script. Halves written
    as ``expr {15 / 2}`` gave 7, so the 15 um capacitors landed off their fingers and LVS lost

@@ -116,17 +116,18 @@ op-amp's bandwidth into the gain stage's load is 270 MHz, which meets the 250 MH
 every corner and misses the 300 MHz bound of the typical corner, and that stands in
 `signoff/pending` as well.
 
-The run took 228.5 CPU-minutes against 180, where the run of c37957e took 186.4. Since then
-the comparator's latch has gained devices, the gain stage's compensation has grown, the
-`rating` bench has been added and the `stab` bench runs each loop twice. `rating` and `stab`
-took about 2.5 minutes of wall time between them at the three corners. The core's `inl` runs
-with the buffer's wire resistance remain the longest, at about 20 minutes of wall time each
-under the shared load. In runs here at tt, with the two commits' benches at once and at most
-six runs on the 8 cores, the `main` bench took 479 CPU-seconds with the circuits of 8c42498
-and 486 with those of c37957e, `hit` took 256 and 245, and `switch` took 80 and 82 against 53
-and 67 in two runs each. Of these only the switch search has grown, and CI runs it 26 times. The same circuits have moved
-by a fifth or more from run to run here before (197, 236 and 283 CPU-minutes for one commit).
-The CPU budget stays missed.
+The run took 228.5 CPU-minutes against 180, where the run of c37957e took 186.4. A second
+clean-clone run, of f1675bd, which changed only documents, took 38.3 minutes and 246.6
+CPU-minutes. Since c37957e the comparator's latch has gained devices, the gain stage's
+compensation has grown, the `rating` bench has been added and the `stab` bench runs each loop
+twice. `rating` and `stab` took about 2.5 minutes of wall time between them at the three
+corners. The core's `inl` runs with the buffer's wire resistance remain the longest, at about
+20 minutes of wall time each under the shared load. In runs here at tt, with the two commits'
+benches at once and at most six runs on the 8 cores, the `main` bench took 479 CPU-seconds
+with the circuits of 8c42498 and 486 with those of c37957e, `hit` took 256 and 245, and
+`switch` took 80 and 82 against 53 and 67 in two runs each. Of these only the switch search
+has grown, and CI runs it 26 times. The same circuits have moved by a fifth or more from run
+to run here before (197, 236 and 283 CPU-minutes for one commit). The CPU budget stays missed.
 
 ## Ports
 
