@@ -35,6 +35,6 @@ dict for {instance ports} $instances {
     set peak [expr {max($peak, [lindex [dict get $result peak] 0])}]
     set standing [expr {max($standing, [dict get $result end])}]
 }
-puts [format "disc_device_held_v = %.4f" $held]
-puts [format "disc_device_peak_v = %.4f" $peak]
-puts [format "disc_device_end_v = %.4f" $standing]
+puts "disc_device_held_v = $held"
+puts "disc_device_peak_v = $peak"
+puts "disc_device_end_v = $standing"
