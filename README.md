@@ -118,7 +118,9 @@ every corner and misses the 300 MHz bound of the typical corner, and that stands
 
 The run took 228.5 CPU-minutes against 180, where the run of c37957e took 186.4. A second
 clean-clone run, of f1675bd, which changed only documents, took 38.3 minutes and 246.6
-CPU-minutes. Since c37957e the comparator's latch has gained devices, the gain stage's
+CPU-minutes, and a third, of b52d236, which prints the comparator's device voltages at full
+precision again, took 29.3 minutes and 185.9 CPU-minutes (184.1 user and 1.8 system) and gave
+every row of the table above the same worst, least and greatest figures. Since c37957e the comparator's latch has gained devices, the gain stage's
 compensation has grown, the `rating` bench has been added and the `stab` bench runs each loop
 twice. `rating` and `stab` took about 2.5 minutes of wall time between them at the three
 corners. The core's `inl` runs with the buffer's wire resistance remain the longest, at about
